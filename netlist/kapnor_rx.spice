@@ -1,0 +1,30 @@
+* Kapnor receive front end, top level
+.subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd vss
+
+* resonant node: fixed capacitor, trim bank, transmit blanking
+xtank inp inn vss kapnor_tank
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss kapnor_trim
+xblank inp inn tx_blank vdd vss kapnor_blank
+
+* LNA and gain stage
+xcore inp inn rfp rfn ib_lna ib_cas ib_gain vdd vss kapnor_core
+
+* core to mixer, about 100 um a side (wire estimate)
+cwrp rfp vss 12f
+cwrn rfn vss 12f
+
+* mixer; its common-mode loop closes here, cmo to cmg
+xmix rfp rfn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd vss kapnor_mixer
+
+* low-pass and IF buffer
+xlpf mixp mixn ifp ifn ib_lpf vdd vss kapnor_lpf
+
+* bias lines run across the die, about 300 um each (wire estimate)
+cwb1 ib_lna vss 30f
+cwb2 ib_cas vss 30f
+cwb3 ib_gain vss 30f
+cwb4 ib_mix vss 30f
+cwb5 ib_cmfb vss 30f
+cwb6 ib_lpf vss 30f
+xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf vdd vss kapnor_bias
+.ends kapnor_rx
