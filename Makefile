@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_lna kapnor_gain kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist chain test signoff burst clean
+.PHONY: all netlist chain check test signoff burst clean
 
 all: netlist
 
@@ -25,11 +25,18 @@ netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 chain: netlist
 	signoff sim signoff/kapnor.toml chain --corner tt
 
+# the test command: every configuration signed off, then the script tests
+check: signoff test
+
 test: netlist
 	python3 -m pytest -q tests
 
 signoff: netlist
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+
+# blanked transmit burst (design review R7), too long for CI
+burst: netlist
+	signoff sim benches/long.toml burst --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,39 @@
+Kapnor burst: scanner transmit pulse blanked, then released
+.include netlist/kapnor_core.spice
+.include netlist/kapnor_rx.spice
+
+vvdd vdd 0 {vdd}
+
+* coil emf: 54 mV transmit pulse from 0.2 to 1.7 us, then a 5 uV tracking tone
+bemf inn e1 v = ((time > 0.2u) && (time < 1.7u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
+rcoil e1 c1 0.158
+lcoil c1 inp 32.5n
+
+* tx_blank high until 2 us, 5 ns edge
+vblank tx_blank 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+
+* LO off, trim pins at the code below
+rlop lop 0 50
+rlon lon 0 50
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+vtrim6 trim6 0 0
+cifp ifp 0 1p
+cifn ifn 0 1p
+
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd 0 kapnor_rx
+
+.control
+set num_threads=1
+.include benches/lib/trim_search.inc
+echo "code = $&trim_code"
+tran 0.1n 6u 0 0.1n
+let vnode = v(inp) - v(inn)
+let vcore = v(xrx.rfp) - v(xrx.rfn)
+wrdata burst.txt vnode vcore
+.endc
+.end

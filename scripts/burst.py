@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Blanked transmit burst: node peak and the core gain's recovery after release."""
+import math
+import os
+import sys
+
+import numpy as np
+
+from fourier import read_wrdata, tone_amplitude
+
+FREQ = 123e6
+WINDOW = 10 / FREQ
+RELEASE = 2.0e-6
+
+
+def recovery(time, node, output, release=RELEASE, tolerance_db=1.0):
+    """Time after release until the core gain, cycle window by window, stays within tolerance of its last value."""
+    starts = np.arange(release, time[-1] - WINDOW, WINDOW)
+    if len(starts) < 4:
+        raise ValueError("too little time after the release")
+    gains = []
+    for start in starts:
+        node_amplitude = tone_amplitude(time, node, FREQ, start, start + WINDOW)
+        if node_amplitude <= 0:
+            raise ValueError(f"no node signal at {start:g} s")
+        gains.append(20 * math.log10(tone_amplitude(time, output, FREQ, start, start + WINDOW) / node_amplitude))
+    gains = np.array(gains)
+    outside = np.nonzero(np.abs(gains - gains[-1]) > tolerance_db)[0]
+    if len(outside) and outside[-1] >= len(gains) - 2:
+        raise ValueError("the gain has not settled by the end of the run")
+    settled = starts[outside[-1] + 1] if len(outside) else starts[0]
+    return settled - release, gains[-1]
+
+
+def main(folder):
+    time, (node, output) = read_wrdata(os.path.join(folder, "burst.txt"), 2)
+    recovery_s, gain_db = recovery(time, node, output)
+    print(f"node_peak_mv = {np.max(np.abs(node)) * 1e3:.4g}")
+    print(f"recovery_us = {recovery_s * 1e6:.4g}")
+    print(f"core_gain_after_db = {gain_db:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"] if len(sys.argv) < 2 else sys.argv[1])
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"burst: {error}")

@@ -1,0 +1,48 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import burst  # noqa: E402
+
+
+def record(recover_at, gain_before, gain_after, stop=4e-6, step=0.1e-9):
+    """Node tone and an output whose gain steps from gain_before to gain_after at recover_at."""
+    time = np.arange(0, stop + step / 2, step)
+    node = 1e-3 * np.sin(2 * math.pi * 123e6 * time)
+    gain = np.where(time < recover_at, gain_before, gain_after)
+    return time, node, gain * node
+
+
+def test_step_in_gain_is_timed():
+    time, node, output = record(2.5e-6, 10.0, 80.0)
+    recovery_s, gain_db = burst.recovery(time, node, output)
+    assert recovery_s == pytest.approx(0.5e-6, abs=2 * burst.WINDOW)
+    assert gain_db == pytest.approx(20 * math.log10(80), abs=0.01)
+
+
+def test_recovery_from_above_is_timed_too():
+    time, node, output = record(3.0e-6, 400.0, 80.0)
+    recovery_s, _ = burst.recovery(time, node, output)
+    assert recovery_s == pytest.approx(1.0e-6, abs=2 * burst.WINDOW)
+
+
+def test_gain_within_tolerance_is_at_once():
+    time, node, output = record(2.5e-6, 75.0, 80.0)
+    recovery_s, _ = burst.recovery(time, node, output)
+    assert recovery_s == pytest.approx(0, abs=1e-12)
+
+
+def test_unsettled_run_fails():
+    time, node, output = record(3.85e-6, 10.0, 80.0)
+    with pytest.raises(ValueError):
+        burst.recovery(time, node, output)
+
+
+def test_short_run_fails():
+    time, node, output = record(2.1e-6, 10.0, 80.0, stop=2.2e-6)
+    with pytest.raises(ValueError):
+        burst.recovery(time, node, output)
