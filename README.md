@@ -1,0 +1,29 @@
+# Kapnor
+
+Kapnor is the receive front end of an optically powered catheter-tracking chip that works inside a 2.9 T MRI bore, built on SKY130. It resonates the 123 MHz tracking coil on chip for passive voltage gain, so the coil's own noise sets the noise figure (noise matching, not 50 ohm matching), then amplifies the signal, mixes it down to 5 MHz and buffers it for an LED uplink, on a 1.4 to 1.8 V rail that sags.
+
+```
+ coil: emf - 32.5 nH - 0.158 ohm -+- inp -+------+-------+-------+--> LNA --AC--> gain --AC--+
+                                  |       | Cfix | trim  | blank |   (kapnor_core)            |
+                                  +- inn -+      | 7 bit | clamp +-->                         v
+ LO 118 MHz, 50 ohm a side ---- lop/lon --AC---------------------------------------------> mixer
+                                                                                  5 MHz IF |
+                                  ifp/ifn <-- followers <--AC-- RC 12 MHz <----------------+
+ bias: constant-gm with start-up --> every block's currents, cascode and common-mode levels
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the whole receiver at typical with its conversion gain printed:
+
+    make chain
+
+The tests, as CI runs them (every configuration in signoff/ through `signoff run`, then the scripts' tests):
+
+    make check
+
+`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which CI prints. Other tools used: ngspice, xschem, GNU make and Python 3 with NumPy and pytest; the SKY130 kit is expected under $PDK_ROOT (default /opt/pdk).
