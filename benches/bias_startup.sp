@@ -1,0 +1,46 @@
+bias start-up: supply ramp 0 to vdd in 10 us from every node at zero
+
+* supply ramp, ends at 10 us
+vvdd vdd 0 pwl(0 0 10u {vdd})
+
+xbias lna cas gain mix cmfb lpf vdd 0 kapnor_bias
+
+* consumer diodes, the sensed one through a 0 V source
+vsense lna lnad 0
+xdlna lnad lnad 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdcas cas cas 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdgain gain gain 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdmix mix mix 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdcmfb cmfb cmfb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdlpf lpf lpf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+save i(vsense) @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+tran 20n 40u 0 20n uic
+
+* last point outside 2% of the final current, counted from the ramp's end
+let ilna = i(vsense)
+let n = length(ilna)
+let ifin = ilna[n-1]
+let err = abs(ilna/ifin - 1)
+let tlast = 0
+let k = 0
+while k < n
+  if err[k] > 0.02
+    let tlast = time[k]
+  end
+  let k = k + 1
+end
+let settle = tlast*1e6 - 10
+if settle < 0
+  let settle = 0
+end
+let ifinua = ifin*1e6
+let istart = @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+let istartna = istart[n-1]*1e9
+echo "settle_us = $&settle"
+echo "i_final_ua = $&ifinua"
+echo "istart_na = $&istartna"
+.endc
+.end

@@ -1,0 +1,53 @@
+Kapnor lna_cmfb: LNA common-mode loop gain and phase margin, loop broken between cms and cmg
+* Middlebrook double injection (Tian's form) at the break: a 0 V source in series
+* (voltage run) and a current into cmg (current run); both sides stay loaded
+* bias pins from 10 uA bench sources (the bias cell stands in later)
+vvdd vdd 0 {vdd}
+ibl vdd ib_lna 10u
+ibc vdd ib_cas 10u
+ibg vdd ib_gain 10u
+
+* gates at their own bias, no differential drive
+vin inp inn dc 0
+
+xlna inp inn lnap lnan cms cmg ib_lna ib_cas vdd 0 kapnor_lna
+* LNA to gain stage, about 60 um of metal 2 a side (wire estimate, as in kapnor_core)
+cwlp lnap 0 8f
+cwln lnan 0 8f
+xgain lnap lnan gp gn ib_gain vdd 0 kapnor_gain
+* mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
+cmp gp mp 1p
+cmn gn mn 1p
+cmp2 mp 0 50f
+cmn2 mn 0 50f
+rmp mp 0 100k
+rmn mn 0 100k
+
+* the break: forward side cmg (load gates), return side cms (Rcf mid-point)
+vbrk cmg cms dc 0 ac 1
+iinj 0 cmg dc 0 ac 0
+
+.control
+set num_threads=1
+* voltage injection: Tv = -v(return) / v(forward)
+ac dec 40 1e6 1e11
+let tv = -v(cms) / v(cmg)
+* current injection: Ti = current into the return side / current into the forward side
+alter vbrk ac = 0
+alter iinj ac = 1
+ac dec 40 1e6 1e11
+let ti = i(vbrk) / (1 - i(vbrk))
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac t0_db find tdb at=1e6
+meas ac ugf when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf
+let pm_deg = 180 + ph_ugf
+let ugf_mhz = ugf / 1e6
+echo "t0_db = $&t0_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end
