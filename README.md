@@ -14,7 +14,12 @@ Kapnor is the receive front end of an optically powered catheter-tracking chip t
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/kapnor.toml`, schematic, at the four corners of the locked limits. Every other row is still open and listed in signoff/pending.
+
+| row | limit | worst figure | corner |
+|---|---|---|---|
+| lna_noise | at most 3 nV/rtHz | 2.58 nV/rtHz | ff_hot |
+| lna_cmfb_pm | at least 60 deg | 108.8 deg | ss_hot |
 
 ## Commands
 
