@@ -1,3 +1,13 @@
 # Design failures
 
-No design failure of the LNA or gain stage reached the committed schematics; notes from the block designs that are still under way will be added here with their cause and fix.
+Met while designing the LNA and gain stage, on the schematic at tt unless stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| Poly gate-bias line (8 x 62.5 kohm a side) loaded the node by 1.7 uS differential at 123 MHz, against 1 uS | a long poly line is a distributed RC whose real admittance levels off whatever its length | gates fed through back-to-back pfet_01v8 pseudo-resistors (0.03 nS) |
+| LNA gain 14 instead of 20 | output resistance of the L 0.15 um cascode and L 0.35 um PMOS load shunted the poly load | cascode L 0.25 um, PMOS load L 0.5 um, so the poly sets the gain |
+| LNA noise 2.5 nV/rtHz at gm1 10.6 mS | the kit's L 0.15 um lvt device shows a noise factor near 1.8 | input pair W 400 um (13 mS a side), 2.0 nV/rtHz |
+| ib_gain pin at 1.06 to 1.16 V at 1.4 V, above its 1.05 V compliance | narrow tail reference at high current density, 20 kohm level resistor | wider tail, lvt pair, 15 kohm level resistor (1.00 V) |
+| LNA current 0.92 mA a side instead of 0.625 mA | the narrow replica device has a higher threshold than the wide input fingers | replica width set by simulation (6.4 um) |
+
+Still open: the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found), and the core gain spreads about 6 dB between ss at -40 C and 85 C with ideal bias currents, against the 3 dB window; both wait for the real constant-gm bias.
