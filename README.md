@@ -20,6 +20,8 @@ Figures from `signoff run signoff/kapnor.toml`, schematic, at the four corners o
 |---|---|---|---|
 | lna_noise | at most 3 nV/rtHz | 2.58 nV/rtHz | ff_hot |
 | lna_cmfb_pm | at least 60 deg | 108.8 deg | ss_hot |
+| mixer_cmfb_pm | at least 60 deg | 151.8 deg | ff_hot |
+| bias_startup | at most 10 us | 0 us after the ramp's end | every corner |
 
 ## Commands
 

@@ -9,5 +9,10 @@ Met while designing the LNA and gain stage, on the schematic at tt unless stated
 | LNA noise 2.5 nV/rtHz at gm1 10.6 mS | the kit's L 0.15 um lvt device shows a noise factor near 1.8 | input pair W 400 um (13 mS a side), 2.0 nV/rtHz |
 | ib_gain pin at 1.06 to 1.16 V at 1.4 V, above its 1.05 V compliance | narrow tail reference at high current density, 20 kohm level resistor | wider tail, lvt pair, 15 kohm level resistor (1.00 V) |
 | LNA current 0.92 mA a side instead of 0.625 mA | the narrow replica device has a higher threshold than the wide input fingers | replica width set by simulation (6.4 um) |
+| Mixer CMFB tail in triode at ss, 1.4 V, -40 C (margin -6 mV) | the 4/0.5 lvt pair needed 0.6 V of Vgs | pair 12/0.5, tails 8/1, reference raised to 0.6 vdd (margin 0.12 V) |
+| IF common mode 0.31 V at ss, 1.4 V | follower gate level at vdd - 0.35 V with 0.7 V of Vgs | level drop cut to 0.15 V, followers W 20 um (0.52 V) |
+| Bias outputs drooped 13% across their compliance | output conductance of L 2 um PMOS mirrors | mirrors 16/4 (4.5% at tt) |
+| Bias took over 30 us from a forced zero state | weak start-up pull-up and kick against about 5 pF of gate | pull-up 0.42/8, kick 2/0.5 (under 1 us) |
+| Mixer RF pair 14% below its current | L 0.3 um devices at 0.23 V Vds against their diode at 0.75 V | RF ratio 25 against the loads' 22, LO level raised 0.06 V |
 
-Still open: the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found), and the core gain spreads about 6 dB between ss at -40 C and 85 C with ideal bias currents, against the 3 dB window; both wait for the real constant-gm bias.
+Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole); the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found), and the core gain spreads about 6 dB between ss at -40 C and 85 C with ideal bias currents, against the 3 dB window; both wait for the real constant-gm bias.
