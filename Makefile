@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := kapnor_lna kapnor_gain kapnor_mixer kapnor_lpf kapnor_bias
+CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_lna kapnor_gain kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
 .PHONY: all netlist chain check test signoff burst clean

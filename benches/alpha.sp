@@ -4,7 +4,7 @@ Kapnor alpha: passive gain of the tank and node loss at 123 MHz
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 
 ac lin 1 123e6 123e6
 let alpha = mag(v(inp, inn))

@@ -30,7 +30,7 @@ xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank v
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 tran 0.1n 6u 0 0.1n
 let vnode = v(inp) - v(inn)
 let vcore = v(xrx.rfp) - v(xrx.rfn)

@@ -4,7 +4,7 @@ Kapnor chain: whole receiver, coil emf to buffered IF, 2 us transient
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 
 tran 0.1n 2u 0 0.1n
 meas tran idd avg i(vvdd) from=1u to=2u

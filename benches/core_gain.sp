@@ -4,7 +4,7 @@ Kapnor core gain: resonant node to gain-stage output at 123 MHz
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 
 ac lin 1 123e6 123e6
 let gain_db = db(v(xrx.rfp, xrx.rfn) / v(inp, inn))

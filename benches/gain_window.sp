@@ -4,7 +4,7 @@ Kapnor gain window: core gain over supply 1.4 to 1.8 V and temperature -40 to 85
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 
 * the code found at the corner is kept, as the pins would be
 setplot const

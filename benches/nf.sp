@@ -4,7 +4,7 @@ Kapnor nf: noise figure against the coil resistance at 123 MHz
 .control
 set num_threads=1
 .include benches/lib/trim_search.inc
-echo "code = $&trim_code"
+echo "code = $&code"
 .include benches/lib/coil_300k.inc
 
 * F = noise referred to the emf over the coil resistor's own, 4 k 300 K R

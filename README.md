@@ -14,10 +14,15 @@ Kapnor is the receive front end of an optically powered catheter-tracking chip t
 
 ## Results
 
-Figures from `signoff run signoff/kapnor.toml`, schematic, at the four corners of the locked limits. Every other row is still open and listed in signoff/pending.
+Figures from `signoff run signoff/kapnor.toml`, schematic, at the four corners of the locked limits. Every other row is still open and listed in signoff/pending. In the whole receiver the LNA gates settle near 0 V at the operating point, so the core is off there: alpha, node_loss and the supply current are taken in that state, and the gain rows miss.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
+| alpha | at least 140 | 147.6 (LNA gates at 0 V, see below) | ss_hot |
+| node_loss | at least 40 kohm | 61.8 kohm (LNA gates at 0 V) | ss_hot |
+| trim_tau | at most 1 ps | 0.55 ps | ss_cold |
+| trim_bank | at least 200 kohm | 259.5 kohm | ff_hot |
+| supply_current | at most 5 mA | 1.24 mA (core off) | tt |
 | lna_noise | at most 3 nV/rtHz | 2.58 nV/rtHz | ff_hot |
 | lna_cmfb_pm | at least 60 deg | 108.8 deg | ss_hot |
 | mixer_cmfb_pm | at least 60 deg | 151.8 deg | ff_hot |

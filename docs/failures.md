@@ -14,5 +14,12 @@ Met while designing the LNA and gain stage, on the schematic at tt unless stated
 | Bias outputs drooped 13% across their compliance | output conductance of L 2 um PMOS mirrors | mirrors 16/4 (4.5% at tt) |
 | Bias took over 30 us from a forced zero state | weak start-up pull-up and kick against about 5 pF of gate | pull-up 0.42/8, kick 2/0.5 (under 1 us) |
 | Mixer RF pair 14% below its current | L 0.3 um devices at 0.23 V Vds against their diode at 0.75 V | RF ratio 25 against the loads' 22, LO level raised 0.06 V |
+| Blanking switch as one 5 mm instance lost 12 to 17 uS when off, growing as W squared | the kit's nfet models put a fixed 50 ohm body resistance on each instance | 10 um units repeated with mult (0.1 to 0.15 uS) |
+| Trim search landed on code 50 against a design for 56 | nf = 2 units carry unequal drain and source junctions on the two sides | every switch split in two halves with drain and source swapped |
+| Bit 6 off lost 0.79 uS with 8-segment 1 Mohm poly pull-ups | a poly line above about 200 kohm is distributed at 123 MHz | diode-connected lvt PMOS pull-ups (0.25 uS) |
+| A regular-Vt blanking switch needed about 100 mm for 1 ohm at ss, -40 C | 0.8 V of gate drive against a slow cold threshold | lvt switch, 5 mm (1.7 ohm at ss_hot, 2.6 ohm at ss_cold) |
+| Trim steps came out at 0.72 of nominal | the off switch's capacitance stays in series with 2C | MIMs and switches scaled together for 0.129 pF x 2^k |
+| Coil noise read 0 K with dtemp = 26.85 - temper | ngspice gives no noise temperature from that expression | dtemp set by alter in the control block from @rcoil[temp] |
+| Whole receiver: LNA gates at 1.5 mV, core off, conversion gain -29.5 dB at tt | the back-to-back PMOS pseudo-resistors that bias the gates cannot hold the node against the leakage of the devices on it | open |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole); the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found), and the core gain spreads about 6 dB between ss at -40 C and 85 C with ideal bias currents, against the 3 dB window; both wait for the real constant-gm bias.
