@@ -2,11 +2,10 @@
 """Blanked transmit burst: node peak and the core gain's recovery after release."""
 import math
 import os
-import sys
 
 import numpy as np
 
-from fourier import read_wrdata, tone_amplitude
+from fourier import read_wrdata, run_post, tone_amplitude
 
 FREQ = 123e6
 WINDOW = 10 / FREQ
@@ -41,7 +40,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"] if len(sys.argv) < 2 else sys.argv[1])
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"burst: {error}")
+    run_post(main, "burst")

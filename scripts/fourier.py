@@ -65,8 +65,13 @@ def chain(folder):
     print(f"conv_gain_db = {20 * math.log10(if_amplitude / node_amplitude):.4f}")
 
 
-if __name__ == "__main__":
+def run_post(measure, prefix):
+    """Run a bench post on the folder given, or on $SIGNOFF_DIR; any error exits non-zero."""
     try:
-        chain(os.environ["SIGNOFF_DIR"] if len(sys.argv) < 2 else sys.argv[1])
+        measure(os.environ["SIGNOFF_DIR"] if len(sys.argv) < 2 else sys.argv[1])
     except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"fourier: {error}")
+        sys.exit(f"{prefix}: {error}")
+
+
+if __name__ == "__main__":
+    run_post(chain, "fourier")
