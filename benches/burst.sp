@@ -4,13 +4,16 @@ Kapnor burst: scanner transmit pulse blanked, then released
 
 vvdd vdd 0 {vdd}
 
+* the trim search drives the coil through vemf in AC; it is 0 V in the transient
+vemf inn e0 dc 0 ac 1
+
 * coil emf: 54 mV transmit pulse from 0.2 to 1.7 us, then a 5 uV tracking tone
-bemf inn e1 v = ((time > 0.2u) && (time < 1.7u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
+bemf e0 e1 v = ((time > 0.2u) && (time < 1.7u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
 rcoil e1 c1 0.158
 lcoil c1 inp 32.5n
 
-* tx_blank high until 2 us, 5 ns edge
-vblank tx_blank 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+* tx_blank low for the trim search, high from 1 ns until 2 us, 5 ns edges
+vblank tx_blank 0 pwl(0 0 1n 0 6n {vdd} 2u {vdd} 2.005u 0)
 
 * LO off, trim pins at the code below
 rlop lop 0 50
