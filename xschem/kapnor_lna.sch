@@ -102,27 +102,69 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 580 0 0 {name=CC model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 1360 550 0 1 {name=l53 sig_type=std_logic lab=ib_cas}
 C {devices/lab_pin.sym} 1360 610 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {0.8 pF cascode gate AC ground} 1400 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPAP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 120 810 0 1 {name=l55 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 80 840 0 0 {name=l56 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l57 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 120 840 0 1 {name=l58 sig_type=std_logic lab=mp}
-T {pseudo-resistor TOhm, 0.03 nS at 123 MHz where 8 poly segments gave 1.7 uS} 140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 840 0 0 {name=MPBP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 540 810 0 1 {name=l59 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 500 840 0 0 {name=l60 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 540 870 0 1 {name=l61 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 540 840 0 1 {name=l62 sig_type=std_logic lab=mp}
-T {pseudo-resistor second half, symmetric swing} 560 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 840 0 0 {name=MPAN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 960 810 0 1 {name=l63 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 920 840 0 0 {name=l64 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 960 870 0 1 {name=l65 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 960 840 0 1 {name=l66 sig_type=std_logic lab=mn}
-T {pseudo-resistor TOhm, 0.03 nS at 123 MHz where 8 poly segments gave 1.7 uS} 980 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 840 0 0 {name=MPBN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 1380 810 0 1 {name=l67 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 1340 840 0 0 {name=l68 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1380 870 0 1 {name=l69 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1380 840 0 1 {name=l70 sig_type=std_logic lab=mn}
-T {pseudo-resistor second half, symmetric swing} 1400 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 840 0 0 {name=RGP1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 810 0 1 {name=l71 sig_type=std_logic lab=ib_lna}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l72 sig_type=std_logic lab=gbp1}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 840 0 0 {name=RGP2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 810 0 1 {name=l74 sig_type=std_logic lab=gbp1}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l75 sig_type=std_logic lab=gbp2}
+C {devices/lab_pin.sym} 220 840 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 380 840 0 0 {name=RGP3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 810 0 1 {name=l77 sig_type=std_logic lab=gbp2}
+C {devices/lab_pin.sym} 380 870 0 0 {name=l78 sig_type=std_logic lab=gbp3}
+C {devices/lab_pin.sym} 360 840 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 840 0 0 {name=RGP4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 810 0 1 {name=l80 sig_type=std_logic lab=gbp3}
+C {devices/lab_pin.sym} 520 870 0 0 {name=l81 sig_type=std_logic lab=gbp4}
+C {devices/lab_pin.sym} 500 840 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 840 0 0 {name=RGP5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 810 0 1 {name=l83 sig_type=std_logic lab=gbp4}
+C {devices/lab_pin.sym} 660 870 0 0 {name=l84 sig_type=std_logic lab=gbp5}
+C {devices/lab_pin.sym} 640 840 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 840 0 0 {name=RGP6 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 810 0 1 {name=l86 sig_type=std_logic lab=gbp5}
+C {devices/lab_pin.sym} 800 870 0 0 {name=l87 sig_type=std_logic lab=gbp6}
+C {devices/lab_pin.sym} 780 840 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 840 0 0 {name=RGP7 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 810 0 1 {name=l89 sig_type=std_logic lab=gbp6}
+C {devices/lab_pin.sym} 940 870 0 0 {name=l90 sig_type=std_logic lab=gbp7}
+C {devices/lab_pin.sym} 920 840 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 840 0 0 {name=RGP8 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 810 0 1 {name=l92 sig_type=std_logic lab=gbp7}
+C {devices/lab_pin.sym} 1080 870 0 0 {name=l93 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1060 840 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {gate bias line, 8 separate segments so the extraction keeps its spread loss} 100 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1100 0 0 {name=RGN1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1070 0 1 {name=l95 sig_type=std_logic lab=ib_lna}
+C {devices/lab_pin.sym} 100 1130 0 0 {name=l96 sig_type=std_logic lab=gbn1}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 1100 0 0 {name=RGN2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1070 0 1 {name=l98 sig_type=std_logic lab=gbn1}
+C {devices/lab_pin.sym} 240 1130 0 0 {name=l99 sig_type=std_logic lab=gbn2}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 380 1100 0 0 {name=RGN3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 1070 0 1 {name=l101 sig_type=std_logic lab=gbn2}
+C {devices/lab_pin.sym} 380 1130 0 0 {name=l102 sig_type=std_logic lab=gbn3}
+C {devices/lab_pin.sym} 360 1100 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1100 0 0 {name=RGN4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1070 0 1 {name=l104 sig_type=std_logic lab=gbn3}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l105 sig_type=std_logic lab=gbn4}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 1100 0 0 {name=RGN5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 1070 0 1 {name=l107 sig_type=std_logic lab=gbn4}
+C {devices/lab_pin.sym} 660 1130 0 0 {name=l108 sig_type=std_logic lab=gbn5}
+C {devices/lab_pin.sym} 640 1100 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1100 0 0 {name=RGN6 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1070 0 1 {name=l110 sig_type=std_logic lab=gbn5}
+C {devices/lab_pin.sym} 800 1130 0 0 {name=l111 sig_type=std_logic lab=gbn6}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 1100 0 0 {name=RGN7 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 1070 0 1 {name=l113 sig_type=std_logic lab=gbn6}
+C {devices/lab_pin.sym} 940 1130 0 0 {name=l114 sig_type=std_logic lab=gbn7}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1100 0 0 {name=RGN8 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1070 0 1 {name=l116 sig_type=std_logic lab=gbn7}
+C {devices/lab_pin.sym} 1080 1130 0 0 {name=l117 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1060 1100 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {gate bias line, 8 separate segments so the extraction keeps its spread loss} 100 1150 0 0 0.2 0.2 {}
