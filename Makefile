@@ -34,9 +34,9 @@ test: netlist
 signoff: netlist
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
-# blanked transmit burst (design review R7), too long for CI
+# blanked transmit burst at typical (design review R7); CI runs it at every corner
 burst: netlist
-	signoff sim benches/long.toml burst --corner tt
+	signoff sim signoff/kapnor.toml burst --corner tt
 
 clean:
 	rm -rf build

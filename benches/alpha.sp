@@ -10,12 +10,6 @@ ac lin 1 123e6 123e6
 let alpha = mag(v(inp, inn))
 echo "alpha = $&alpha"
 
-* coil removed: 1 A into the node, admittance read as 1/Re(Y)
-alter rcoil 1e12
-alter vemf acmag = 0
-alter iinj acmag = 1
-ac lin 1 123e6 123e6
-let rx_kohm = 1 / real(1 / v(inp, inn)) / 1000
-echo "rx_kohm = $&rx_kohm"
+.include benches/lib/node_admittance.inc
 .endc
 .end

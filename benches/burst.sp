@@ -7,13 +7,13 @@ vvdd vdd 0 {vdd}
 * the trim search drives the coil through vemf in AC; it is 0 V in the transient
 vemf inn e0 dc 0 ac 1
 
-* coil emf: 54 mV transmit pulse from 0.2 to 1.7 us, then a 5 uV tracking tone
-bemf e0 e1 v = ((time > 0.2u) && (time < 1.7u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
+* coil emf: 54 mV transmit pulse from 0.2 to 1.2 us, then a 5 uV tracking tone
+bemf e0 e1 v = ((time > 0.2u) && (time < 1.2u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
 rcoil e1 c1 0.158
 lcoil c1 inp 32.5n
 
-* tx_blank low for the trim search, high from 1 ns until 2 us, 5 ns edges
-vblank tx_blank 0 pwl(0 0 1n 0 6n {vdd} 2u {vdd} 2.005u 0)
+* tx_blank low for the trim search, high from 1 ns until 1.5 us, 5 ns edges
+vblank tx_blank 0 pwl(0 0 1n 0 6n {vdd} 1.5u {vdd} 1.505u 0)
 
 * LO off, trim pins at the code below
 rlop lop 0 50
@@ -34,7 +34,7 @@ xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank v
 set num_threads=1
 .include benches/lib/trim_search.inc
 echo "code = $&code"
-tran 0.1n 6u 0 0.1n
+tran 0.1n 7u 0 0.1n
 let vnode = v(inp) - v(inn)
 let vcore = v(xrx.rfp) - v(xrx.rfn)
 wrdata burst.txt vnode vcore

@@ -9,7 +9,7 @@ from fourier import read_wrdata, run_post, tone_amplitude
 
 FREQ = 123e6
 WINDOW = 10 / FREQ
-RELEASE = 2.0e-6
+RELEASE = 1.5e-6
 
 
 def recovery(time, node, output, release=RELEASE, tolerance_db=1.0):
@@ -31,10 +31,18 @@ def recovery(time, node, output, release=RELEASE, tolerance_db=1.0):
     return settled - release, gains[-1]
 
 
+def blanked_peak(time, node, release=RELEASE):
+    """Largest node magnitude while tx_blank is high, up to the release."""
+    blanked = time < release
+    if not np.any(blanked) or time[0] > 0.1 * release:
+        raise ValueError("the record does not cover the blanked interval")
+    return float(np.max(np.abs(node[blanked])))
+
+
 def main(folder):
     time, (node, output) = read_wrdata(os.path.join(folder, "burst.txt"), 2)
     recovery_s, gain_db = recovery(time, node, output)
-    print(f"node_peak_mv = {np.max(np.abs(node)) * 1e3:.4g}")
+    print(f"node_peak_mv = {blanked_peak(time, node) * 1e3:.4g}")
     print(f"recovery_us = {recovery_s * 1e6:.4g}")
     print(f"core_gain_after_db = {gain_db:.4g}")
 

@@ -1,0 +1,87 @@
+Kapnor headroom: saturation margin of the signal path and the IF common mode at the operating point
+.include benches/lib/receiver.inc
+
+.control
+set num_threads=1
+op
+
+* Vds - Vdsat of every device in the signal path, magnitudes for the PMOS
+let margin_mv = 1e6
+let room = (abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm1p: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm1n: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xlna.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm2p: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xlna.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm2n: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xlna.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm3p: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xlna.xm3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm3n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm3n: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xgain.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xgain.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xgain.xm1p: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xgain.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xgain.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xgain.xm1n: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xcore.xgain.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.xgain.xmt.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xcore.xgain.xmt: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xmix.xmrp: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmrn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xmix.xmrn: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq1: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq2: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq3: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq4: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmlp: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmln: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xlpf.xmfp: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xlpf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xlpf.xmfn: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xlpf.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.xmsp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xlpf.xmsp: $&room mV"
+let margin_mv = min(margin_mv, room)
+let room = (abs(@m.xrx.xlpf.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.xmsn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xlpf.xmsn: $&room mV"
+let margin_mv = min(margin_mv, room)
+echo "margin_mv = $&margin_mv"
+
+* IF common mode inside 0.4 V to VDD - 0.4 V
+let if_cm_v = (v(ifp) + v(ifn)) / 2
+let if_cm_room_v = min(if_cm_v - 0.4, v(vdd) - 0.4 - if_cm_v)
+echo "if_cm_v = $&if_cm_v"
+echo "if_cm_room_v = $&if_cm_room_v"
+
+* LNA gates against their replica level (design review R10)
+let gate_v = v(inp)
+let gate_error_mv = (v(inp) - v(xrx.ib_lna)) * 1000
+echo "lna_gate_v = $&gate_v"
+echo "lna_gate_error_mv = $&gate_error_mv"
+.endc
+.end

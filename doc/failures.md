@@ -1,6 +1,6 @@
 # Design failures
 
-Met while designing the LNA and gain stage, on the schematic at tt unless stated.
+Met while designing the receiver, on the schematic at tt unless stated.
 
 | symptom | cause | fix |
 |---|---|---|
@@ -20,6 +20,8 @@ Met while designing the LNA and gain stage, on the schematic at tt unless stated
 | A regular-Vt blanking switch needed about 100 mm for 1 ohm at ss, -40 C | 0.8 V of gate drive against a slow cold threshold | lvt switch, 5 mm (1.7 ohm at ss_hot, 2.6 ohm at ss_cold) |
 | Trim steps came out at 0.72 of nominal | the off switch's capacitance stays in series with 2C | MIMs and switches scaled together for 0.129 pF x 2^k |
 | Coil noise read 0 K with dtemp = 26.85 - temper | ngspice gives no noise temperature from that expression | dtemp set by alter in the control block from @rcoil[temp] |
-| Whole receiver: LNA gates at 1.5 mV, core off, conversion gain -29.5 dB at tt | the back-to-back PMOS pseudo-resistors that bias the gates cannot hold the node against the leakage of the devices on it | open |
+| Whole receiver: LNA gates at 1.5 mV, core off, conversion gain -29.5 dB at tt | the back-to-back PMOS pseudo-resistors that bias the gates pass at most an off current, far less than the leakage of the junctions on the node | gates fed again through an 8-segment res_high_po line a side (8 x L 60 um of the 0.35 um device, about 0.44 Mohm); the gates sit within 1.05 mV of the replica at every corner and the conversion gain is 48.9 dB at tt. The line's loss (about 1.7 uS differential) is accepted as the price of a held node |
+| Trim code found at one end of the rail and held while the rail moves to the other end: alpha 101 at ss_hot, 102 at ss_cold, 135 at tt (alpha_sag bench) | the off bits' mid-points sit one PMOS threshold below VDD, so the off switches' junction capacitance follows the rail | PENDING_TRIM |
+| Planted tail fault typed 4.2 um wide: every run failed with 'could not find a valid modelname' instead of failing the row | 0.42 um fingers at L 0.5 um fall outside the kit's nfet_01v8 bins | the fault types the tail 5 um long instead (core gain 27.0 dB at tt against 32) |
 
-Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole); the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found), and the core gain spreads about 6 dB between ss at -40 C and 85 C with ideal bias currents, against the 3 dB window; both wait for the real constant-gm bias.
+Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
