@@ -2,7 +2,7 @@ Design review
 =============
 
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
-whole receiver first ran at typical (R10 to R19). A second reading of the plan added three cases (C1 to C3).
+whole receiver first ran at typical (R10 to R19). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are on the schematic, from ``signoff run signoff/kapnor.toml`` at the four corners
 of the locked limits (tt; ss_cold; ss_hot; ff_hot), unless the row names another run. Nothing is drawn
@@ -21,12 +21,12 @@ yet, so no figure here comes from an extracted layout.
      - the range bit's switch loads the node with omega^2 tau C; 0.85 ps with 12.7 pF on gives 155 kohm
      - high
      - 7-bit bank; every switch R_on C about 0.45 ps at ss_hot; off junctions counted in the steps
-     - trim: tau_ps 0.55 (ss_cold), bank_kohm 259.5 worst (ff_hot)
+     - trim: tau_ps 0.54 (ss_cold), bank_kohm 291.2 worst (ff_hot)
    * - R2
      - PMOS loads take 1.3 to 1.45 V of Vsg at ss, -40 C and leave the input device nothing
      - high
      - lvt PMOS loads carrying half the current, poly bleed resistors, Rcf to the load gates
-     - headroom: margin_mv ROW_HEADROOM; 10 mismatch samples at tt
+     - headroom: margin_mv 96.0 mV worst (ss_hot, gain-stage tail), 119.9 mV worst of 10 mismatch samples at tt; 10 mismatch samples at tt
    * - R3
      - the LNA's CM loop has about 50 degrees with its gate pole under crossover
      - medium
@@ -36,8 +36,8 @@ yet, so no figure here comes from an extracted layout.
      - the mixer folds the image band's noise; the LNA budget sat on its 3 nV/rtHz limit hot
      - medium
      - 400 um lvt input pair, 13.6 mS a side at tt
-     - lna_noise: 2.58 nV/rtHz worst (ff_hot); nf: nf_db 0.79 worst (ss_hot); nf_if_db, an estimate from
-       .noise with both sidebands, 1.27 dB at ss_hot
+     - lna_noise: 2.58 nV/rtHz worst (ff_hot); nf: nf_db 0.78 worst (ss_hot); nf_if_db, an estimate from
+       .noise with both sidebands, 1.28 dB at ss_hot
    * - R5
      - Rx derived from alpha turns half an LSB of detuning into a tenfold error
      - medium
@@ -49,41 +49,42 @@ yet, so no figure here comes from an extracted layout.
      - high
      - 5 mohm tank loop as kit metal resistors (a wire estimate); every poly line at the node as 8 separate
        segments
-     - alpha: rx_kohm ROW_RX
+     - alpha: rx_kohm 40.55 kohm worst (ss_hot), 55.6 kohm at ss_cold
    * - R7
      - a transmit pulse (54 mV emf) would ring the node to about 8 V
      - high
      - lvt blanking switch across inp-inn with MOS-diode clamps; the node keeps its DC level
-     - burst: node_peak_mv ROW_PEAK
+     - burst: node_peak_mv 112.1 mV worst (ss_cold) against the project's 200 mV, 1.2 mV at tt
    * - R8
      - wake-up after the rail returns is slow and untested
      - medium
-     - none yet
+     - none yet; with the off level of R12 a scratch run at tt put bit 6's off mid-points about 1.35 ms from
+       their level after power-up, so a pre-charge is needed
      - pending (bench_wake_sag): the wake and sag benches are not written
    * - R9
      - the IF common mode has no room at ss, 1.4 V
      - high
      - AC-coupled lvt followers with body tied to source
-     - headroom: if_cm_room_v ROW_IFCM
+     - headroom: if_cm_room_v 0.195 V worst (ss_hot)
    * - R10
      - back-to-back PMOS pseudo-resistors leave the LNA gates at 1.5 mV; the core is off
      - high
      - 8-segment res_high_po line a side (8 x L 60 um, 0.35 um wide) from the replica to each gate
-     - chain: function_tt ROW_FUNCTION; headroom prints lna_gate_error_mv, ROW_GATE
+     - chain: function_tt 48.9 dB at tt; conv_gain_corners 47.3 dB worst (ss_hot); headroom prints lna_gate_error_mv, gates within 1.05 mV of the replica (ss_hot)
    * - R11
      - node loss at ss_hot sits on its 40 kohm limit
      - high
      - not yet: the strap loop is still the first circuit's
-     - alpha: rx_kohm ROW_RX; the 50 kohm aim at every corner and the per-block shares are still open
+     - alpha: rx_kohm 40.55 kohm worst (ss_hot), 55.6 kohm at ss_cold; the 50 kohm aim at every corner and the per-block shares are still open
    * - R12
      - a held trim code detunes the tank as the rail sags: alpha 107 at ss
      - high
-     - ROW_R12_FIX
-     - alpha_sag (project row, at least 140): ROW_SAG
+     - the off level is made in the bank from a bias current through two diodes in weak inversion (0.75 to 1.19 V over corners, 7 to 11 mV of rail dependence)
+     - alpha_sag (project row, at least 140): 142.5 worst (ss_hot), from 101.3 before the fix
    * - R13
      - the blanking switch is weak at ss_cold (15.5 ohm)
      - medium
-     - none needed for the row: the node keeps its DC level and peaks at 112.5 mV, under the project's 200 mV
+     - none needed for the row: the node keeps its DC level and peaks at 112.1 mV, under the project's 200 mV
      - burst: node_peak_mv, blank_recovery at every corner
    * - R14
      - a core drawn as two cells misses their coupling (1 fF costs 19 uS)
@@ -94,7 +95,7 @@ yet, so no figure here comes from an extracted layout.
      - pulling the node to vss while blanking takes 75 to 170 us to recover
      - medium
      - the node is never pulled to vss
-     - burst: recovery_us ROW_RECOVERY
+     - burst: recovery_us 0.16 us worst against the project's 5 us
    * - R16
      - the kit's MIM model has no plate resistance
      - medium
@@ -108,7 +109,7 @@ yet, so no figure here comes from an extracted layout.
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
      - medium
-     - ROW_R18_FIX
+     - each off mid-point is held by a short PMOS in weak inversion from that level, gate set by a replica: it sources about 1.7 times the worst leakage and sinks whatever lifts a mid-point
      - alpha_sag; alpha after the burst's release is not printed yet
    * - R19
      - a bias line drawn as one serpentine hides its loss
@@ -124,10 +125,10 @@ yet, so no figure here comes from an extracted layout.
      - a held code detunes the tank as the rail sags, while every bench trims again
      - high
      - the same as R12
-     - alpha_sag: ROW_SAG
+     - alpha_sag: 142.5 worst (ss_hot), from 101.3 before the fix
    * - C3
      - the blanking switch barely turns on at ss, -40 C and 1.4 V, so the node rings up to the clamps
      - medium
-     - partly wrong: the lvt switch does conduct (15.5 ohm), and the node peaks at 112.5 mV, not 0.7 V;
+     - partly wrong: the lvt switch conducts (the review of the first circuit read 15.5 ohm), and the burst bench shows the node peaking at 112.1 mV, not 0.7 V;
        the suggested pull to vss is not taken (see R15)
      - burst: blank_peak and blank_recovery, project rows at every corner

@@ -1,9 +1,10 @@
 * Kapnor receive front end, top level
 .subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd vss
 
-* resonant node: fixed capacitor, trim bank, transmit blanking
+* resonant node: fixed capacitor, trim bank, transmit blanking; the bank's off
+* level is made inside it from ib_trim, so it does not follow the rail (R12)
 xtank inp inn vss kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vdd vss kapnor_trim
 xblank inp inn tx_blank vdd vss kapnor_blank
 
 * LNA and gain stage
@@ -26,5 +27,6 @@ cwb3 ib_gain vss 30f
 cwb4 ib_mix vss 30f
 cwb5 ib_cmfb vss 30f
 cwb6 ib_lpf vss 30f
-xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf vdd vss kapnor_bias
+cwb7 ib_trim vss 30f
+xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf ib_trim vdd vss kapnor_bias
 .ends kapnor_rx

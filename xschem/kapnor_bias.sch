@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, six 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
+T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, seven 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p0 lab=ib_lna}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=ib_cas}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=ib_gain}
 C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=ib_mix}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=ib_cmfb}
 C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=ib_lpf}
-C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -60 0 0 {name=p8 lab=ib_trim}
+C {devices/iopin.sym} -400 -20 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 20 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=MN1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l0 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l1 sig_type=std_logic lab=vn}
@@ -120,3 +121,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 710 0 0 {name=CW6 model=cap_mim_m3_1 W=3 L
 C {devices/lab_pin.sym} 520 680 0 1 {name=l65 sig_type=std_logic lab=ib_lpf}
 C {devices/lab_pin.sym} 520 740 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {wire estimate} 480 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 710 0 0 {name=MO7 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 960 680 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 710 0 0 {name=l68 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 960 740 0 1 {name=l69 sig_type=std_logic lab=ib_trim}
+C {devices/lab_pin.sym} 960 710 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {10 uA out to the trim bank's off-level stack, which sits at up to vdd - 0.21 V (ss, 1.4 V, -40 C)} 900 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 710 0 0 {name=CW7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 680 0 1 {name=l71 sig_type=std_logic lab=ib_trim}
+C {devices/lab_pin.sym} 1360 740 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {wire estimate} 1320 760 0 0 0.2 0.2 {}

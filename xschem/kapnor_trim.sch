@@ -13,10 +13,14 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=trim3}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=trim4}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=trim5}
 C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=trim6}
-C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vss}
+C {devices/iopin.sym} -400 -130 0 0 {name=p12 lab=voff}
+C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=vdd}
+T {off level: 10 uA in from kapnor_bias (ib_trim), held by the stack below} -370 -135 0 0 0.2 0.2 {}
+T {nothing in the bank draws from vdd any more; pin kept for the wiring above} -370 -105 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -70 0 0 {name=p11 lab=vss}
 T {7-bit binary trim bank, one column per bit, bit k is 2^k unit bits} -400 -520 0 0 0.3 0.3 {}
-T {pull-ups are diode PMOS pseudo-resistors, a poly line would lose 0.5 uS a bit} -400 -480 0 0 0.25 0.25 {}
+T {off bits: mid-points held by PMOS elements (0.42/1, 2^k+1 units) to voff, gate vgp from a replica (R12, R18)} -400 -480 0 0 0.25 0.25 {}
+T {an element sources up to its replica current and sinks without limit, so no disturbance leaves a mid-point high} -400 -455 0 0 0.25 0.25 {}
 T {bit 0: 1 unit(s)} 160 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -390 0 0 {name=C0P model=cap_mim_m3_1 W=14.86 L=14.86 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -420 0 0 {name=l1 sig_type=std_logic lab=inp}
@@ -102,49 +106,11 @@ C {devices/lab_pin.sym} 180 220 0 0 {name=l18 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 250 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=M0UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=M0UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l21 sig_type=std_logic lab=a0}
-C {devices/lab_pin.sym} 180 340 0 0 {name=l22 sig_type=std_logic lab=a0}
-C {devices/lab_pin.sym} 220 310 0 0 {name=l23 sig_type=std_logic lab=trim0_b}
-C {devices/lab_pin.sym} 220 340 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 250 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 460 0 0 {name=M0UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 490 0 0 {name=l25 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 180 460 0 0 {name=l26 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l27 sig_type=std_logic lab=trim0_b}
-C {devices/lab_pin.sym} 220 460 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 250 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 580 0 0 {name=M0IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -154,30 +120,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 610 0 0 {name=l29 sig_type=std_logic lab=trim0_b}
-C {devices/lab_pin.sym} 180 580 0 0 {name=l30 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 220 550 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 580 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 250 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M0IN
-L=0.15
+C {devices/lab_pin.sym} 220 310 0 0 {name=l1001 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 180 340 0 0 {name=l1002 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l1003 sig_type=std_logic lab=a0}
+C {devices/lab_pin.sym} 220 340 0 0 {name=l1004 sig_type=std_logic lab=voff}
+T {off level a: 2^0+1 = 2 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 250 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 460 0 0 {name=M0UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 670 0 0 {name=l33 sig_type=std_logic lab=trim0_b}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l34 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 220 730 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 700 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {complement, min size} 250 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l1005 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 180 460 0 0 {name=l1006 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 220 490 0 0 {name=l1007 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 220 460 0 0 {name=l1008 sig_type=std_logic lab=voff}
+T {off level b: 2^0+1 = 2 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 250 450 0 0 0.2 0.2 {}
 T {bit 1: 2 unit(s)} 860 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -390 0 0 {name=C1P model=cap_mim_m3_1 W=14.86 L=14.86 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -420 0 0 {name=l37 sig_type=std_logic lab=inp}
@@ -263,49 +229,11 @@ C {devices/lab_pin.sym} 880 220 0 0 {name=l54 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 950 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M1UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=M1UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l57 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 880 340 0 0 {name=l58 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 920 310 0 0 {name=l59 sig_type=std_logic lab=trim1_b}
-C {devices/lab_pin.sym} 920 340 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 950 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 460 0 0 {name=M1UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 490 0 0 {name=l61 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 880 460 0 0 {name=l62 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l63 sig_type=std_logic lab=trim1_b}
-C {devices/lab_pin.sym} 920 460 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 950 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 580 0 0 {name=M1IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -315,30 +243,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 610 0 0 {name=l65 sig_type=std_logic lab=trim1_b}
-C {devices/lab_pin.sym} 880 580 0 0 {name=l66 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 920 550 0 0 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 580 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 950 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M1IN
-L=0.15
+C {devices/lab_pin.sym} 920 310 0 0 {name=l1009 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 880 340 0 0 {name=l1010 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l1011 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 920 340 0 0 {name=l1012 sig_type=std_logic lab=voff}
+T {off level a: 2^1+1 = 3 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 950 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 460 0 0 {name=M1UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 670 0 0 {name=l69 sig_type=std_logic lab=trim1_b}
-C {devices/lab_pin.sym} 880 700 0 0 {name=l70 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 920 730 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 700 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {complement, min size} 950 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l1013 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 880 460 0 0 {name=l1014 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l1015 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 920 460 0 0 {name=l1016 sig_type=std_logic lab=voff}
+T {off level b: 2^1+1 = 3 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 950 450 0 0 0.2 0.2 {}
 T {bit 2: 4 unit(s)} 1560 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -390 0 0 {name=C2P model=cap_mim_m3_1 W=14.86 L=14.86 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -420 0 0 {name=l73 sig_type=std_logic lab=inp}
@@ -424,49 +352,11 @@ C {devices/lab_pin.sym} 1580 220 0 0 {name=l90 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1620 250 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 220 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 1650 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 340 0 0 {name=M2UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=M2UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l93 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1580 340 0 0 {name=l94 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1620 310 0 0 {name=l95 sig_type=std_logic lab=trim2_b}
-C {devices/lab_pin.sym} 1620 340 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 1650 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 460 0 0 {name=M2UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 490 0 0 {name=l97 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 1580 460 0 0 {name=l98 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l99 sig_type=std_logic lab=trim2_b}
-C {devices/lab_pin.sym} 1620 460 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 1650 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 580 0 0 {name=M2IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -476,30 +366,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 610 0 0 {name=l101 sig_type=std_logic lab=trim2_b}
-C {devices/lab_pin.sym} 1580 580 0 0 {name=l102 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 1620 550 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 580 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 1650 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M2IN
-L=0.15
+C {devices/lab_pin.sym} 1620 310 0 0 {name=l1017 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 1580 340 0 0 {name=l1018 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l1019 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 1620 340 0 0 {name=l1020 sig_type=std_logic lab=voff}
+T {off level a: 2^2+1 = 5 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 1650 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M2UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 670 0 0 {name=l105 sig_type=std_logic lab=trim2_b}
-C {devices/lab_pin.sym} 1580 700 0 0 {name=l106 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 1620 730 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 700 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {complement, min size} 1650 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l1021 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 1580 460 0 0 {name=l1022 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 1620 490 0 0 {name=l1023 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 1620 460 0 0 {name=l1024 sig_type=std_logic lab=voff}
+T {off level b: 2^2+1 = 5 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 1650 450 0 0 0.2 0.2 {}
 T {bit 3: 8 unit(s)} 2260 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -390 0 0 {name=C3P model=cap_mim_m3_1 W=14.86 L=14.86 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -420 0 0 {name=l109 sig_type=std_logic lab=inp}
@@ -585,49 +475,11 @@ C {devices/lab_pin.sym} 2280 220 0 0 {name=l126 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 2320 250 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 220 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 2350 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 340 0 0 {name=M3UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=M3UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 370 0 0 {name=l129 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 2280 340 0 0 {name=l130 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 2320 310 0 0 {name=l131 sig_type=std_logic lab=trim3_b}
-C {devices/lab_pin.sym} 2320 340 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 2350 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 460 0 0 {name=M3UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 490 0 0 {name=l133 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 2280 460 0 0 {name=l134 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l135 sig_type=std_logic lab=trim3_b}
-C {devices/lab_pin.sym} 2320 460 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 2350 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 580 0 0 {name=M3IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -637,30 +489,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 610 0 0 {name=l137 sig_type=std_logic lab=trim3_b}
-C {devices/lab_pin.sym} 2280 580 0 0 {name=l138 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 2320 550 0 0 {name=l139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2320 580 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 2350 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=M3IN
-L=0.15
+C {devices/lab_pin.sym} 2320 310 0 0 {name=l1025 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 2280 340 0 0 {name=l1026 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2320 370 0 0 {name=l1027 sig_type=std_logic lab=a3}
+C {devices/lab_pin.sym} 2320 340 0 0 {name=l1028 sig_type=std_logic lab=voff}
+T {off level a: 2^3+1 = 9 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 2350 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 460 0 0 {name=M3UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 670 0 0 {name=l141 sig_type=std_logic lab=trim3_b}
-C {devices/lab_pin.sym} 2280 700 0 0 {name=l142 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 2320 730 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 700 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {complement, min size} 2350 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l1029 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 2280 460 0 0 {name=l1030 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2320 490 0 0 {name=l1031 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 2320 460 0 0 {name=l1032 sig_type=std_logic lab=voff}
+T {off level b: 2^3+1 = 9 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 2350 450 0 0 0.2 0.2 {}
 T {bit 4: 16 unit(s)} 2960 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -390 0 0 {name=C4P model=cap_mim_m3_1 W=14.86 L=14.86 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -420 0 0 {name=l145 sig_type=std_logic lab=inp}
@@ -746,49 +598,11 @@ C {devices/lab_pin.sym} 2980 220 0 0 {name=l162 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 3020 250 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 220 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 3050 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 340 0 0 {name=M4UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 3000 340 0 0 {name=M4UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3020 370 0 0 {name=l165 sig_type=std_logic lab=a4}
-C {devices/lab_pin.sym} 2980 340 0 0 {name=l166 sig_type=std_logic lab=a4}
-C {devices/lab_pin.sym} 3020 310 0 0 {name=l167 sig_type=std_logic lab=trim4_b}
-C {devices/lab_pin.sym} 3020 340 0 0 {name=l168 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 3050 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 460 0 0 {name=M4UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3020 490 0 0 {name=l169 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 2980 460 0 0 {name=l170 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 3020 430 0 0 {name=l171 sig_type=std_logic lab=trim4_b}
-C {devices/lab_pin.sym} 3020 460 0 0 {name=l172 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 3050 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 580 0 0 {name=M4IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=17
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -798,30 +612,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 610 0 0 {name=l173 sig_type=std_logic lab=trim4_b}
-C {devices/lab_pin.sym} 2980 580 0 0 {name=l174 sig_type=std_logic lab=trim4}
-C {devices/lab_pin.sym} 3020 550 0 0 {name=l175 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 580 0 0 {name=l176 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 3050 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 700 0 0 {name=M4IN
-L=0.15
+C {devices/lab_pin.sym} 3020 310 0 0 {name=l1033 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 2980 340 0 0 {name=l1034 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3020 370 0 0 {name=l1035 sig_type=std_logic lab=a4}
+C {devices/lab_pin.sym} 3020 340 0 0 {name=l1036 sig_type=std_logic lab=voff}
+T {off level a: 2^4+1 = 17 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 3050 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 460 0 0 {name=M4UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=17
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 670 0 0 {name=l177 sig_type=std_logic lab=trim4_b}
-C {devices/lab_pin.sym} 2980 700 0 0 {name=l178 sig_type=std_logic lab=trim4}
-C {devices/lab_pin.sym} 3020 730 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3020 700 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {complement, min size} 3050 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 430 0 0 {name=l1037 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 2980 460 0 0 {name=l1038 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3020 490 0 0 {name=l1039 sig_type=std_logic lab=b4}
+C {devices/lab_pin.sym} 3020 460 0 0 {name=l1040 sig_type=std_logic lab=voff}
+T {off level b: 2^4+1 = 17 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 3050 450 0 0 0.2 0.2 {}
 T {bit 5: 32 unit(s)} 3660 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -390 0 0 {name=C5P model=cap_mim_m3_1 W=14.86 L=14.86 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 -420 0 0 {name=l181 sig_type=std_logic lab=inp}
@@ -907,49 +721,11 @@ C {devices/lab_pin.sym} 3680 220 0 0 {name=l198 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 3720 250 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3720 220 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 3750 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 340 0 0 {name=M5UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 3700 340 0 0 {name=M5UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3720 370 0 0 {name=l201 sig_type=std_logic lab=a5}
-C {devices/lab_pin.sym} 3680 340 0 0 {name=l202 sig_type=std_logic lab=a5}
-C {devices/lab_pin.sym} 3720 310 0 0 {name=l203 sig_type=std_logic lab=trim5_b}
-C {devices/lab_pin.sym} 3720 340 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 3750 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 460 0 0 {name=M5UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3720 490 0 0 {name=l205 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 3680 460 0 0 {name=l206 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 3720 430 0 0 {name=l207 sig_type=std_logic lab=trim5_b}
-C {devices/lab_pin.sym} 3720 460 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 3750 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 580 0 0 {name=M5IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -959,30 +735,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 610 0 0 {name=l209 sig_type=std_logic lab=trim5_b}
-C {devices/lab_pin.sym} 3680 580 0 0 {name=l210 sig_type=std_logic lab=trim5}
-C {devices/lab_pin.sym} 3720 550 0 0 {name=l211 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3720 580 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 3750 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 700 0 0 {name=M5IN
-L=0.15
+C {devices/lab_pin.sym} 3720 310 0 0 {name=l1041 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 3680 340 0 0 {name=l1042 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3720 370 0 0 {name=l1043 sig_type=std_logic lab=a5}
+C {devices/lab_pin.sym} 3720 340 0 0 {name=l1044 sig_type=std_logic lab=voff}
+T {off level a: 2^5+1 = 33 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 3750 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 460 0 0 {name=M5UB
+L=1
 W=0.42
 nf=1
-mult=1
+mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 670 0 0 {name=l213 sig_type=std_logic lab=trim5_b}
-C {devices/lab_pin.sym} 3680 700 0 0 {name=l214 sig_type=std_logic lab=trim5}
-C {devices/lab_pin.sym} 3720 730 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3720 700 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {complement, min size} 3750 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3720 430 0 0 {name=l1045 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 3680 460 0 0 {name=l1046 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 3720 490 0 0 {name=l1047 sig_type=std_logic lab=b5}
+C {devices/lab_pin.sym} 3720 460 0 0 {name=l1048 sig_type=std_logic lab=voff}
+T {off level b: 2^5+1 = 33 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 3750 450 0 0 0.2 0.2 {}
 T {bit 6: 64 unit(s)} 4360 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -390 0 0 {name=C6P model=cap_mim_m3_1 W=14.86 L=14.86 MF=64 spiceprefix=X}
 C {devices/lab_pin.sym} 4400 -420 0 0 {name=l217 sig_type=std_logic lab=inp}
@@ -1068,49 +844,11 @@ C {devices/lab_pin.sym} 4380 220 0 0 {name=l234 sig_type=std_logic lab=trim6}
 C {devices/lab_pin.sym} 4420 250 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 220 0 0 {name=l236 sig_type=std_logic lab=vss}
 T {pull-down b, only sets DC when on} 4450 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 340 0 0 {name=M6UA
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 4400 340 0 0 {name=M6UA
+L=1
 W=0.42
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4420 370 0 0 {name=l237 sig_type=std_logic lab=a6}
-C {devices/lab_pin.sym} 4380 340 0 0 {name=l238 sig_type=std_logic lab=a6}
-C {devices/lab_pin.sym} 4420 310 0 0 {name=l239 sig_type=std_logic lab=trim6_b}
-C {devices/lab_pin.sym} 4420 340 0 0 {name=l240 sig_type=std_logic lab=vdd}
-T {diode pull-up a, fF and sub-nS when settled} 4450 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 460 0 0 {name=M6UB
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4420 490 0 0 {name=l241 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 4380 460 0 0 {name=l242 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 4420 430 0 0 {name=l243 sig_type=std_logic lab=trim6_b}
-C {devices/lab_pin.sym} 4420 460 0 0 {name=l244 sig_type=std_logic lab=vdd}
-T {diode pull-up b, fF and sub-nS when settled} 4450 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 580 0 0 {name=M6IP
-L=0.15
-W=0.84
-nf=1
-mult=1
+mult=65
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1120,15 +858,36 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4420 610 0 0 {name=l245 sig_type=std_logic lab=trim6_b}
-C {devices/lab_pin.sym} 4380 580 0 0 {name=l246 sig_type=std_logic lab=trim6}
-C {devices/lab_pin.sym} 4420 550 0 0 {name=l247 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4420 580 0 0 {name=l248 sig_type=std_logic lab=vdd}
-T {complement, min size, drives only pull-ups} 4450 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 700 0 0 {name=M6IN
-L=0.15
+C {devices/lab_pin.sym} 4420 310 0 0 {name=l1049 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 4380 340 0 0 {name=l1050 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 4420 370 0 0 {name=l1051 sig_type=std_logic lab=a6}
+C {devices/lab_pin.sym} 4420 340 0 0 {name=l1052 sig_type=std_logic lab=voff}
+T {off level a: 2^6+1 = 65 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 4450 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 460 0 0 {name=M6UB
+L=1
 W=0.42
 nf=1
+mult=65
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 430 0 0 {name=l1053 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 4380 460 0 0 {name=l1054 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 4420 490 0 0 {name=l1055 sig_type=std_logic lab=b6}
+C {devices/lab_pin.sym} 4420 460 0 0 {name=l1056 sig_type=std_logic lab=voff}
+T {off level b: 2^6+1 = 65 units 0.42/1, about 1.7x the mid-point leakage at 85 C; L 1 stays lumped} 4450 450 0 0 0.2 0.2 {}
+T {off level: bias current into a PMOS and an NMOS diode; replica sets the elements' gates} 160 860 0 0 0.3 0.3 {}
+T {0.75 V (ff_hot) to 1.19 V (ss_cold), 0.23 V or more above the node's DC; moves 7 to 11 mV from 1.4 to 1.8 V} 160 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MPT
+L=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1136,11 +895,76 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4420 670 0 0 {name=l249 sig_type=std_logic lab=trim6_b}
-C {devices/lab_pin.sym} 4380 700 0 0 {name=l250 sig_type=std_logic lab=trim6}
-C {devices/lab_pin.sym} 4420 730 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4420 700 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {complement, min size} 4450 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l1057 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l1058 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l1059 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l1060 sig_type=std_logic lab=voff}
+T {upper diode 40/1, weak inversion: the level takes only the log of the bias current} 250 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MNT
+L=2
+W=1
+nf=1
+mult=160
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l1061 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l1062 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l1063 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l1064 sig_type=std_logic lab=vss}
+T {lower diode, 160 units 1/2, weak inversion; the replica sink is 2 of its units} 950 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MNR
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l1065 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l1066 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l1067 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l1068 sig_type=std_logic lab=vss}
+T {replica sink, 2 units: 1/80 of the bias current, 113 nA at ss_hot} 1650 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1000 0 0 {name=MR
+L=1
+W=0.42
+nf=1
+mult=250
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 970 0 0 {name=l1069 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 2280 1000 0 0 {name=l1070 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2320 1030 0 0 {name=l1071 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2320 1000 0 0 {name=l1072 sig_type=std_logic lab=voff}
+T {replica, 250 element units: 0.45 nA a unit at ss_hot} 2350 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1250 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1220 0 0 {name=l1073 sig_type=std_logic lab=voff}
+C {devices/lab_pin.sym} 200 1280 0 0 {name=l1074 sig_type=std_logic lab=vss}
+T {1.8 pF: voff quiet at 123 MHz against the elements' coupling} 250 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1250 0 0 {name=CG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l1075 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 900 1280 0 0 {name=l1076 sig_type=std_logic lab=voff}
+T {0.8 pF: gates ride with voff, so a step on voff leaves Vsg alone} 950 1240 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -10 60 230 {}
+B 4 -60 -10 60 250 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=inp dir=inout}
 L 4 -80 10 -60 10 {}
 T {inp} -55 4 0 0 0.15 0.15 {}
@@ -32,11 +32,14 @@ T {trim5} -55 144 0 0 0.15 0.15 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=trim6 dir=inout}
 L 4 -80 170 -60 170 {}
 T {trim6} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=vdd dir=inout}
+B 5 -82.5 187.5 -77.5 192.5 {name=voff dir=inout}
 L 4 -80 190 -60 190 {}
-T {vdd} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=vss dir=inout}
+T {voff} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=vdd dir=inout}
 L 4 -80 210 -60 210 {}
-T {vss} -55 204 0 0 0.15 0.15 {}
-T {@symname} -55 235 0 0 0.2 0.2 {}
+T {vdd} -55 204 0 0 0.15 0.15 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=vss dir=inout}
+L 4 -80 230 -60 230 {}
+T {vss} -55 224 0 0 0.15 0.15 {}
+T {@symname} -55 255 0 0 0.2 0.2 {}
 T {@name} -55 -30 0 0 0.2 0.2 {}

@@ -21,7 +21,11 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Trim steps came out at 0.72 of nominal | the off switch's capacitance stays in series with 2C | MIMs and switches scaled together for 0.129 pF x 2^k |
 | Coil noise read 0 K with dtemp = 26.85 - temper | ngspice gives no noise temperature from that expression | dtemp set by alter in the control block from @rcoil[temp] |
 | Whole receiver: LNA gates at 1.5 mV, core off, conversion gain -29.5 dB at tt | the back-to-back PMOS pseudo-resistors that bias the gates pass at most an off current, far less than the leakage of the junctions on the node | gates fed again through an 8-segment res_high_po line a side (8 x L 60 um of the 0.35 um device, about 0.44 Mohm); the gates sit within 1.05 mV of the replica at every corner and the conversion gain is 48.9 dB at tt. The line's loss (about 1.7 uS differential) is accepted as the price of a held node |
-| Trim code found at one end of the rail and held while the rail moves to the other end: alpha 101 at ss_hot, 102 at ss_cold, 135 at tt (alpha_sag bench) | the off bits' mid-points sit one PMOS threshold below VDD, so the off switches' junction capacitance follows the rail | PENDING_TRIM |
+| Trim code found at one end of the rail and held while the rail moves to the other end: alpha 101 at ss_hot, 102 at ss_cold, 135 at tt (alpha_sag bench) | the off bits' mid-points sit one PMOS threshold below VDD, so the off switches' junction capacitance follows the rail | the off level is made in the bank from a new bias output: 10 uA through a PMOS diode over an NMOS diode, both in weak inversion (0.75 V at ff_hot to 1.19 V at ss_cold, 7 to 11 mV of rail dependence), passed to each mid-point by a short pfet_01v8 in weak inversion whose gate a replica sets; alpha_sag 142.5 worst (ss_hot) |
+| Off level as a bias current into a poly resistor: alpha_sag 139.1 at ss_hot with an ideal level moving 30 mV across the rail | the constant-gm current itself moves 4.3 to 7.1% between 1.4 and 1.8 V | level from two diodes in weak inversion, which moves with the log of the current |
+| Mid-point elements fed at 1/150 of the bias current: bit 6's mid-points fell to 0.60 V at ss_hot and moved 130 mV with the rail | the element's current was below the mid-point leakage (13 nA of junction and 4.35 nS of gmin at bit 6, 85 C) | replica ratio 1/80, about 1.7 times the leakage |
+| First off-level stack at 1.23 to 1.26 V at ss, 1.4 V, -40 C, moving 13 to 24 mV with the rail | the bias output mirror leaves saturation above about 1.15 V there | PMOS diode 40/1 and NMOS diode 160 units of 1/2, giving 1.19 V |
+| lvt diode clamps from the off level to each mid-point, tried for a faster wake, pulled the level down to 0.24 to 0.76 V | an on bit holds its mid-points at 0 V, so its clamp conducts microamps | clamps dropped; the off bits' mid-points take about 1.35 ms to settle after power-up at tt, left to the wake bench and the pre-charge of design review R8 |
 | Planted tail fault typed 4.2 um wide: every run failed with 'could not find a valid modelname' instead of failing the row | 0.42 um fingers at L 0.5 um fall outside the kit's nfet_01v8 bins | the fault types the tail 5 um long instead (core gain 27.0 dB at tt against 32) |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
