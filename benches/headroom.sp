@@ -5,7 +5,8 @@ Kapnor headroom: saturation margin of the signal path and the IF common mode at 
 set num_threads=1
 op
 
-* Vds - Vdsat of every device in the signal path, magnitudes for the PMOS
+* Vds - Vdsat of every device in the signal path, magnitudes for the PMOS. ngspice
+* substitutes no variable inside an @ device path, so each device is spelled out.
 let margin_mv = 1e6
 let room = (abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xlna.xm1p: $&room mV"
