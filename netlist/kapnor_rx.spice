@@ -4,7 +4,7 @@
 * resonant node: fixed capacitor, trim bank, transmit blanking; the bank's off
 * level is made inside it from ib_trim, so it does not follow the rail (R12)
 xtank inp inn vss kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vdd vss kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vss kapnor_trim
 xblank inp inn tx_blank vdd vss kapnor_blank
 
 * LNA and gain stage

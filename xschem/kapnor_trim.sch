@@ -14,9 +14,7 @@ C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=trim4}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=trim5}
 C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=trim6}
 C {devices/iopin.sym} -400 -130 0 0 {name=p12 lab=voff}
-C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=vdd}
 T {off level: 10 uA in from kapnor_bias (ib_trim), held by the stack below} -370 -135 0 0 0.2 0.2 {}
-T {nothing in the bank draws from vdd any more; pin kept for the wiring above} -370 -105 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -70 0 0 {name=p11 lab=vss}
 T {7-bit binary trim bank, one column per bit, bit k is 2^k unit bits} -400 -520 0 0 0.3 0.3 {}
 T {off bits: mid-points held by PMOS elements (0.42/1, 2^k+1 units) to voff, gate vgp from a replica (R12, R18)} -400 -480 0 0 0.25 0.25 {}
