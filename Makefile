@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_lna kapnor_gain kapnor_mixer kapnor_lpf kapnor_bias
+CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
 .PHONY: all netlist chain check test signoff burst clean
@@ -11,6 +11,9 @@ NETLISTS := $(CELLS:%=netlist/%.spice)
 all: netlist
 
 netlist: $(NETLISTS)
+
+# the core's netlist carries the LNA and gain stage it holds
+netlist/kapnor_core.spice: xschem/kapnor_lna.sch xschem/kapnor_lna.sym xschem/kapnor_gain.sch xschem/kapnor_gain.sym
 
 # xschem wants a user folder, and several runs at once must not share undo files
 netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc

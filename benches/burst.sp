@@ -1,5 +1,4 @@
 Kapnor burst: scanner transmit pulse blanked, then released
-.include netlist/kapnor_core.spice
 .include netlist/kapnor_rx.spice
 
 vvdd vdd 0 {vdd}

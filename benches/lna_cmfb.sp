@@ -10,11 +10,8 @@ ibg vdd ib_gain 10u
 * gates at their own bias, no differential drive
 vin inp inn dc 0
 
-xlna inp inn lnap lnan cms cmg ib_lna ib_cas vdd 0 kapnor_lna
-* LNA to gain stage, about 60 um of metal 2 a side (wire estimate, as in kapnor_core)
-cwlp lnap 0 8f
-cwln lnan 0 8f
-xgain lnap lnan gp gn ib_gain vdd 0 kapnor_gain
+* LNA and gain stage as drawn, the LNA's common-mode loop open at cms and cmg
+xcore inp inn gp gn cms cmg ib_lna ib_cas ib_gain vdd 0 kapnor_core
 * mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
 cmp gp mp 1p
 cmn gn mn 1p

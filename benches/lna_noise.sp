@@ -8,12 +8,8 @@ ibg vdd ib_gain 10u
 * differential ideal drive at the gates; 0 V DC, the LNA's own gate bias keeps the DC
 vin inp inn dc 0 ac 1
 
-* LNA, CM loop closed by a wire as in kapnor_core
-xlna inp inn lnap lnan cm cm ib_lna ib_cas vdd 0 kapnor_lna
-* LNA to gain stage, about 60 um of metal 2 a side (wire estimate, as in kapnor_core)
-cwlp lnap 0 8f
-cwln lnan 0 8f
-xgain lnap lnan gp gn ib_gain vdd 0 kapnor_gain
+* LNA and gain stage as drawn, CM loop closed by a wire as in kapnor_rx
+xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain vdd 0 kapnor_core
 
 * mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
 cmp gp mp 1p
@@ -26,14 +22,14 @@ rmn mn 0 100k
 .control
 set num_threads=1
 op
-let lna_ma = (@m.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
-let gm1_ms = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
+let lna_ma = (@m.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
+let gm1_ms = @m.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
 echo "lna_ma = $&lna_ma"
 echo "gm1_ms = $&gm1_ms"
 ac lin 1 123e6 123e6
-let lna_gain_db = db(v(lnap, lnan) / v(inp, inn))
+let lna_gain_db = db(v(xcore.lnap, xcore.lnan) / v(inp, inn))
 echo "lna_gain_db = $&lna_gain_db"
-noise v(lnap, lnan) vin lin 1 123e6 123e6
+noise v(xcore.lnap, xcore.lnan) vin lin 1 123e6 123e6
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 .endc

@@ -7,8 +7,8 @@ xtank inp inn vss kapnor_tank
 xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vss kapnor_trim
 xblank inp inn tx_blank vdd vss kapnor_blank
 
-* LNA and gain stage
-xcore inp inn rfp rfn ib_lna ib_cas ib_gain vdd vss kapnor_core
+* LNA and gain stage, drawn as one cell; the LNA's common-mode loop closes here, cms to cmg
+xcore inp inn rfp rfn lcm lcm ib_lna ib_cas ib_gain vdd vss kapnor_core
 
 * core to mixer, about 100 um a side (wire estimate)
 cwrp rfp vss 12f

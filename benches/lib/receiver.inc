@@ -1,5 +1,4 @@
 * Kapnor receiver on its bench: coil, LO from 50 ohm, trim and blanking pins, IF load
-.include netlist/kapnor_core.spice
 .include netlist/kapnor_rx.spice
 
 vvdd vdd 0 {vdd}
