@@ -36,6 +36,7 @@ echo "code = $&code"
 tran 0.1n 7u 0 0.1n
 let vnode = v(inp) - v(inn)
 let vcore = v(xrx.rfp) - v(xrx.rfn)
-wrdata burst.txt vnode vcore
+let vcoil = v(e1) - v(e0)
+wrdata burst.txt vnode vcore vcoil
 .endc
 .end

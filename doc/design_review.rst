@@ -74,8 +74,8 @@ yet, so no figure here comes from an extracted layout.
    * - R11
      - node loss at ss_hot sits on its 40 kohm limit
      - high
-     - not yet: the strap loop is still the first circuit's
-     - alpha: rx_kohm 40.55 kohm worst (ss_hot), 55.6 kohm at ss_cold; the 50 kohm aim at every corner and the per-block shares are still open
+     - budgeted at ss_hot; Cfix fed from both ends (R16); cross-coupled 80 fF neutralisation MIMs in the LNA take the core's share from 9.3 to 2.2 uS at ss_hot
+     - alpha (schematic, every corner): rx_kohm 80.4 kohm worst (ss_hot), aim 50; prints g_cfix_us, g_trim_us, g_blank_us, g_core_us and their sum beside 1/Rx
    * - R12
      - a held trim code detunes the tank as the rail sags: alpha 107 at ss
      - high
@@ -99,13 +99,13 @@ yet, so no figure here comes from an extracted layout.
    * - R16
      - the kit's MIM model has no plate resistance
      - medium
-     - not yet: the strap, plate and via estimates are the first circuit's
-     - pending with R11
+     - each half of Cfix fed from both ends; met5 straps, met5 plane spread, via4 and via3 fields (the kit's via resistance with its corner and temperature terms), met3 plate spread and straps, each a named geometry beside the capacitor
+     - alpha: g_cfix_us 8.63 uS at ss_hot (13.76 before), 4.32 uS at tt
    * - R17
      - LNA benches cannot reach a drawn core
      - medium
-     - not yet: cms and cmg come out of kapnor_core when it becomes one drawn cell
-     - pending (layout_kapnor_core)
+     - kapnor_core is an xschem schematic with cms and cmg as pins, tied in kapnor_rx; lna_cmfb breaks the loop there and lna_noise takes kapnor_core
+     - lna_cmfb_pm 113.7 deg worst (tt), lna_noise 2.58 nV/rtHz worst (ff_hot), schematic; on the extracted core pending (layout_kapnor_core)
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
      - medium

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Blanked transmit burst: node peak and the core gain's recovery after release."""
+"""Blanked transmit burst: node peak, the core gain's recovery after release, and alpha once released."""
 import math
 import os
 
@@ -39,12 +39,22 @@ def blanked_peak(time, node, release=RELEASE):
     return float(np.max(np.abs(node[blanked])))
 
 
+def alpha_after(time, node, emf):
+    """Passive gain, node tone over emf tone, in the last whole window of the record (design review R18)."""
+    stop = time[0] + math.floor((time[-1] - time[0]) / WINDOW) * WINDOW
+    emf_amplitude = tone_amplitude(time, emf, FREQ, stop - WINDOW, stop)
+    if emf_amplitude <= 0:
+        raise ValueError("no emf in the last window")
+    return tone_amplitude(time, node, FREQ, stop - WINDOW, stop) / emf_amplitude
+
+
 def main(folder):
-    time, (node, output) = read_wrdata(os.path.join(folder, "burst.txt"), 2)
+    time, (node, output, emf) = read_wrdata(os.path.join(folder, "burst.txt"), 3)
     recovery_s, gain_db = recovery(time, node, output)
     print(f"node_peak_mv = {blanked_peak(time, node) * 1e3:.4g}")
     print(f"recovery_us = {recovery_s * 1e6:.4g}")
     print(f"core_gain_after_db = {gain_db:.4g}")
+    print(f"alpha_after = {alpha_after(time, node, emf):.4g}")
 
 
 if __name__ == "__main__":

@@ -71,6 +71,21 @@ def test_record_starting_after_the_blanking_fails():
         burst.blanked_peak(time[late], node[late])
 
 
+def test_alpha_after_is_node_over_emf():
+    time = np.arange(0, 3e-6, 0.1e-9)
+    emf = 5e-6 * np.sin(2 * math.pi * 123e6 * time)
+    node = np.where(time < 1e-6, 3.0, 150.0) * 5e-6 * np.cos(2 * math.pi * 123e6 * time)
+    assert burst.alpha_after(time, node, emf) == pytest.approx(150, rel=2e-3)
+    assert burst.alpha_after(time, emf, node) == pytest.approx(1 / 150, rel=2e-3)
+
+
+def test_alpha_after_without_emf_fails():
+    time = np.arange(0, 3e-6, 0.1e-9)
+    node = 1e-3 * np.sin(2 * math.pi * 123e6 * time)
+    with pytest.raises(ValueError):
+        burst.alpha_after(time, node, np.zeros_like(time))
+
+
 def test_missing_record_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
@@ -78,6 +93,6 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    (tmp_path / "burst.txt").write_text("0 1 0\n" * 40)
+    (tmp_path / "burst.txt").write_text("0 1 0 1 0\n" * 40)
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0

@@ -168,3 +168,10 @@ C {devices/lab_pin.sym} 1080 1070 0 1 {name=l116 sig_type=std_logic lab=gbn7}
 C {devices/lab_pin.sym} 1080 1130 0 0 {name=l117 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1060 1100 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {gate bias line, 8 separate segments so the extraction keeps its spread loss} 100 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1400 0 0 {name=CNP model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1370 0 0 {name=l120 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 100 1430 0 0 {name=l121 sig_type=std_logic lab=xn}
+T {cross-coupled neutralisation, 80 fF, about 2/3 of M1's Cgd: cancels the real part that the cascode source's swing puts at the gate through Cgd (9.6 to about 3.5 uS at the node at ss_hot); kept under Cgd so the input stays lossy at every corner; bottom plate on the low-impedance cascode source} 150 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1400 0 0 {name=CNN model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1370 0 0 {name=l122 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1360 1430 0 0 {name=l123 sig_type=std_logic lab=xp}

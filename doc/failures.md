@@ -27,5 +27,8 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | First off-level stack at 1.23 to 1.26 V at ss, 1.4 V, -40 C, moving 13 to 24 mV with the rail | the bias output mirror leaves saturation above about 1.15 V there | PMOS diode 40/1 and NMOS diode 160 units of 1/2, giving 1.19 V |
 | lvt diode clamps from the off level to each mid-point, tried for a faster wake, pulled the level down to 0.24 to 0.76 V | an on bit holds its mid-points at 0 V, so its clamp conducts microamps | clamps dropped; the off bits' mid-points take about 1.35 ms to settle after power-up at tt, left to the wake bench and the pre-charge of design review R8 |
 | Planted tail fault typed 4.2 um wide: every run failed with 'could not find a valid modelname' instead of failing the row | 0.42 um fingers at L 0.5 um fall outside the kit's nfet_01v8 bins | the fault types the tail 5 um long instead (core gain 27.0 dB at tt against 32) |
+| Node loss 40.55 kohm at ss_hot against the 50 kohm aim (alpha bench); shares then unknown | no bench split the node's conductance by block | the alpha bench copies each block that hangs on the node onto a driven node of its own and prints its share; at ss_hot: Cfix 13.76 uS, core 9.29, trim bank 1.44, blanking 0.16, sum 24.66 against 1/Rx 24.66 |
+| Core's share 9.6 uS at ss_hot; the 8-segment gate-bias line was not the cause: ideal 55.4 kohm resistors in its place gave 8.96 uS, and a cascode twice as wide gave 11.4 uS, an L 0.15 um cascode 13.6 uS, the gain stage taken off the LNA outputs 7.8 uS (scratch runs on the alpha bench's ss_hot deck) | M1's gate-drain capacitance (about 125 fF) sees the cascode source swing with a quadrature part (the cascode's finite output resistance carries the output node's phase back), which puts a real part at the gate | cross-coupled 80 fF MIMs from each gate to the opposite cascode source (about 2/3 of Cgd, so the input stays lossy at every corner): core share 2.2 uS at ss_hot, 2.1 to 3.3 uS over the corners in a sweep; 125 fF nulls it and 150 fF turns it negative, so the value keeps a margin |
+| Cfix's strap estimate, four met5 straps of 14.8 mohm, lost 13.8 uS at ss_hot and carried no plate or via resistance | each half was fed from one end only, and the estimate named no drawable geometry | each half fed from both ends with named estimates: met5 straps (two 90 x 20 um), met5 plane spread (Rsq L / 12 W), a via4 field of 1500 and via3 of 1800 (the kit's via resistances, with their corner and temperature terms), met3 plate spread and met3 straps (two 90 x 10 um); 15.9 mohm a half at tt against 29.7; Cfix share 8.63 uS at ss_hot, node loss 80.4 kohm at ss_hot (alpha bench) |
 
-Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
+Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
