@@ -75,7 +75,7 @@ yet, so no figure here comes from an extracted layout.
      - node loss at ss_hot sits on its 40 kohm limit
      - high
      - budgeted at ss_hot; Cfix fed from both ends (R16); cross-coupled 80 fF neutralisation MIMs in the LNA take the core's share from 9.3 to 2.2 uS at ss_hot
-     - alpha (schematic, every corner): rx_kohm 80.4 kohm worst (ss_hot), aim 50; prints g_cfix_us, g_trim_us, g_blank_us, g_core_us and their sum beside 1/Rx
+     - alpha (schematic, every corner): rx_kohm 80.4 kohm worst (ss_hot), aim 50; prints g_cfix_us, g_trim_us, g_blank_us, g_core_us and their sum beside 1/Rx; project row core_input_lossy holds the core's share above 0 from 1 MHz to 10 GHz (1.03 uS least at tt), with a planted fault (neutralisation typed 200 fF) that it catches
    * - R12
      - a held trim code detunes the tank as the rail sags: alpha 107 at ss
      - high

@@ -19,3 +19,8 @@ echo "g_trim_us = $&g_trim_us"
 echo "g_blank_us = $&g_blank_us"
 echo "g_core_us = $&g_core_us"
 echo "g_sum_us = $&g_sum_us"
+* the core's share from 1 MHz to 10 GHz: the neutralisation must leave it lossy everywhere
+ac dec 10 1e6 1e10
+let g_core_band_us = real(i(vshcn) - i(vshcp)) / 2 * 1e6
+let g_core_min_us = vecmin(g_core_band_us)
+echo "g_core_min_us = $&g_core_min_us"
