@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist chain check test signoff burst clean
+.PHONY: all netlist chain check test signoff burst wake sag clean
 
 all: netlist
 
@@ -40,6 +40,19 @@ signoff: netlist
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
 burst: netlist
 	signoff sim signoff/kapnor.toml burst --corner tt
+
+# mode changes at every corner (design review R8), two runs at a time; no row
+# takes their figures, so CI leaves them out. doc/modes.md records them.
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+# rail from 0 V in 1 us and in 100 us, no RF: LNA current, node DC, the trim
+# bank's mid-points, and alpha part-way
+wake: netlist
+	signoff sim signoff/kapnor.toml wake --corner $(CORNERS) -j 2
+
+# rail 1.8 to 1.4 V and back with the code held: core gain's dip and return
+sag: netlist
+	signoff sim signoff/kapnor.toml sag --corner $(CORNERS) -j 2
 
 clean:
 	rm -rf build
