@@ -50,9 +50,10 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 wake: netlist
 	signoff sim signoff/kapnor.toml wake --corner $(CORNERS) -j 2
 
-# rail 1.8 to 1.4 V and back with the code held: core gain's dip and return
+# rail 1.8 to 1.4 V and back with the code held: core gain's dip and return;
+# every corner's process and temperature, with the rail starting at 1.8 V
 sag: netlist
-	signoff sim signoff/kapnor.toml sag --corner $(CORNERS) -j 2
+	signoff sim signoff/kapnor.toml sag --corner $(CORNERS) --at vdd=1.8 -j 2
 
 clean:
 	rm -rf build

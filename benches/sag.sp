@@ -1,9 +1,9 @@
-Kapnor sag: rail 1.8 to 1.4 V and back with 1 us edges, trim code found at 1.8 V held (design review, R8)
+Kapnor sag: rail 1.8 to 1.4 V and back with 1 us edges, trim code found at the top held (design review, R8)
 .include netlist/kapnor_rx.spice
 
-* rail: 1.8 V at every corner (the sag is the same whatever the corner's own
-* level), down from 1.5 to 2.5 us, 1.4 V until 4 us, back up by 5 us
-vvdd vdd 0 dc 1.8 pwl(0 1.8 1.5u 1.8 2.5u 1.4 4u 1.4 5u 1.8)
+* rail: from {vdd} (run at 1.8 V at every corner: make sag passes --at vdd=1.8)
+* down from 1.5 to 2.5 us, 1.4 V until 4 us, back up by 5 us
+vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1.5u {vdd} 2.5u 1.4 4u 1.4 5u {vdd})
 
 * bench coil: 5 uV emf at 123 MHz, 32.5 nH, 0.158 ohm
 vemf inn e1 dc 0 ac 1 sin(0 5u 123e6)
@@ -18,7 +18,7 @@ rlop lo1 lop 50
 rlon lo2 lon 50
 vblank tx_blank 0 0
 
-* trim pins: the search sets vtrimN at 1.8 V; an on pin's level follows the
+* trim pins: the search sets vtrimN at the top level; an on pin's level follows the
 * rail, as logic on the same rail would, and the code is held
 vtrim0 p0 0 0
 vtrim1 p1 0 0
@@ -27,13 +27,13 @@ vtrim3 p3 0 0
 vtrim4 p4 0 0
 vtrim5 p5 0 0
 vtrim6 p6 0 0
-btrim0 trim0 0 v = v(p0) * v(vdd) / 1.8
-btrim1 trim1 0 v = v(p1) * v(vdd) / 1.8
-btrim2 trim2 0 v = v(p2) * v(vdd) / 1.8
-btrim3 trim3 0 v = v(p3) * v(vdd) / 1.8
-btrim4 trim4 0 v = v(p4) * v(vdd) / 1.8
-btrim5 trim5 0 v = v(p5) * v(vdd) / 1.8
-btrim6 trim6 0 v = v(p6) * v(vdd) / 1.8
+btrim0 trim0 0 v = v(p0) * v(vdd) / {vdd}
+btrim1 trim1 0 v = v(p1) * v(vdd) / {vdd}
+btrim2 trim2 0 v = v(p2) * v(vdd) / {vdd}
+btrim3 trim3 0 v = v(p3) * v(vdd) / {vdd}
+btrim4 trim4 0 v = v(p4) * v(vdd) / {vdd}
+btrim5 trim5 0 v = v(p5) * v(vdd) / {vdd}
+btrim6 trim6 0 v = v(p6) * v(vdd) / {vdd}
 
 cifp ifp 0 1p
 cifn ifn 0 1p
