@@ -68,6 +68,7 @@ def wake(time, signals, levels):
         "lna_1pct": settle_time(time, signals["ilna_ua"], final_current, 0.01 * final_current),
         "node_1pct": settle_time(time, signals["vcm"], levels["vcm"], 0.01 * abs(levels["vcm"])),
     }
+    figures["lna_over"] = float(np.max(signals["ilna_ua"]) / final_current - 1)
     for bit in range(7):
         figures[f"mid{bit}"] = max(settle_time(time, signals[f"mid_{side}{bit}"], levels[f"mid_{side}{bit}"], MID_TOLERANCE_V)
                                    for side in "ab")
@@ -76,9 +77,10 @@ def wake(time, signals, levels):
 
 
 def main(folder):
-    levels = read_levels(os.path.join(folder, "wake_final.txt"), ["code_found"] + SIGNALS)
+    levels = read_levels(os.path.join(folder, "wake_final.txt"), ["code_found", "alpha_settled"] + SIGNALS)
     code = int(round(levels["code_found"]))
     print(f"wake: code {code}, settled LNA current {levels['ilna_ua']:.4g} uA, node DC {levels['vcm']:.4g} V")
+    print(f"alpha_settled = {levels['alpha_settled']:.5g}")
     for ramp in RAMPS:
         time, columns = read_wrdata(os.path.join(folder, f"wake_ramp{ramp}.txt"), len(SIGNALS))
         if time[0] > 0.01 * ramp * 1e-6 or time[-1] < 10 * ramp * 1e-6:
@@ -90,6 +92,7 @@ def main(folder):
                   f"of {levels[f'mid_a{bit}']:.4g} V after {figures[f'mid{bit}'] * 1e6:.4g} us")
         print(f"lna_5pct_us_ramp{ramp} = {figures['lna_5pct'] * 1e6:.4g}")
         print(f"lna_1pct_us_ramp{ramp} = {figures['lna_1pct'] * 1e6:.4g}")
+        print(f"lna_over_pct_ramp{ramp} = {figures['lna_over'] * 100:.4g}")
         print(f"node_1pct_us_ramp{ramp} = {figures['node_1pct'] * 1e6:.4g}")
         print(f"mid_settle_us_ramp{ramp} = {figures['mid_slowest'] * 1e6:.4g}")
 

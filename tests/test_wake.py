@@ -34,6 +34,16 @@ def test_overshoot_counts_until_it_is_back():
     assert wake.settle_time(time, value, 1.0, 0.05) == pytest.approx(1.3e-3, abs=1e-7)
 
 
+def test_overshoot_is_reported_above_the_level():
+    time = np.linspace(0, 2e-3, 20001)
+    value = np.where(time < 50e-6, time / 50e-6, np.where(time < 1.3e-3, 1.18, 1.0)) * 1220
+    signals = {name: np.full_like(time, 0.0) for name in wake.SIGNALS}
+    signals["ilna_ua"], signals["vcm"] = value, np.full_like(time, 0.6)
+    figures = wake.wake(time, signals, {**levels(), **{f"mid_{s}{b}": 0.0 for s in "ab" for b in range(7)}})
+    assert figures["lna_over"] == pytest.approx(0.18, rel=1e-6)
+    assert figures["lna_5pct"] == pytest.approx(1.3e-3, abs=1e-7)
+
+
 def test_record_that_ends_outside_fails():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(ValueError):
@@ -41,7 +51,7 @@ def test_record_that_ends_outside_fails():
 
 
 def levels(**changes):
-    values = {"code_found": 52, "ilna_ua": 1220.0, "vcm": 0.6}
+    values = {"code_found": 52, "alpha_settled": 149.2, "ilna_ua": 1220.0, "vcm": 0.6}
     for bit in range(7):
         on = 52 >> bit & 1
         for side in "ab":
@@ -84,6 +94,7 @@ def test_known_wake(tmp_path):
     assert values["lna_5pct_us_ramp1"] == pytest.approx(20 * math.log(20), rel=0.01)
     assert values["lna_1pct_us_ramp100"] == pytest.approx(20 * math.log(100), rel=0.01)
     assert values["node_1pct_us_ramp1"] == pytest.approx(20 * math.log(100), rel=0.01)
+    assert values["lna_over_pct_ramp1"] == pytest.approx(0, abs=1e-6)
     # within 10 mV of 0.95 V: 300 us x ln(95)
     assert values["mid_settle_us_ramp1"] == pytest.approx(300 * math.log(95), rel=0.01)
 

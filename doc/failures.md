@@ -27,5 +27,7 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | First off-level stack at 1.23 to 1.26 V at ss, 1.4 V, -40 C, moving 13 to 24 mV with the rail | the bias output mirror leaves saturation above about 1.15 V there | PMOS diode 40/1 and NMOS diode 160 units of 1/2, giving 1.19 V |
 | lvt diode clamps from the off level to each mid-point, tried for a faster wake, pulled the level down to 0.24 to 0.76 V | an on bit holds its mid-points at 0 V, so its clamp conducts microamps | clamps dropped; the off bits' mid-points take about 1.35 ms to settle after power-up at tt, left to the wake bench and the pre-charge of design review R8 |
 | Planted tail fault typed 4.2 um wide: every run failed with 'could not find a valid modelname' instead of failing the row | 0.42 um fingers at L 0.5 um fall outside the kit's nfet_01v8 bins | the fault types the tail 5 um long instead (core gain 27.0 dB at tt against 32) |
+| Wake from a 0 V rail (make wake): the LNA current stands 4 to 22% above its level (18% at tt) and alpha under 66 at ss for the first millisecond; the off bits' mid-points take 0.83 ms (ff_hot) to 3.5 ms (ss_cold) to come within 10 mV of the off level | the elements that hold the off mid-points source only a replica current, about 0.5 nA a unit, and the current that charges them through 2C lifts the node's DC by about 9 mV (tt) through the gate line | none in the committed schematic; a pre-charge was tried (next row), results in doc/modes.md |
+| Pre-charge switches for the wake (pfet_01v8_lvt 1/0.35 from the off level to each off mid-point, gated by a timer) cut the bank's parallel resistance at ff_hot from 291.2 to 264.7 kohm and the node loss from 67.18 to 64.94 kohm | an lvt PMOS at Vgs = 0 still conducts in weak inversion at 85 C, and an off mid-point carries the node's swing | pfet_01v8 1/0.15 switches cost 0.5 kohm of bank and 0.04 kohm of node loss at ff_hot and 0.03 of alpha at ss_hot; 0.42/0.5 costs almost nothing but barely shortens the wake; not taken in this cut, since the rows must stay no worse; a gate taken above the off level after the pre-charge would need a rail pin on the bank |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
