@@ -30,5 +30,7 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Node loss 40.55 kohm at ss_hot against the 50 kohm aim (alpha bench); shares then unknown | no bench split the node's conductance by block | the alpha bench copies each block that hangs on the node onto a driven node of its own and prints its share; at ss_hot: Cfix 13.76 uS, core 9.29, trim bank 1.44, blanking 0.16, sum 24.66 against 1/Rx 24.66 |
 | Core's share 9.6 uS at ss_hot; the 8-segment gate-bias line was not the cause: ideal 55.4 kohm resistors in its place gave 8.96 uS, and a cascode twice as wide gave 11.4 uS, an L 0.15 um cascode 13.6 uS, the gain stage taken off the LNA outputs 7.8 uS (scratch runs on the alpha bench's ss_hot deck) | M1's gate-drain capacitance (about 125 fF) sees the cascode source swing with a quadrature part (the cascode's finite output resistance carries the output node's phase back), which puts a real part at the gate | cross-coupled 80 fF MIMs from each gate to the opposite cascode source (about 2/3 of Cgd, so the input stays lossy at every corner): core share 2.2 uS at ss_hot, 2.1 to 3.3 uS over the corners in a sweep; 125 fF nulls it and 150 fF turns it negative, so the value keeps a margin |
 | Cfix's strap estimate, four met5 straps of 14.8 mohm, lost 13.8 uS at ss_hot and carried no plate or via resistance | each half was fed from one end only, and the estimate named no drawable geometry | each half fed from both ends with named estimates: met5 straps (two 90 x 20 um), met5 plane spread (Rsq L / 12 W), a via4 field of 1500 and via3 of 1800 (the kit's via resistances, with their corner and temperature terms), met3 plate spread and met3 straps (two 90 x 10 um); 15.9 mohm a half at tt against 29.7; Cfix share 8.63 uS at ss_hot, node loss 80.4 kohm at ss_hot (alpha bench) |
+| Wake from a 0 V rail (make wake): the LNA current stands 4 to 22% above its level (18% at tt) and alpha under 66 at ss for the first millisecond; the off bits' mid-points take 0.83 ms (ff_hot) to 3.5 ms (ss_cold) to come within 10 mV of the off level | the elements that hold the off mid-points source only a replica current, about 0.5 nA a unit, and the current that charges them through 2C lifts the node's DC by about 9 mV (tt) through the gate line | none in the committed schematic; a pre-charge was tried (next row), results in doc/modes.md |
+| Pre-charge switches for the wake (pfet_01v8_lvt 1/0.35 from the off level to each off mid-point, gated by a timer) cut the bank's parallel resistance at ff_hot from 291.2 to 264.7 kohm and the node loss from 67.18 to 64.94 kohm | an lvt PMOS at Vgs = 0 still conducts in weak inversion at 85 C, and an off mid-point carries the node's swing | pfet_01v8 1/0.15 switches cost 0.5 kohm of bank and 0.04 kohm of node loss at ff_hot and 0.03 of alpha at ss_hot; 0.42/0.5 costs almost nothing but barely shortens the wake; not taken in this cut, since the rows must stay no worse; a gate taken above the off level after the pre-charge would need a rail pin on the bank |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
