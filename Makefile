@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist chain check test signoff burst clean
+.PHONY: all netlist chain check test signoff burst crossings clean
 
 all: netlist
 
@@ -40,6 +40,16 @@ signoff: netlist
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
 burst: netlist
 	signoff sim signoff/kapnor.toml burst --corner tt
+
+# every block's shortest bench at the crossing corners, once, outside CI; the table
+# lands in build/crossings/spec (doc/crossings.md)
+CROSSING_BENCHES := alpha trim core_gain lna_noise lna_cmfb gain_window mixer_cmfb bias_startup \
+  headroom chain burst alpha_sag nf
+CROSSING_CORNERS := x1_hot,x1_cold,x2,x3_hot,x3_cold
+
+crossings: netlist
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j 2 --out build/crossings
 
 clean:
 	rm -rf build
