@@ -32,5 +32,7 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Cfix's strap estimate, four met5 straps of 14.8 mohm, lost 13.8 uS at ss_hot and carried no plate or via resistance | each half was fed from one end only, and the estimate named no drawable geometry | each half fed from both ends with named estimates: met5 straps (two 90 x 20 um), met5 plane spread (Rsq L / 12 W), a via4 field of 1500 and via3 of 1800 (the kit's via resistances, with their corner and temperature terms), met3 plate spread and met3 straps (two 90 x 10 um); 15.9 mohm a half at tt against 29.7; Cfix share 8.63 uS at ss_hot, node loss 80.4 kohm at ss_hot (alpha bench) |
 | Wake from a 0 V rail (make wake): the LNA current stands 4 to 22% above its level (18% at tt) and alpha under 66 at ss for the first millisecond; the off bits' mid-points take 0.83 ms (ff_hot) to 3.5 ms (ss_cold) to come within 10 mV of the off level | the elements that hold the off mid-points source only a replica current, about 0.5 nA a unit, and the current that charges them through 2C lifts the node's DC by about 9 mV (tt) through the gate line | none in the committed schematic; a pre-charge was tried (next row), results in doc/modes.md |
 | Pre-charge switches for the wake (pfet_01v8_lvt 1/0.35 from the off level to each off mid-point, gated by a timer) cut the bank's parallel resistance at ff_hot from 291.2 to 264.7 kohm and the node loss from 67.18 to 64.94 kohm | an lvt PMOS at Vgs = 0 still conducts in weak inversion at 85 C, and an off mid-point carries the node's swing | pfet_01v8 1/0.15 switches cost 0.5 kohm of bank and 0.04 kohm of node loss at ff_hot and 0.03 of alpha at ss_hot; 0.42/0.5 costs almost nothing but barely shortens the wake; not taken in this cut, since the rows must stay no worse; a gate taken above the off level after the pre-charge would need a rail pin on the bank |
+| Pre-charge taken with regular-Vt 1/0.15 switches and a 4-unit timer on the current design (make wake's bench at ss_cold, trial copy): the mid-points settled in 40 us, but the LNA current rose to 3.5 times its level (2988 uA against 856 uA at 27 us) and came within 5% only at 218 us; 0.42/0.15 and 1/0.5 switches gave the same 245 to 250% | charging the off mid-points through 2C lifts the node's DC from 0.67 to 0.99 V, and the node returns only through the gate-bias line; the pre-charge's speed does not change the lift | not taken: the node would need its own hold during the pre-charge (a switch from the replica level, counted in the node loss); the wake stays slow and is listed in signoff/pending (wake_slow) |
+| Crossing x1_hot (ss, res and cap low, 1.4 V, 85 C; make crossings): headroom -5.1 mV at the LNA cascode, gain window 3.24 dB | the constant-gm current goes as 1/(mobility R^2), so the LNA drew 0.92 mA a side against 0.58 at ss_hot; the 24 um loads' Vsg of 1.00 V put the output common mode at 0.39 V while the cascode gate rose to 0.99 V | PMOS loads 36 um wide (L 0.5): headroom 77.0 mV and gain window 1.79 dB at x1_hot; at the signed-off corners lna_noise 2.60 nV/rtHz and lna_cmfb_pm 104 deg worst |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
