@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist chain check test signoff burst clean
+.PHONY: all netlist layout chain check test signoff burst clean
 
 all: netlist
 
@@ -24,6 +24,17 @@ netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	  grep -v '^\*\* sch_path' netlist/$*.spice.tmp; } > $@
 	@rm -f netlist/$*.spice.tmp
 
+# the drawn core (LNA and gain stage as one cell) from its Magic script; a script error
+# leaves no GDS, and magic reads no console from /dev/null, so the build stops there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/kapnor_core.gds
+
+build/layout/kapnor_core.gds: layout/kapnor_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/kapnor_core.log 2>&1 || { tail -20 build/layout/kapnor_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/kapnor_core.log; echo "layout: $@ was not written" >&2; exit 1; }
+
 # the main job: the whole receiver at typical, conversion gain printed
 chain: netlist
 	signoff sim signoff/kapnor.toml chain --corner tt
@@ -34,7 +45,7 @@ check: signoff test
 test: netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
 # blanked transmit burst at typical (design review R7); CI runs it at every corner

@@ -45,10 +45,3 @@ C {devices/lab_pin.sym} 650 60 0 0 {name=lg3 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 650 80 0 0 {name=lg4 sig_type=std_logic lab=ib_gain}
 C {devices/lab_pin.sym} 650 100 0 0 {name=lg5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 650 120 0 0 {name=lg6 sig_type=std_logic lab=vss}
-T {LNA to gain stage, about 60 um of metal 2 a side (wire estimate; the drawn core carries its own)} 400 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 400 0 0 {name=cwlp m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 370 0 0 {name=lw0 sig_type=std_logic lab=lnap}
-C {devices/lab_pin.sym} 450 430 0 0 {name=lw1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 400 0 0 {name=cwln m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 370 0 0 {name=lw2 sig_type=std_logic lab=lnan}
-C {devices/lab_pin.sym} 600 430 0 0 {name=lw3 sig_type=std_logic lab=vss}

@@ -1,0 +1,535 @@
+# kapnor_core layout: the LNA and the gain stage drawn as one cell (Design review, R14),
+# with the kit's device generators (sky130A.tcl), hand-placed and hand-wired.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kapnor_core.tcl
+# writes build/layout/kapnor_core.gds ('make layout'). Units: um. Layers: m1 inside devices,
+# m2 along rows, m3 across rows, m4 on the MIM plates.
+
+# ---- sizes, from xschem/kapnor_lna.sch and xschem/kapnor_gain.sch ----------------------------
+set Lbias   60      ;# LNA gate-bias line: segment length (res_high_po_0p35), Design review R10, R19
+set Nbias   8       ;# ... and segments a side, each its own device
+set Wf_in   5       ;# input pair M1P/M1N: W 400 = 80 fingers of 5, L 0.15
+set Nf_in   80
+set L_in    0.15
+set Wf_cas  5       ;# cascodes M2P/M2N: W 100 = 20 fingers of 5, L 0.25
+set Nf_cas  20
+set L_cas   0.25
+set Wf_ld   6       ;# PMOS loads M3P/M3N: W 24 = 4 fingers of 6, L 0.5
+set Nf_ld   4
+set L_ld    0.5
+set L_rb    9.7     ;# bleed RBP/RBN, res_high_po_1p41
+set L_rc    9.08    ;# Rcf RCP/RCN, res_high_po_0p35
+set L_rcs   20      ;# RCS, res_high_po_0p35
+set W_mr    6.4     ;# replica MR, L 0.15; MRC and MCD W 1.6 L 0.25
+set C_cb    20      ;# XCB, XCC: MIM 20 x 20
+set Wf_g    5       ;# gain pair M1P/M1N: W 40 = 8 fingers of 5, L 0.15
+set Nf_g    8
+set Wf_t    4.2     ;# tail MT: W 42 = 10 fingers of 4.2, L 0.5; MTR W 1.2 L 0.5
+set Nf_t    10
+set L_rg    40      ;# gain-stage gate bias RGP/RGN, res_high_po_0p35
+set L_rl    6       ;# gain-stage loads RLP/RLN, res_high_po_1p41
+set L_rlv   14      ;# RLV, res_high_po_0p35
+set C_ac    22      ;# XCAP/XCAN: MIM 22 x 22
+set C_cg    10      ;# XCG: MIM 10 x 10
+
+namespace path ::tcl::mathop
+units microns
+snap internal
+drc off
+load kapnor_core
+
+# ---- painting ------------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+# contacts with the metal overlaps of the kit's own via procs
+proc mcon {x1 y1 x2 y2} { rect mcon $x1 $y1 $x2 $y2; rect m1 [- $x1 0.06] [- $y1 0.03] [+ $x2 0.06] [+ $y2 0.03] }
+proc v1 {x1 y1 x2 y2} { rect via1 $x1 $y1 $x2 $y2; rect m1 [- $x1 0.05] $y1 [+ $x2 0.05] $y2; rect m2 $x1 [- $y1 0.05] $x2 [+ $y2 0.05] }
+proc v2 {x1 y1 x2 y2} { rect via2 $x1 $y1 $x2 $y2; rect m2 $x1 [- $y1 0.05] $x2 [+ $y2 0.05]; rect m3 [- $x1 0.05] [- $y1 0.025] [+ $x2 0.05] [+ $y2 0.025] }
+proc v3 {x1 y1 x2 y2} { rect via3 $x1 $y1 $x2 $y2; rect m4 [- $x1 0.005] [- $y1 0.005] [+ $x2 0.005] [+ $y2 0.005]; rect m3 [- $x1 0.05] $y1 [+ $x2 0.05] $y2 }
+# a via centred on (x, y), at least the minimum size
+proc via1 {x y {h 0.26}} { v1 [- $x 0.13] [- $y [/ $h 2.]] [+ $x 0.13] [+ $y [/ $h 2.]] }
+proc via2 {x y {h 0.28}} { v2 [- $x 0.14] [- $y [/ $h 2.]] [+ $x 0.14] [+ $y [/ $h 2.]] }
+proc via3 {x y {w 0.32} {h 0.32}} { v3 [- $x [/ $w 2.]] [- $y [/ $h 2.]] [+ $x [/ $w 2.]] [+ $y [/ $h 2.]] }
+# wires: horizontal (hw) and vertical (vw) of a given width about a centre line
+proc hw {layer x1 x2 y w} { rect $layer $x1 [- $y [/ $w 2.]] $x2 [+ $y [/ $w 2.]] }
+proc vw {layer x y1 y2 w} { rect $layer [- $x [/ $w 2.]] $y1 [+ $x [/ $w 2.]] $y2 }
+# a substrate tap strip along x at y, as the kit's subconn_draw paints it, tied up to m1
+proc ptap {x1 x2 y} {
+    rect psc $x1 [- $y 0.09] $x2 [+ $y 0.09]
+    rect li [- $x1 0.08] [- $y 0.09] [+ $x2 0.08] [+ $y 0.09]
+    rect psd [- $x1 0.12] [- $y 0.09] [+ $x2 0.12] [+ $y 0.09]
+    mcon [+ $x1 0.1] [- $y 0.09] [- $x2 0.1] [+ $y 0.09]
+}
+# a port: label on metal in this cell
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ---- devices from the kit's generators, centred on (cx, cy) ----------------------------------
+proc dev {name type cx cy params} {
+    box values 0 0 0 0
+    set p [dict merge [sky130::${type}_defaults] $params]
+    set inst [magic::gencell_create $type sky130 $p]
+    select cell $inst
+    identify $name
+    set b [box values]
+    move e [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]um
+    move n [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]um
+    select clear
+}
+# finger geometry of a generated MOS: pitch, diffusion j and gate k centres
+proc pitch {l nf} { expr {round((($nf > 1 ? max($l, 0.185) : $l) + 0.29) * 100) / 100.0} }
+proc xd {cx p nf j} { expr {$cx + ($j - $nf / 2.0) * $p} }
+proc xg {cx p nf k} { expr {$cx + ($k + 0.5 - $nf / 2.0) * $p} }
+
+# ---- a common-centroid pair in one diffusion: units of two fingers sharing a drain, A B B A ...
+# Sources are shared. Gate contacts alternate top and bottom (L under 0.26), so each net has a
+# metal-2 strap on both sides: A nearer the device, B beyond. With dummies, the end fingers
+# and diffusions are the source net (gates too), and the end stripes run out to the tap rows.
+proc pairstrip {name type cx cy w l nunit dummy} {
+    global PS
+    set nf [expr {2 * $nunit + 2 * $dummy}]
+    set p [pitch $l $nf]
+    dev $name $type $cx $cy [list w $w l $l nf $nf guard 0]
+    set h [expr {$w / 2.0}]
+    # metal-2 rows across the diffusion: source, drain A, drain B
+    set PS(ys) [list [+ $cy [* 0.44 $h]] [+ $cy [* 0.92 $h]]]
+    set PS(ya) [list [- $cy [* 0.22 $h]] [+ $cy [* 0.22 $h]]]
+    set PS(yb) [list [- $cy [* 0.92 $h]] [- $cy [* 0.44 $h]]]
+    set PS(x0) [xd $cx $p $nf 0]
+    set PS(x1) [xd $cx $p $nf $nf]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [xd $cx $p $nf $j]
+        if {$dummy && ($j == 0 || $j == $nf) || ($j - $dummy) % 2 == 0} {
+            set r $PS(ys)
+        } elseif {[lsearch {0 3} [expr {(($j - $dummy - 1) / 2) % 4}]] >= 0} {
+            set r $PS(ya)
+        } else {
+            set r $PS(yb)
+        }
+        if {$dummy && ($j == 0 || $j == $nf)} {
+            # end stripe: bridged in metal 1 to its neighbour, which has the via
+            set xn [xd $cx $p $nf [expr {$j ? $nf - 1 : 1}]]
+            rect m1 [- $x 0.115] [lindex $r 0] [+ $xn 0.115] [lindex $r 1]
+        } else {
+            v1 [- $x 0.13] [+ [lindex $r 0] 0.05] [+ $x 0.13] [- [lindex $r 1] 0.05]
+        }
+    }
+    foreach r {ys ya yb} { rect m2 [- $PS(x0) 0.13] [lindex $PS($r) 0] [+ $PS(x1) 0.13] [lindex $PS($r) 1] }
+    # gate straps: A at h+0.8..1.3, B at h+1.7..2.2 from the centre, both sides
+    foreach s {1 -1} {
+        set PS(ga$s) [list [+ $cy [* $s [+ $h 0.8]]] [+ $cy [* $s [+ $h 1.3]]]]
+        set PS(gb$s) [list [+ $cy [* $s [+ $h 1.7]]] [+ $cy [* $s [+ $h 2.2]]]]
+    }
+    for {set k $dummy} {$k < $nf - $dummy} {incr k} {
+        set x [xg $cx $p $nf $k]
+        set s [expr {$k % 2 ? 1 : -1}]
+        set u [expr {(($k - $dummy) / 2) % 4}]
+        set g [expr {($u == 0 || $u == 3) ? "ga$s" : "gb$s"}]
+        set far [lindex $PS($g) 1]
+        vw m1 $x [+ $cy [* $s [+ $h 0.16]]] $far 0.26
+        v1 [- $x 0.13] [+ [lindex $PS($g) 0] [* $s 0.05]] [+ $x 0.13] [- $far [* $s 0.05]]
+    }
+    set PS(xg0) [- [xg $cx $p $nf $dummy] 0.13]
+    set PS(xg1) [+ [xg $cx $p $nf [expr {$nf - 1 - $dummy}]] 0.13]
+    foreach g {ga1 gb1 ga-1 gb-1} { rect m2 $PS(xg0) [lindex $PS($g) 0] $PS(xg1) [lindex $PS($g) 1] }
+    # tap rows beyond the gate straps
+    set PS(yt1) [+ $cy [+ $h 2.75]]
+    set PS(yt-1) [- $cy [+ $h 2.75]]
+    if {$dummy} {
+        foreach x [list $PS(x0) $PS(x1)] { vw m1 $x $PS(yt-1) $PS(yt1) 0.23 }
+    }
+}
+
+# an n-well tap strip along x at y (for the PMOS loads)
+proc ntap {x1 x2 y} {
+    rect nsc $x1 [- $y 0.09] $x2 [+ $y 0.09]
+    rect li [- $x1 0.08] [- $y 0.09] [+ $x2 0.08] [+ $y 0.09]
+    rect nsd [- $x1 0.12] [- $y 0.09] [+ $x2 0.12] [+ $y 0.09]
+    mcon [+ $x1 0.1] [- $y 0.09] [- $x2 0.1] [+ $y 0.09]
+}
+# resistor bars of a generated array: centre x of bar i (0-based), and its end pads' y
+proc xbar {cx pitch nx i} { expr {$cx + ($i - ($nx - 1) / 2.0) * $pitch} }
+proc ypad {cy l side} { expr {$cy + $side * ($l / 2.0 + 1.0)} }
+# stacked vias from metal 1 to metal 3 at (x, y)
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+
+# =================================================================================================
+# LNA (kapnor_lna)
+# =================================================================================================
+set yL 12                      ;# LNA row: input pair and cascodes
+set x0in 30                    ;# first diffusion of the input pair
+
+# ---- input pair M1P (A: inp, drain xp) / M1N (B: inn, drain xn), A B B A ..., dummies at the ends
+set p [pitch $L_in 2]
+set cxin [expr {$x0in + ($Nf_in + 1) * $p}]
+pairstrip M1 sky130_fd_pr__nfet_01v8_lvt $cxin $yL $Wf_in $L_in $Nf_in 1
+array set IN [array get PS]
+# gate straps to the inp and inn bars on the left (metal 3), both sides joined there
+set xinp 28.0
+set xinn 26.8
+foreach s {1 -1} {
+    rect m2 [- $xinp 0.14] [lindex $IN(ga$s) 0] $IN(xg0) [lindex $IN(ga$s) 1]
+    rect m2 [- $xinn 0.14] [lindex $IN(gb$s) 0] $IN(xg0) [lindex $IN(gb$s) 1]
+    via2 $xinp [expr {([lindex $IN(ga$s) 0] + [lindex $IN(ga$s) 1]) / 2.0}] 0.4
+    via2 $xinn [expr {([lindex $IN(gb$s) 0] + [lindex $IN(gb$s) 1]) / 2.0}] 0.4
+}
+set yinp 2.0
+set yinn 1.0
+set yibl -0.5
+set yvss -2.5
+vw m3 $xinp [- $yinp 0.2] [lindex $IN(ga1) 1] 0.4
+vw m3 $xinn [- $yinn 0.2] [lindex $IN(gb1) 1] 0.4
+via2 $xinp $yinp 0.4
+via2 $xinn $yinn 0.4
+
+# ---- cascodes M2P (source xp, drain lnap) and M2N (source xn, drain lnan), gates ib_cas
+set pc [pitch $L_cas $Nf_cas]
+set hc [expr {$Wf_cas / 2.0}]
+set cas(P) [expr {$IN(x1) + 1.24 + $Nf_cas / 2.0 * $pc}]
+set cas(N) [expr {$cas(P) + ($Nf_cas + 2.2) * $pc}]
+foreach d {P N} src {ya yb} {
+    set cx $cas($d)
+    dev M2$d sky130_fd_pr__nfet_01v8_lvt $cx $yL [list w $Wf_cas l $L_cas nf $Nf_cas guard 0]
+    for {set j 0} {$j <= $Nf_cas} {incr j} {
+        set r [expr {$j % 2 ? $IN(ys) : $IN($src)}]
+        set x [xd $cx $pc $Nf_cas $j]
+        v1 [- $x 0.13] [+ [lindex $r 0] 0.05] [+ $x 0.13] [- [lindex $r 1] 0.05]
+    }
+    set c0($d) [- [xd $cx $pc $Nf_cas 0] 0.13]
+    set c1($d) [+ [xd $cx $pc $Nf_cas $Nf_cas] 0.13]
+    rect m2 $c0($d) [lindex $IN(ys) 0] $c1($d) [lindex $IN(ys) 1]
+}
+# xp and xn: the pair's drain straps run on under the cascodes
+rect m2 $IN(x1) [lindex $IN(ya) 0] $c1(P) [lindex $IN(ya) 1]
+rect m2 $IN(x1) [lindex $IN(yb) 0] $c1(N) [lindex $IN(yb) 1]
+# gate bars over the alternating contacts, joined at the right end
+set xcasj [+ $c1(N) 0.8]
+set gt [+ $yL [+ $hc 0.16]]
+rect m1 [- [xg $cas(P) $pc $Nf_cas 1] 0.145] $gt [+ $xcasj 0.15] [+ $gt 0.28]
+set gb [- $yL [+ $hc 0.16]]
+rect m1 [- [xg $cas(P) $pc $Nf_cas 0] 0.145] $gb [+ $xcasj 0.15] [- $gb 0.28]
+vw m1 $xcasj [- $gb 0.28] [+ $gt 0.28] 0.3
+via12 $xcasj $yL
+
+# ---- tap rows above and below the row; the pair's end stripes reach them
+foreach s {1 -1} { ptap [- $IN(x0) 0.5] [- $xcasj 0.6] $IN(yt$s) }
+# vss down to the rail on the left
+vw m1 29.8 $yvss $IN(yt-1) 0.3
+via1 29.8 $yvss
+
+# ---- gate-bias line: RGP1..N and RGN1..N, separate res_high_po_0p35 bars (Design review R19)
+# bar 1's free end is ib_lna, bar N's is the gate; joints alternate top and bottom
+set cyrg [expr {$Lbias / 2.0 + 6}]
+set prg 0.83
+foreach side {P N} cx {5.0 14.5} gate {inp inn} yg [list $yinp $yinn] {
+    dev RG$side sky130_fd_pr__res_high_po_0p35 $cx $cyrg [list l $Lbias nx $Nbias]
+    for {set i 0} {$i < $Nbias - 1} {incr i} {
+        set s [expr {$i % 2 ? -1 : 1}]
+        set yj [ypad $cyrg $Lbias $s]
+        rect m1 [- [xbar $cx $prg $Nbias $i] 0.125] [- $yj 0.25] [+ [xbar $cx $prg $Nbias [+ $i 1]] 0.125] [+ $yj 0.25]
+    }
+    # ib_lna end (bar 1, bottom) and gate end (bar N: bottom when N is even)
+    set xb [xbar $cx $prg $Nbias 0]
+    vw m1 $xb [- $yibl 0.2] [ypad $cyrg $Lbias -1] 0.25
+    via1 $xb $yibl
+    set xb [xbar $cx $prg $Nbias [- $Nbias 1]]
+    set s [expr {$Nbias % 2 ? 1 : -1}]
+    vw m1 $xb [- $yg 0.2] [ypad $cyrg $Lbias $s] 0.25
+    via1 $xb $yg
+}
+hw m2 -0.5 [+ $xinp 0.14] $yinp 0.4
+hw m2 -0.5 [+ $xinn 0.14] $yinn 0.4
+
+# ---- bias decoupling MIMs: XCC (ib_cas) and XCB (ib_lna), bottom plates to vss
+set yC 32
+foreach {name cx} {XCC 33.0 XCB 57.5} {
+    dev $name sky130_fd_pr__cap_mim_m3_1 $cx $yC [list w $C_cb l $C_cb]
+    vw m3 $cx $IN(yt1) [+ [- $yC [/ $C_cb 2.]] 0.1] 0.6
+    via12 $cx $IN(yt1)
+}
+
+# ---- replica: MR (vss, xr, gate ib_lna), MRC (xr, ib_lna, gate ib_cas), MCD (ib_cas diode, xcs),
+# RCS (xcs to vss). Single fingers with the gate contact on top, so stripes run down freely.
+set yrt 31.075                 ;# top gate pads of all three
+set bo 0.155                   ;# a MOS drawn without its bottom contact sits this far below its box centre
+set hmr [expr {$W_mr / 2.0}]
+set hrc 0.8
+set cmr 75.0
+set cmrc 80.0
+set cmcd 85.0
+dev MR sky130_fd_pr__nfet_01v8_lvt $cmr [expr {$yrt - $hmr - 0.275 + $bo}] [list w $W_mr l 0.15 nf 1 guard 0 botc 0]
+dev MRC sky130_fd_pr__nfet_01v8_lvt $cmrc [expr {$yrt - $hrc - 0.275 + $bo}] {w 1.6 l 0.25 nf 1 guard 0 botc 0}
+dev MCD sky130_fd_pr__nfet_01v8_lvt $cmcd [expr {$yrt - $hrc - 0.275 + $bo}] {w 1.6 l 0.25 nf 1 guard 0 botc 0}
+set ytr 23.8
+ptap 73.6 86.4 $ytr
+vw m1 74.0 $IN(yt1) $ytr 0.3
+set ybr [expr {$yrt - 0.275 - 2 * $hmr}]    ;# bottom of MR's diffusion
+vw m1 [- $cmr 0.22] $ytr [+ $ybr 0.5] 0.23  ;# MR source to the taps
+# xr: MR drain to MRC source, metal 2 below the stripes
+vw m1 [- $cmrc 0.27] 25.3 [- $yrt 1.0] 0.23
+via1 [+ $cmr 0.22] 25.5
+via1 [- $cmrc 0.27] 25.5
+hw m2 [+ $cmr 0.22] [- $cmrc 0.27] 25.5 0.36
+# ib_lna: metal 3 at x 77.5 from the bias line to MR's gate, MRC's drain and XCB
+set xibl 77.5
+vw m3 $xibl [- $yibl 0.2] 45.3 0.4
+via2 $xibl $yibl 0.4
+hw m2 [xbar 5.0 $prg $Nbias 0] $xibl $yibl 0.4
+vw m1 $cmr $yrt 33.45 0.26
+via1 $cmr 33.3
+hw m2 $cmr $xibl 33.3 0.36
+via2 $xibl 33.3
+via1 [+ $cmrc 0.27] 29.5
+hw m2 $xibl [+ $cmrc 0.27] 29.5 0.36
+via2 $xibl 29.5
+via3 $xibl 45.0
+hw m4 57.5 [+ $xibl 0.2] 45.0 0.6
+vw m4 57.5 40.0 45.3 0.6
+# ib_cas: MRC and MCD gates, MCD drain; from the cascode gates over metal 4
+set xibc 82.5
+vw m1 $cmrc $yrt 33.15 0.26
+vw m1 $cmcd $yrt 33.15 0.26
+via1 $cmrc 33.0
+via1 $cmcd 33.0
+hw m2 $cmrc $cmcd 33.0 0.36
+vw m1 [- $cmcd 0.27] 28.5 [- $yrt 1.0] 0.23
+via1 [- $cmcd 0.27] 28.7
+hw m2 $xibc [- $cmcd 0.27] 28.7 0.36
+vw m3 $xibc 28.5 62.3 0.4
+via2 $xibc 28.7
+via2 $xibc 33.0
+via3 $xibc 62.0
+set yibc 62.0
+vw m3 $xcasj $yL $yibc 0.4
+via3 $xcasj $yibc
+hw m4 33.0 [+ $xcasj 0.2] $yibc 0.6
+vw m4 33.0 40.0 $yibc 0.6
+# xcs: MCD source to RCS; RCS's top end to vss on XCB's bottom plate
+set crcs 88.0
+set cyrcs [expr {$L_rcs / 2.0 + 26.0}]
+dev RCS sky130_fd_pr__res_high_po_0p35 $crcs $cyrcs [list l $L_rcs]
+vw m1 [+ $cmcd 0.27] 25.6 [- $yrt 1.0] 0.23
+rect m1 [+ $cmcd 0.155] 25.6 [+ $crcs 0.125] 26.0
+set ytop [ypad $cyrcs $L_rcs 1]
+via1 $crcs $ytop
+hw m2 68.0 $crcs $ytop 0.4
+via2 68.0 $ytop
+vw m3 68.0 [- [+ $yC [/ $C_cb 2.]] 0.1] $ytop 0.4
+
+# ---- LNA outputs: lnap and lnan rise on metal 3 from the cascode drains
+set xlp $cas(P)
+set xln $cas(N)
+set ycd [expr {([lindex $IN(ys) 0] + [lindex $IN(ys) 1]) / 2.0}]
+foreach x [list $xlp $xln] {
+    via2 $x $ycd 0.4
+    vw m3 $x [- $ycd 0.2] 55.8 0.4
+}
+
+# ---- PMOS loads M3P (A: lnap) / M3N (B: lnan), A B B A, gates cmg, sources vdd, in one n-well
+set yld 27.0
+set cxl [+ $xlp 5.6]
+pairstrip M3 sky130_fd_pr__pfet_01v8_lvt $cxl $yld $Wf_ld $L_ld $Nf_ld 0
+array set LD [array get PS]
+rect nwell [- $LD(x0) 1.6] [- $LD(yt-1) 0.6] [+ $LD(x1) 1.6] [+ $LD(yt1) 0.6]
+set xvdd [+ $xlp 1.6]
+set xcmg [+ $LD(x1) 2.0]
+foreach s {1 -1} { ntap [- $xvdd 0.4] [+ $LD(x1) 0.6] $LD(yt$s); via12 $xvdd $LD(yt$s) }
+rect m2 [- $xlp 0.14] [lindex $LD(ya) 0] $LD(x0) [lindex $LD(ya) 1]
+via2 $xlp [expr {([lindex $LD(ya) 0] + [lindex $LD(ya) 1]) / 2.0}] 0.4
+rect m2 $LD(x1) [lindex $LD(yb) 0] [+ $xln 0.14] [lindex $LD(yb) 1]
+via2 $xln [expr {([lindex $LD(yb) 0] + [lindex $LD(yb) 1]) / 2.0}] 0.4
+rect m2 [- $xvdd 0.14] [lindex $LD(ys) 0] $LD(x0) [lindex $LD(ys) 1]
+via2 $xvdd [expr {([lindex $LD(ys) 0] + [lindex $LD(ys) 1]) / 2.0}] 0.4
+foreach g {ga1 gb1 ga-1 gb-1} {
+    rect m2 $LD(xg1) [lindex $LD($g) 0] [+ $xcmg 0.14] [lindex $LD($g) 1]
+    via2 $xcmg [expr {([lindex $LD($g) 0] + [lindex $LD($g) 1]) / 2.0}] 0.4
+}
+vw m3 $xcmg [lindex $LD(gb-1) 1] [lindex $LD(gb1) 1] 0.4
+set yvddr 71.0
+vw m3 $xvdd $LD(yt-1) [+ $yvddr 0.2] 0.4
+
+# ---- bleed RBP/RBN (lnap, lnan to vdd) and Rcf RCP/RCN (lnap, lnan to cms), above the loads
+set cxr [expr {($xlp + $xln) / 2.0}]
+set yrb 43.5
+set yrc 61.0
+dev RB sky130_fd_pr__res_high_po_1p41 $cxr $yrb [list l $L_rb nx 2]
+dev RC sky130_fd_pr__res_high_po_0p35 $cxr $yrc [list l $L_rc nx 2]
+foreach {inst pitch l y} [list RB 1.89 $L_rb $yrb RC 0.83 $L_rc $yrc] {
+    set xa [xbar $cxr $pitch 2 0]
+    set xb [xbar $cxr $pitch 2 1]
+    set yb [ypad $y $l -1]
+    via1 $xa $yb; via1 $xb $yb
+    hw m2 $xlp [+ $xa 0.13] $yb 0.36
+    hw m2 [- $xb 0.13] $xln $yb 0.36
+    via2 $xlp $yb; via2 $xln $yb
+    set yend($inst) [ypad $y $l 1]
+    rect m1 [- $xa 0.125] [- $yend($inst) 0.25] [+ $xb 0.125] [+ $yend($inst) 0.25]
+}
+via1 [xbar $cxr 1.89 2 0] $yend(RB)
+hw m2 $xvdd [xbar $cxr 1.89 2 0] $yend(RB) 0.36
+via2 $xvdd $yend(RB)
+
+# =================================================================================================
+# Gain stage (kapnor_gain)
+# =================================================================================================
+# ---- AC coupling XCAP (lnap to gp) and XCAN (lnan to gn): top plates from the LNA on metal 4
+set cxac 148.0
+set yap 20.0
+set yan 45.0
+dev XCAP sky130_fd_pr__cap_mim_m3_1 $cxac $yap [list w $C_ac l $C_ac]
+dev XCAN sky130_fd_pr__cap_mim_m3_1 $cxac $yan [list w $C_ac l $C_ac]
+set xacl [expr {$cxac - $C_ac / 2.0 - 0.3}]      ;# inside the top plate's left edge
+via3 $xlp $yap 0.32 0.6
+hw m4 $xlp $xacl $yap 0.6
+via3 $xln $yan 0.32 0.6
+hw m4 $xln $xacl $yan 0.6
+set xacr [expr {$cxac + $C_ac / 2.0 + 0.93}]     ;# the bottom plate's right edge
+
+# ---- pair M1P (A: gp, drain outp) / M1N (B: gn, drain outn), A B B A, sources tail
+set yg 20.0
+set x0g 168.0
+set pg [pitch 0.15 2]
+pairstrip G1 sky130_fd_pr__nfet_01v8_lvt [expr {$x0g + $Nf_g * $pg}] $yg $Wf_g 0.15 $Nf_g 0
+array set GP [array get PS]
+set xgp 164.8
+set xgn 166.0
+foreach s {1 -1} {
+    rect m2 [- $xgp 0.14] [lindex $GP(ga$s) 0] $GP(xg0) [lindex $GP(ga$s) 1]
+    rect m2 [- $xgn 0.14] [lindex $GP(gb$s) 0] $GP(xg0) [lindex $GP(gb$s) 1]
+    via2 $xgp [expr {([lindex $GP(ga$s) 0] + [lindex $GP(ga$s) 1]) / 2.0}] 0.4
+    via2 $xgn [expr {([lindex $GP(gb$s) 0] + [lindex $GP(gb$s) 1]) / 2.0}] 0.4
+}
+vw m3 $xgp [lindex $GP(ga-1) 1] [lindex $GP(ga1) 1] 0.4
+vw m3 $xgn [lindex $GP(gb-1) 1] [+ $yan 0.3] 0.4
+hw m3 [- $xacr 0.3] $xgp $yap 0.6
+hw m3 [- $xacr 0.3] [+ $xgn 0.2] $yan 0.6
+foreach s {1 -1} { ptap 166.9 [+ $GP(x1) 0.4] $GP(yt$s) }
+
+# ---- gate bias RGP/RGN (gp, gn to ib_gain)
+set cxrg 162.0
+set yrg [expr {$L_rg / 2.0 + 25.0}]
+dev RGG sky130_fd_pr__res_high_po_0p35 $cxrg $yrg [list l $L_rg nx 2]
+set xa [xbar $cxrg 0.83 2 0]
+set xb [xbar $cxrg 0.83 2 1]
+set yb [ypad $yrg $L_rg -1]
+set ygp [+ [lindex $GP(ga1) 1] 0.1]
+via12 $xa $ygp
+hw m3 $xa [+ $xgp 0.2] $ygp 0.4
+set ygn [expr {([lindex $GP(gb1) 0] + [lindex $GP(gb1) 1]) / 2.0}]
+via1 $xb $ygn
+rect m2 [- $xb 0.13] [lindex $GP(gb1) 0] $GP(xg0) [lindex $GP(gb1) 1]
+set ytg [ypad $yrg $L_rg 1]
+rect m1 [- $xa 0.125] [- $ytg 0.25] [+ $xb 0.125] [+ $ytg 0.25]
+via12 $cxrg $ytg
+set xibg 179.0
+hw m3 $cxrg $xibg $ytg 0.4
+
+# ---- tail MT (drain tail, source vss, gate tg) with its reference MTR and RLV from ib_gain
+set yt 8.0
+set pt [pitch 0.5 $Nf_t]
+set ht [expr {$Wf_t / 2.0}]
+set cxt [expr {$x0g + $Nf_t / 2.0 * $pt}]
+dev MT sky130_fd_pr__nfet_01v8 $cxt [+ $yt $bo] [list w $Wf_t l 0.5 nf $Nf_t guard 0 botc 0]
+set ytap [- $yt [+ $ht 0.6]]
+set xtail 177.5
+for {set j 0} {$j <= $Nf_t} {incr j} {
+    set x [xd $cxt $pt $Nf_t $j]
+    if {$j % 2} {
+        v1 [- $x 0.13] [- $yt 1.7] [+ $x 0.13] [- $yt 0.7]
+    } else {
+        vw m1 $x $ytap [- $yt $ht] 0.23
+    }
+}
+rect m2 [- [xd $cxt $pt $Nf_t 1] 0.13] [- $yt 1.75] [+ $xtail 0.14] [- $yt 0.65]
+via2 $xtail [- $yt 1.2] 0.4
+vw m3 $xtail [- $yt 1.4] [+ [lindex $GP(ys) 1] 0.0] 0.4
+rect m2 $GP(x1) [lindex $GP(ys) 0] [+ $xtail 0.14] [lindex $GP(ys) 1]
+via2 $xtail [expr {([lindex $GP(ys) 0] + [lindex $GP(ys) 1]) / 2.0}] 0.4
+set ygt [+ $yt [+ $ht 0.16]]
+set cxtr [+ [xd $cxt $pt $Nf_t $Nf_t] 1.5]
+set xrlv 180.5
+dev MTR sky130_fd_pr__nfet_01v8 $cxtr [expr {$yt + $ht - 0.6 + $bo}] {w 1.2 l 0.5 nf 1 guard 0 botc 0}
+rect m1 [- [xg $cxt $pt $Nf_t 0] 0.23] $ygt [+ $xrlv 0.125] [+ $ygt 0.28]
+rect m1 [- $cxtr 0.51] [- $ygt 0.26] [- $cxtr 0.05] [+ $ygt 0.05]
+vw m1 [+ $cxtr 0.395] $ytap [- [+ $yt $ht] 1.2] 0.23
+ptap 166.9 [+ $cxtr 0.8] $ytap
+dev RLV sky130_fd_pr__res_high_po_0p35 $xrlv [- [+ $ygt 0.14] [+ [/ $L_rlv 2.] 1.0]] [list l $L_rlv]
+set yrlvb [ypad [- [+ $ygt 0.14] [+ [/ $L_rlv 2.] 1.0]] $L_rlv -1]
+via12 $xrlv $yrlvb
+hw m3 $xibg $xrlv $yrlvb 0.4
+# vss: tap rows down to the rail
+vw m1 167.0 $yvss $GP(yt1) 0.3
+via1 167.0 $yvss
+
+# ---- XCG (ib_gain decoupling), top plate to the ib_gain line under its bottom-plate contact
+set cxcg 172.0
+set ycg -9.0
+dev XCG sky130_fd_pr__cap_mim_m3_1 $cxcg $ycg [list w $C_cg l $C_cg]
+set ycgb [- $ycg [+ [/ $C_cg 2.] 2.0]]
+vw m4 170.0 $ycgb [+ $ycg 0.0] 0.6
+hw m4 170.0 [+ $xibg 0.2] $ycgb 0.6
+via3 $xibg $ycgb
+vw m3 $xibg [- $ycgb 0.2] [+ $ytg 0.2] 0.4
+via2 168.5 $yvss 0.4
+vw m3 168.5 [+ $ycg [/ $C_cg 2.]] $yvss 0.4
+
+# ---- loads RLP/RLN (outp, outn to vdd); outp and outn leave on metal 3 at the right
+set xop 184.0
+set xon 186.0
+set cxrl 191.0
+set yrl 30.0
+dev RL sky130_fd_pr__res_high_po_1p41 $cxrl $yrl [list l $L_rl nx 2]
+set xa [xbar $cxrl 1.89 2 0]
+set xb [xbar $cxrl 1.89 2 1]
+set yb [ypad $yrl $L_rl -1]
+via1 $xa [- $yb 0.5]
+via1 $xb [+ $yb 0.6]
+hw m2 [- $xop 0.14] [+ $xa 0.13] [- $yb 0.5] 0.36
+hw m2 [- $xon 0.14] [+ $xb 0.13] [+ $yb 0.6] 0.36
+via2 $xop [- $yb 0.5]
+via2 $xon [+ $yb 0.6]
+rect m2 $GP(x1) [lindex $GP(ya) 0] [+ $xop 0.14] [lindex $GP(ya) 1]
+rect m2 $GP(x1) [lindex $GP(yb) 0] [+ $xon 0.14] [lindex $GP(yb) 1]
+via2 $xop [expr {([lindex $GP(ya) 0] + [lindex $GP(ya) 1]) / 2.0}] 0.4
+via2 $xon [expr {([lindex $GP(yb) 0] + [lindex $GP(yb) 1]) / 2.0}] 0.4
+vw m3 $xop [lindex $GP(yb) 0] 60.0 0.4
+vw m3 $xon [lindex $GP(yb) 0] 60.0 0.4
+set ytl [ypad $yrl $L_rl 1]
+rect m1 [- $xa 0.125] [- $ytl 0.25] [+ $xb 0.125] [+ $ytl 0.25]
+via12 $cxrl $ytl
+vw m3 $cxrl $ytl [+ $yvddr 0.2] 0.4
+
+# ---- rails and ports
+hw m2 -0.5 195.0 $yvss 0.6
+hw m2 [- $xvdd 0.3] [+ $cxrl 0.3] $yvddr 0.6
+via2 $xvdd $yvddr 0.4
+via2 $cxrl $yvddr 0.4
+pin inp m2 -0.5 [- $yinp 0.2] 0.5 [+ $yinp 0.2]
+pin inn m2 -0.5 [- $yinn 0.2] 0.5 [+ $yinn 0.2]
+pin ib_lna m2 20.0 [- $yibl 0.2] 21.0 [+ $yibl 0.2]
+pin vss m2 -0.5 [- $yvss 0.3] 0.5 [+ $yvss 0.3]
+pin vdd m2 [- $xvdd 0.3] [- $yvddr 0.3] [+ $xvdd 0.7] [+ $yvddr 0.3]
+pin ib_cas m4 100.0 [- $yibc 0.3] 101.0 [+ $yibc 0.3]
+pin cmg m3 [- $xcmg 0.2] [lindex $LD(gb1) 0] [+ $xcmg 0.2] [lindex $LD(gb1) 1]
+pin cms m1 [- [xbar $cxr 0.83 2 0] 0.125] [- $yend(RC) 0.25] [+ [xbar $cxr 0.83 2 1] 0.125] [+ $yend(RC) 0.25]
+pin ib_gain m3 170.0 [- $ytg 0.2] 171.0 [+ $ytg 0.2]
+pin outp m3 [- $xop 0.2] 59.0 [+ $xop 0.2] 60.0
+pin outn m3 [- $xon 0.2] 59.0 [+ $xon 0.2] 60.0
+
+# ---- write
+select top cell
+if {[info exists env(KAPNOR_DRC)]} {
+    drc on
+    drc check
+    drc catchup
+    puts "DRC count: [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "DRC: $why [llength $boxes] at [lrange $boxes 0 2]" }
+}
+file mkdir build/layout
+gds write build/layout/kapnor_core.gds
+puts "wrote build/layout/kapnor_core.gds"
+quit -noprompt
