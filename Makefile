@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist layout chain check test signoff burst clean
+.PHONY: all netlist layout extract chain check test signoff burst clean
 
 all: netlist
 
@@ -35,6 +35,10 @@ build/layout/kapnor_core.gds: layout/kapnor_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/kapnor_core.log 2>&1 || { tail -20 build/layout/kapnor_core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/kapnor_core.log; echo "layout: $@ was not written" >&2; exit 1; }
 
+# the flat extraction that the receiver's benches simulate, for reading its device names
+extract: layout netlist
+	signoff extract signoff/kapnor_core.toml
+
 # the main job: the whole receiver at typical, conversion gain printed
 chain: netlist
 	signoff sim signoff/kapnor.toml chain --corner tt
@@ -42,7 +46,7 @@ chain: netlist
 # the test command: every configuration signed off, then the script tests
 check: signoff test
 
-test: netlist
+test: netlist extract
 	python3 -m pytest -q tests
 
 signoff: netlist layout

@@ -7,33 +7,36 @@ op
 
 * Vds - Vdsat of every device in the signal path, magnitudes for the PMOS. ngspice
 * substitutes no variable inside an @ device path, so each device is spelled out.
+* The core is its flat extraction (build/extracted/kapnor_core.spice): each of its devices
+* is read at one finger, named as Magic numbered it; tests/test_core_probes.py holds each
+* name to its drain, gate and source there.
 let margin_mv = 1e6
-let room = (abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm1p: $&room mV"
+let room = (abs(@m.xrx.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm1p (extracted finger xcore.x3): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm1n: $&room mV"
+let room = (abs(@m.xrx.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm1n (extracted finger xcore.x2): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xlna.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm2p: $&room mV"
+let room = (abs(@m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm2p (extracted finger xcore.x46): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xlna.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm2n: $&room mV"
+let room = (abs(@m.xrx.xcore.x7.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x7.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm2n (extracted finger xcore.x7): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xlna.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm3p: $&room mV"
+let room = (abs(@m.xrx.xcore.x213.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x213.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm3p (extracted finger xcore.x213): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xlna.xm3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xlna.xm3n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm3n: $&room mV"
+let room = (abs(@m.xrx.xcore.x30.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x30.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm3n (extracted finger xcore.x30): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xgain.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xgain.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xgain.xm1p: $&room mV"
+let room = (abs(@m.xrx.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xgain.xm1p (extracted finger xcore.x0): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xgain.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.xgain.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xgain.xm1n: $&room mV"
+let room = (abs(@m.xrx.xcore.x87.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x87.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xgain.xm1n (extracted finger xcore.x87): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.xgain.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.xgain.xmt.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xcore.xgain.xmt: $&room mV"
+let room = (abs(@m.xrx.xcore.x108.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.x108.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xcore.xgain.xmt (extracted finger xcore.x108): $&room mV"
 let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "headroom of xmix.xmrp: $&room mV"

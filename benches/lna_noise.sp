@@ -22,8 +22,11 @@ rmn mn 0 100k
 .control
 set num_threads=1
 op
-let lna_ma = (@m.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
-let gm1_ms = @m.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
+* the core is its flat extraction: M1P and M1N are 80 fingers each, read at one finger as
+* Magic numbered them (tests/test_core_probes.py holds the names to their nets):
+* probe xcore.x3 is xlna.xm1p, probe xcore.x2 is xlna.xm1n
+let lna_ma = (@m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[id]) * 80 * 1e3
+let gm1_ms = @m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[gm] * 80 * 1e3
 echo "lna_ma = $&lna_ma"
 echo "gm1_ms = $&gm1_ms"
 ac lin 1 123e6 123e6
