@@ -10,6 +10,7 @@ set Nbias   8       ;# ... and segments a side, each its own device
 set Wf_in   5       ;# input pair M1P/M1N: W 400 = 80 fingers of 5, L 0.15
 set Nf_in   80
 set L_in    0.15
+set Cov_in  40      ;# ... contacted over 40% of each finger's width, centred: less gate-drain and drain wiring capacitance
 set Wf_cas  5       ;# cascodes M2P/M2N: W 100 = 20 fingers of 5, L 0.25
 set Nf_cas  20
 set L_cas   0.25
@@ -89,16 +90,18 @@ proc xg {cx p nf k} { expr {$cx + ($k + 0.5 - $nf / 2.0) * $p} }
 # Sources are shared. Gate contacts alternate top and bottom (L under 0.26), so each net has a
 # metal-2 strap on both sides: A nearer the device, B beyond. With dummies, the end fingers
 # and diffusions are the source net (gates too), and the end stripes run out to the tap rows.
-proc pairstrip {name type cx cy w l nunit dummy} {
+proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
     global PS
     set nf [expr {2 * $nunit + 2 * $dummy}]
     set p [pitch $l $nf]
-    dev $name $type $cx $cy [list w $w l $l nf $nf guard 0]
+    dev $name $type $cx $cy [list w $w l $l nf $nf guard 0 diffcov $cov viasrc $cov viadrn $cov]
     set h [expr {$w / 2.0}]
-    # metal-2 rows across the diffusion: source, drain A, drain B
-    set PS(ys) [list [+ $cy [* 0.44 $h]] [+ $cy [* 0.92 $h]]]
-    set PS(ya) [list [- $cy [* 0.22 $h]] [+ $cy [* 0.22 $h]]]
-    set PS(yb) [list [- $cy [* 0.92 $h]] [- $cy [* 0.44 $h]]]
+    # metal-2 rows across the contacted part of the diffusion (cov per cent of it, centred):
+    # source, drain A, drain B
+    set e [expr {($w - 0.12) * $cov / 200.0}]
+    set PS(ys) [list [+ $cy [* 0.55 $e]] [+ $cy $e]]
+    set PS(ya) [list [- $cy [* 0.21 $e]] [+ $cy [* 0.21 $e]]]
+    set PS(yb) [list [- $cy $e] [- $cy [* 0.55 $e]]]
     set PS(x0) [xd $cx $p $nf 0]
     set PS(x1) [xd $cx $p $nf $nf]
     for {set j 0} {$j <= $nf} {incr j} {
@@ -166,7 +169,7 @@ set x0in 30                    ;# first diffusion of the input pair
 # ---- input pair M1P (A: inp, drain xp) / M1N (B: inn, drain xn), A B B A ..., dummies at the ends
 set p [pitch $L_in 2]
 set cxin [expr {$x0in + ($Nf_in + 1) * $p}]
-pairstrip M1 sky130_fd_pr__nfet_01v8_lvt $cxin $yL $Wf_in $L_in $Nf_in 1
+pairstrip M1 sky130_fd_pr__nfet_01v8_lvt $cxin $yL $Wf_in $L_in $Nf_in 1 $Cov_in
 array set IN [array get PS]
 # gate straps to the inp and inn bars on the left (metal 3), both sides joined there
 set xinp 28.0
