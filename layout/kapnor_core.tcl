@@ -88,7 +88,7 @@ proc xg {cx p nf k} { expr {$cx + ($k + 0.5 - $nf / 2.0) * $p} }
 
 # ---- a common-centroid pair in one diffusion: units of two fingers sharing a drain, A B B A ...
 # Sources are shared. Gate contacts alternate top and bottom (L under 0.26), so each net has a
-# metal-2 strap on both sides: A nearer the device, B beyond. With dummies, the end fingers
+# metal-2 strap on both sides. With dummies, the end fingers
 # and diffusions are the source net (gates too), and the end stripes run out to the tap rows.
 proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
     global PS
@@ -97,10 +97,10 @@ proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
     dev $name $type $cx $cy [list w $w l $l nf $nf guard 0 diffcov $cov viasrc $cov viadrn $cov]
     set h [expr {$w / 2.0}]
     # metal-2 rows across the contacted part of the diffusion (cov per cent of it, centred):
-    # source, drain A, drain B
+    # drain A on top, source in the middle between the drains, drain B below
     set e [expr {($w - 0.12) * $cov / 200.0}]
-    set PS(ys) [list [+ $cy [* 0.55 $e]] [+ $cy $e]]
-    set PS(ya) [list [- $cy [* 0.21 $e]] [+ $cy [* 0.21 $e]]]
+    set PS(ya) [list [+ $cy [* 0.55 $e]] [+ $cy $e]]
+    set PS(ys) [list [- $cy [* 0.21 $e]] [+ $cy [* 0.21 $e]]]
     set PS(yb) [list [- $cy $e] [- $cy [* 0.55 $e]]]
     set PS(x0) [xd $cx $p $nf 0]
     set PS(x1) [xd $cx $p $nf $nf]
@@ -122,10 +122,13 @@ proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
         }
     }
     foreach r {ys ya yb} { rect m2 [- $PS(x0) 0.13] [lindex $PS($r) 0] [+ $PS(x1) 0.13] [lindex $PS($r) 1] }
-    # gate straps: A at h+0.8..1.3, B at h+1.7..2.2 from the centre, both sides
+    # gate straps at h+0.8..1.3 and h+1.7..2.2 from the centre: each drain row faces the
+    # other side's gate (B's above drain A, A's below drain B), so that what a drain couples
+    # to a gate is cross-coupled and cancels the pair's own gate-drain coupling
     foreach s {1 -1} {
-        set PS(ga$s) [list [+ $cy [* $s [+ $h 0.8]]] [+ $cy [* $s [+ $h 1.3]]]]
-        set PS(gb$s) [list [+ $cy [* $s [+ $h 1.7]]] [+ $cy [* $s [+ $h 2.2]]]]
+        set near [list [+ $cy [* $s [+ $h 0.8]]] [+ $cy [* $s [+ $h 1.3]]]]
+        set far [list [+ $cy [* $s [+ $h 1.7]]] [+ $cy [* $s [+ $h 2.2]]]]
+        if {$s == 1} { set PS(gb$s) $near; set PS(ga$s) $far } else { set PS(ga$s) $near; set PS(gb$s) $far }
     }
     for {set k $dummy} {$k < $nf - $dummy} {incr k} {
         set x [xg $cx $p $nf $k]
@@ -351,7 +354,7 @@ foreach g {ga1 gb1 ga-1 gb-1} {
     rect m2 $LD(xg1) [lindex $LD($g) 0] [+ $xcmg 0.14] [lindex $LD($g) 1]
     via2 $xcmg [expr {([lindex $LD($g) 0] + [lindex $LD($g) 1]) / 2.0}] 0.4
 }
-vw m3 $xcmg [lindex $LD(gb-1) 1] [lindex $LD(gb1) 1] 0.4
+vw m3 $xcmg [- $yld [+ [/ $Wf_ld 2.] 2.2]] [+ $yld [+ [/ $Wf_ld 2.] 2.2]] 0.4
 set yvddr 71.0
 vw m3 $xvdd $LD(yt-1) [+ $yvddr 0.2] 0.4
 
