@@ -5,8 +5,9 @@ The receiver's plan was reviewed before any circuit was designed (findings R1 to
 whole receiver first ran at typical (R10 to R19). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are on the schematic, from ``signoff run signoff/kapnor.toml`` at the four corners
-of the locked limits (tt; ss_cold; ss_hot; ff_hot), unless the row names another run. Nothing is drawn
-yet, so no figure here comes from an extracted layout.
+of the locked limits (tt; ss_cold; ss_hot; ff_hot), unless the row names another run. Rows R14, R17, R19
+and C1 give figures on the extracted core (kapnor_core drawn as one cell), from ``signoff run
+signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --corner X`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +90,8 @@ yet, so no figure here comes from an extracted layout.
    * - R14
      - a core drawn as two cells misses their coupling (1 fF costs 19 uS)
      - high
-     - the core will be drawn as one cell with its input and interstage wiring
-     - pending (layout_kapnor_core)
+     - kapnor_core is drawn as one cell (layout/kapnor_core.tcl) with its input and interstage wiring; the gain-stage outputs leave about 180 um from inp and inn, and the extraction has no capacitance between them
+     - extracted core: node_loss 40.16 kohm at ss_hot (40.55 on the schematic), alpha 143.8 worst (ss_hot), nf 0.83 dB worst (ss_hot)
    * - R15
      - pulling the node to vss while blanking takes 75 to 170 us to recover
      - medium
@@ -104,8 +105,8 @@ yet, so no figure here comes from an extracted layout.
    * - R17
      - LNA benches cannot reach a drawn core
      - medium
-     - not yet: cms and cmg come out of kapnor_core when it becomes one drawn cell
-     - pending (layout_kapnor_core)
+     - cms and cmg are ports of the drawn kapnor_core; lna_noise and headroom read the extracted devices by name, held to their nets by tests/test_core_probes.py
+     - extracted core: lna_cmfb_pm 107.2 deg worst (ss_hot), lna_noise 2.52 nV/rtHz worst (ff_hot), input_noise 2.56 nV/rtHz worst (ff_hot)
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
      - medium
@@ -114,13 +115,13 @@ yet, so no figure here comes from an extracted layout.
    * - R19
      - a bias line drawn as one serpentine hides its loss
      - medium
-     - the gate-bias line is 8 separate devices in the schematic, to be drawn so
-     - pending (layout_kapnor_core)
+     - the gate-bias line is drawn as 8 separate res_high_po_0p35 bars a side (L 60 um), jumpered in metal 1
+     - the extraction holds 16 separate L 60 um devices; the LNA's share of the node loss is not printed by the alpha bench yet
    * - C1
      - LNA and gain stage extracted apart never show the output-to-tank coupling
      - high
      - the same as R14: one drawn cell
-     - pending (layout_kapnor_core)
+     - as R14
    * - C2
      - a held code detunes the tank as the rail sags, while every bench trims again
      - high

@@ -29,3 +29,16 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Planted tail fault typed 4.2 um wide: every run failed with 'could not find a valid modelname' instead of failing the row | 0.42 um fingers at L 0.5 um fall outside the kit's nfet_01v8 bins | the fault types the tail 5 um long instead (core gain 27.0 dB at tt against 32) |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
+
+## Drawing kapnor_core (layout/kapnor_core.tcl)
+
+Met while drawing the core in Magic; figures from Magic's DRC in `make layout`, from `signoff run signoff/kapnor_core.toml`, or from the admittance of the core alone (bias from 10 uA bench sources, the mixer's input as load, ss, 1.4 V, 85 C), as stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| The kit's `sky130::subconn_draw` refused every tap strip ("Substrate tap height must be at least 0.17um") | the proc reads the box in internal units and converts them, while the script works in `units microns` | tap strips painted as the proc paints them (psc, li, psd), then mcon |
+| Metal-1 area and spacing errors at the replica devices' gate contacts | a generated MOS drawn without its bottom contact (`botc 0`) is centred on its bounding box, so its gate sits 0.155 um below the box centre | those devices are placed 0.155 um higher |
+| Metal-1 spacing 0.12 um at both ends of the input pair | the dummy end stripe and its neighbour are both vss, and each had a via to the source row | the end stripe is bridged to its neighbour in metal 1 and has no via |
+| MIM spacing to via2 (capm.8) at XCG | the vss rail's via2 sat under XCG's capm | XCG moved below the rail, its bottom plate joined by metal 3 |
+| Node loss at ss_hot 39.17 kohm on the extracted core against 40 (40.55 on the schematic): the core alone took 13.82 uS against the schematic's 13.05 | the 160 input fingers, contacted over their whole width, coupled 6.8 fF from each gate to its own drain, and the drain rows carried 82 fF to vss and 15 fF to each other; with the lag of the cascode's source node that Miller coupling is a conductance at the gates | the input pair is contacted over the middle 40% of its 5 um fingers (13.10 uS), and each drain row now faces the other side's gate strap with the source row between the drains (12.97 uS); the extra source and drain resistance of the shorter contacts is not extracted (C only) |
+| A Magic script that stops on an error still exits 0 | magic reports the error and goes on to its end of input | `make layout` deletes the GDS first and fails unless the script wrote it (the write is the script's last step) |
