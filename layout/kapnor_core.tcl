@@ -20,12 +20,18 @@ set L_ld    0.5
 set L_rb    9.7     ;# bleed RBP/RBN, res_high_po_1p41
 set L_rc    9.08    ;# Rcf RCP/RCN, res_high_po_0p35
 set L_rcs   20      ;# RCS, res_high_po_0p35
-set W_mr    6.4     ;# replica MR, L 0.15; MRC and MCD W 1.6 L 0.25
+set W_mr    6.4     ;# replica MR
+set L_mr    0.15
+set W_mrc   1.6     ;# replica cascode MRC and cascode-bias diode MCD
+set L_mrc   0.25
 set C_cb    20      ;# XCB, XCC: MIM 20 x 20
 set Wf_g    5       ;# gain pair M1P/M1N: W 40 = 8 fingers of 5, L 0.15
 set Nf_g    8
-set Wf_t    4.2     ;# tail MT: W 42 = 10 fingers of 4.2, L 0.5; MTR W 1.2 L 0.5
+set L_g     0.15
+set Wf_t    4.2     ;# tail MT: W 42 = 10 fingers of 4.2, L 0.5
 set Nf_t    10
+set L_t     0.5
+set W_mtr   1.2     ;# tail reference MTR, L 0.5
 set L_rg    40      ;# gain-stage gate bias RGP/RGN, res_high_po_0p35
 set L_rl    6       ;# gain-stage loads RLP/RLN, res_high_po_1p41
 set L_rlv   14      ;# RLV, res_high_po_0p35
@@ -263,13 +269,13 @@ foreach {name cx} {XCC 33.0 XCB 57.5} {
 set yrt 31.075                 ;# top gate pads of all three
 set bo 0.155                   ;# a MOS drawn without its bottom contact sits this far below its box centre
 set hmr [expr {$W_mr / 2.0}]
-set hrc 0.8
+set hrc [expr {$W_mrc / 2.0}]
 set cmr 75.0
 set cmrc 80.0
 set cmcd 85.0
-dev MR sky130_fd_pr__nfet_01v8_lvt $cmr [expr {$yrt - $hmr - 0.275 + $bo}] [list w $W_mr l 0.15 nf 1 guard 0 botc 0]
-dev MRC sky130_fd_pr__nfet_01v8_lvt $cmrc [expr {$yrt - $hrc - 0.275 + $bo}] {w 1.6 l 0.25 nf 1 guard 0 botc 0}
-dev MCD sky130_fd_pr__nfet_01v8_lvt $cmcd [expr {$yrt - $hrc - 0.275 + $bo}] {w 1.6 l 0.25 nf 1 guard 0 botc 0}
+dev MR sky130_fd_pr__nfet_01v8_lvt $cmr [expr {$yrt - $hmr - 0.275 + $bo}] [list w $W_mr l $L_mr nf 1 guard 0 botc 0]
+dev MRC sky130_fd_pr__nfet_01v8_lvt $cmrc [expr {$yrt - $hrc - 0.275 + $bo}] [list w $W_mrc l $L_mrc nf 1 guard 0 botc 0]
+dev MCD sky130_fd_pr__nfet_01v8_lvt $cmcd [expr {$yrt - $hrc - 0.275 + $bo}] [list w $W_mrc l $L_mrc nf 1 guard 0 botc 0]
 set ytr 23.8
 ptap 73.6 86.4 $ytr
 vw m1 74.0 $IN(yt1) $ytr 0.3
@@ -398,8 +404,8 @@ set xacr [expr {$cxac + $C_ac / 2.0 + 0.93}]     ;# the bottom plate's right edg
 # ---- pair M1P (A: gp, drain outp) / M1N (B: gn, drain outn), A B B A, sources tail
 set yg 20.0
 set x0g 168.0
-set pg [pitch 0.15 2]
-pairstrip G1 sky130_fd_pr__nfet_01v8_lvt [expr {$x0g + $Nf_g * $pg}] $yg $Wf_g 0.15 $Nf_g 0
+set pg [pitch $L_g 2]
+pairstrip G1 sky130_fd_pr__nfet_01v8_lvt [expr {$x0g + $Nf_g * $pg}] $yg $Wf_g $L_g $Nf_g 0
 array set GP [array get PS]
 set xgp 164.8
 set xgn 166.0
@@ -436,10 +442,10 @@ hw m3 $cxrg $xibg $ytg 0.4
 
 # ---- tail MT (drain tail, source vss, gate tg) with its reference MTR and RLV from ib_gain
 set yt 8.0
-set pt [pitch 0.5 $Nf_t]
+set pt [pitch $L_t $Nf_t]
 set ht [expr {$Wf_t / 2.0}]
 set cxt [expr {$x0g + $Nf_t / 2.0 * $pt}]
-dev MT sky130_fd_pr__nfet_01v8 $cxt [+ $yt $bo] [list w $Wf_t l 0.5 nf $Nf_t guard 0 botc 0]
+dev MT sky130_fd_pr__nfet_01v8 $cxt [+ $yt $bo] [list w $Wf_t l $L_t nf $Nf_t guard 0 botc 0]
 set ytap [- $yt [+ $ht 0.6]]
 set xtail 177.5
 for {set j 0} {$j <= $Nf_t} {incr j} {
@@ -458,10 +464,10 @@ via2 $xtail [expr {([lindex $GP(ys) 0] + [lindex $GP(ys) 1]) / 2.0}] 0.4
 set ygt [+ $yt [+ $ht 0.16]]
 set cxtr [+ [xd $cxt $pt $Nf_t $Nf_t] 1.5]
 set xrlv 180.5
-dev MTR sky130_fd_pr__nfet_01v8 $cxtr [expr {$yt + $ht - 0.6 + $bo}] {w 1.2 l 0.5 nf 1 guard 0 botc 0}
+dev MTR sky130_fd_pr__nfet_01v8 $cxtr [expr {$yt + $ht - $W_mtr / 2.0 + $bo}] [list w $W_mtr l $L_t nf 1 guard 0 botc 0]
 rect m1 [- [xg $cxt $pt $Nf_t 0] 0.23] $ygt [+ $xrlv 0.125] [+ $ygt 0.28]
 rect m1 [- $cxtr 0.51] [- $ygt 0.26] [- $cxtr 0.05] [+ $ygt 0.05]
-vw m1 [+ $cxtr 0.395] $ytap [- [+ $yt $ht] 1.2] 0.23
+vw m1 [+ $cxtr 0.395] $ytap [- [+ $yt $ht] $W_mtr] 0.23
 ptap 166.9 [+ $cxtr 0.8] $ytap
 dev RLV sky130_fd_pr__res_high_po_0p35 $xrlv [- [+ $ygt 0.14] [+ [/ $L_rlv 2.] 1.0]] [list l $L_rlv]
 set yrlvb [ypad [- [+ $ygt 0.14] [+ [/ $L_rlv 2.] 1.0]] $L_rlv -1]
