@@ -14,7 +14,7 @@ set Cov_in  40      ;# ... contacted over 40% of each finger's width, centred: l
 set Wf_cas  5       ;# cascodes M2P/M2N: W 100 = 20 fingers of 5, L 0.25
 set Nf_cas  20
 set L_cas   0.25
-set Wf_ld   6       ;# PMOS loads M3P/M3N: W 24 = 4 fingers of 6, L 0.5
+set Wf_ld   9       ;# PMOS loads M3P/M3N: W 36 = 4 fingers of 9, L 0.5
 set Nf_ld   4
 set L_ld    0.5
 set L_rb    9.7     ;# bleed RBP/RBN, res_high_po_1p41
@@ -25,6 +25,7 @@ set L_mr    0.15
 set W_mrc   1.6     ;# replica cascode MRC and cascode-bias diode MCD
 set L_mrc   0.25
 set C_cb    20      ;# XCB, XCC: MIM 20 x 20
+set C_n     6.3     ;# CNP, CNN: neutralisation MIM 6.3 x 6.3 (80 fF), gate to the other side's drain
 set Wf_g    5       ;# gain pair M1P/M1N: W 40 = 8 fingers of 5, L 0.15
 set Nf_g    8
 set L_g     0.15
@@ -197,6 +198,30 @@ vw m3 $xinp [- $yinp 0.2] [lindex $IN(ga1) 1] 0.4
 vw m3 $xinn [- $yinn 0.2] [lindex $IN(gb1) 1] 0.4
 via2 $xinp $yinp 0.4
 via2 $xinn $yinn 0.4
+
+# ---- neutralisation CNP (top plate inp, bottom xn) and CNN (top inn, bottom xp), below the rails.
+# inp and inn come down on their metal-3 bars and reach the top plates on metal 4; each bottom
+# plate rises on metal 3 across the pair to the other side's drain row.
+set yN -10.0
+set cnx(P) 40.0
+set cnx(N) 52.0
+dev CNP sky130_fd_pr__cap_mim_m3_1 $cnx(P) $yN [list w $C_n l $C_n]
+dev CNN sky130_fd_pr__cap_mim_m3_1 $cnx(N) $yN [list w $C_n l $C_n]
+vw m3 $xinp [- $yN 0.3] $yinp 0.4
+via3 $xinp $yN 0.32 0.6
+hw m4 $xinp [- $cnx(P) [+ [/ $C_n 2.] 0.3]] $yN 0.6
+set yNn [- $yN [+ [/ $C_n 2.] 2.0]]
+vw m3 $xinn [- $yNn 0.3] $yinn 0.4
+via3 $xinn $yNn 0.32 0.6
+hw m4 $xinn 49.0 $yNn 0.6
+vw m4 49.0 $yNn $yN 0.6
+foreach d {P N} xv {45.0 56.0} row {yb ya} {
+    set xr [+ $cnx($d) [+ [/ $C_n 2.] 0.93]]
+    hw m3 [- $xr 0.3] [+ $xv 0.2] $yN 0.6
+    set yr [expr {([lindex $IN($row) 0] + [lindex $IN($row) 1]) / 2.0}]
+    vw m3 $xv [- $yN 0.3] [+ $yr 0.2] 0.4
+    via2 $xv $yr
+}
 
 # ---- cascodes M2P (source xp, drain lnap) and M2N (source xn, drain lnan), gates ib_cas
 set pc [pitch $L_cas $Nf_cas]

@@ -39,13 +39,13 @@ C {devices/lab_pin.sym} 1340 -200 0 0 {name=l13 sig_type=std_logic lab=ib_cas}
 C {devices/lab_pin.sym} 1380 -170 0 1 {name=l14 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1380 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {cascode L 0.25 for ro, Vdsat 0.1 V headroom at 1.4 V} 1400 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 60 0 0 {name=M3P W=36 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 60 0 0 {name=M3P W=36 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l17 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 120 90 0 1 {name=l18 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {load half the current, lvt, W 36 so its Vsg leaves the cascode in saturation where the constant-gm current is highest (ss, res low, 1.4 V, 85 C), L 0.5 for ro, Cgg about 105 fF sets the CM gate pole} 140 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 60 0 0 {name=M3N W=36 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 60 0 0 {name=M3N W=36 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 60 0 0 {name=l21 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 540 90 0 1 {name=l22 sig_type=std_logic lab=outn}
