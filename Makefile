@@ -76,9 +76,11 @@ CROSSING_BENCHES := alpha trim core_gain lna_noise lna_cmfb gain_window mixer_cm
   headroom chain burst alpha_sag nf
 CROSSING_CORNERS := x1_hot,x1_cold,x2,x3_hot,x3_cold
 
-crossings: netlist
+crossings: netlist layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 -j 2 --out build/crossings
+	  --samples 0 -j 2 --out build/crossings; status=$$?; \
+	python3 scripts/crossings_table.py build/crossings/spec/values.csv \
+	  signoff/kapnor.limits.toml signoff/kapnor.toml || status=1; exit $$status
 
 clean:
 	rm -rf build
