@@ -56,12 +56,14 @@ wrdata sag.txt vnode vcore v(vdd)
 alter @vemf[sin] = [ 0 0 123e6 ]
 alter @vlop[sin] = [ 0 0 118e6 0 0 0 ]
 alter @vlon[sin] = [ 0 0 118e6 0 0 180 ]
-save v(inp) v(inn) v(vdd) @m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(inp) v(inn) v(vdd)
+* the LNA current: every input-pair finger of the extracted core (scripts/lna_probe.py)
+.include benches/lib/lna_current_save.inc
 foreach n a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6
   save v(xrx.xtrim.$n)
 end
 tran 10n 2m 0 1u
-let ilna_ua = (@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+.include benches/lib/lna_current.inc
 let vcm = (v(inp) + v(inn)) / 2
 wrdata sag_bias.txt v(vdd) ilna_ua vcm v(xrx.xtrim.a0) v(xrx.xtrim.b0) v(xrx.xtrim.a1) v(xrx.xtrim.b1) v(xrx.xtrim.a2) v(xrx.xtrim.b2) v(xrx.xtrim.a3) v(xrx.xtrim.b3) v(xrx.xtrim.a4) v(xrx.xtrim.b4) v(xrx.xtrim.a5) v(xrx.xtrim.b5) v(xrx.xtrim.a6) v(xrx.xtrim.b6)
 .endc

@@ -12,9 +12,9 @@ vemf x inn dc 0 ac 1
 lbias inp vbias 1
 vbias vbias 0 dc 0.6
 
-* the resonant node
+* the resonant node; the bank's node hold (off at DC) goes to the node's DC source
 xtank inp inn 0 kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim 0 kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vbias 0 kapnor_trim
 xblank inp inn blank vdd 0 kapnor_blank
 vblank blank 0 dc 0
 vtrim0 trim0 0 dc 0
@@ -33,11 +33,12 @@ vbo bo 0 dc 0.6
 * LNA gate load stand-in, bench only: 0.2 pF differential
 xgates inp inn sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 
-* a second bank alone, driven differentially about 0.6 V
+* a second bank alone, driven differentially about 0.6 V; its node hold (off at
+* DC) to the drive's common mode
 vcm cm 0 dc 0.6
 vdrvp bp cm dc 0 ac 0.5
 vdrvn bn cm dc 0 ac 0.5 180
-xbank bp bn bank0 bank1 bank2 bank3 bank4 bank5 bank6 ib_bank 0 kapnor_trim
+xbank bp bn bank0 bank1 bank2 bank3 bank4 bank5 bank6 ib_bank cm 0 kapnor_trim
 * its own off level, from a second bias cell
 xbiasb bo bo bo bo bo bo ib_bank vdd 0 kapnor_bias
 vbank0 bank0 0 dc 0

@@ -97,7 +97,7 @@ echo "code = $&code"
 * the post measures the wake against
 op
 set fin_plot = $curplot
-let ilna_ua = (@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+.include benches/lib/lna_current.inc
 let vcm = (v(inp) + v(inn)) / 2
 foreach n a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6
   let mid_$n = v(xrx.xtrim.$n)
@@ -111,7 +111,9 @@ let alpha_settled = $alpha_now
 print code_found alpha_settled ilna_ua vcm mid_a0 mid_b0 mid_a1 mid_b1 mid_a2 mid_b2 mid_a3 mid_b3 mid_a4 mid_b4 mid_a5 mid_b5 mid_a6 mid_b6 > wake_final.txt
 
 * the wake itself: every node at 0 V, the rail ramps in 1 us, then in 100 us
-save v(inp) v(inn) v(vdd) @m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(inp) v(inn) v(vdd)
+* the LNA current: every input-pair finger of the extracted core (scripts/lna_probe.py)
+.include benches/lib/lna_current_save.inc
 foreach n a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6
   save v(xrx.xtrim.$n)
 end
@@ -120,7 +122,7 @@ foreach ramp 1 100
   alter @vvdd[pwl] = [ 0 0 $&ramp_s $ts_vsup ]
   tran 10n 5m 0 1u uic
   set tran_plot = $curplot
-  let ilna_ua = (@m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrx.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+  .include benches/lib/lna_current.inc
   let vcm = (v(inp) + v(inn)) / 2
   wrdata wake_ramp{$ramp}.txt ilna_ua vcm v(xrx.xtrim.a0) v(xrx.xtrim.b0) v(xrx.xtrim.a1) v(xrx.xtrim.b1) v(xrx.xtrim.a2) v(xrx.xtrim.b2) v(xrx.xtrim.a3) v(xrx.xtrim.b3) v(xrx.xtrim.a4) v(xrx.xtrim.b4) v(xrx.xtrim.a5) v(xrx.xtrim.b5) v(xrx.xtrim.a6) v(xrx.xtrim.b6)
 

@@ -35,6 +35,9 @@ T {trim6} -55 164 0 0 0.15 0.15 {}
 B 5 -82.5 187.5 -77.5 192.5 {name=voff dir=inout}
 L 4 -80 190 -60 190 {}
 T {voff} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=ib_lna dir=inout}
+L 4 -80 210 -60 210 {}
+T {ib_lna} -55 204 0 0 0.15 0.15 {}
 B 5 -82.5 227.5 -77.5 232.5 {name=vss dir=inout}
 L 4 -80 230 -60 230 {}
 T {vss} -55 224 0 0 0.15 0.15 {}
