@@ -22,7 +22,7 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
      - the range bit's switch loads the node with omega^2 tau C; 0.85 ps with 12.7 pF on gives 155 kohm
      - high
      - 7-bit bank; every switch R_on C about 0.45 ps at ss_hot; off junctions counted in the steps
-     - trim: tau_ps 0.54 (ss_cold), bank_kohm 291.2 worst (ff_hot)
+     - trim: tau_ps 0.54 (ss_cold), bank_kohm 291.2 worst (ff_hot); 272.5 kohm at ff_hot with the wake pre-charge of R8 (signoff sim)
    * - R2
      - PMOS loads take 1.3 to 1.45 V of Vsg at ss, -40 C and leave the input device nothing
      - high
@@ -59,9 +59,18 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
    * - R8
      - wake-up after the rail returns is slow and untested
      - medium
-     - none yet; with the off level of R12 a scratch run at tt put bit 6's off mid-points about 1.35 ms from
-       their level after power-up, so a pre-charge is needed
-     - pending (bench_wake_sag): the wake and sag benches are not written
+     - pre-charge in kapnor_trim (new pin ib_lna): per off bit and side an enable, a limiter mirrored from the
+       off level's diode and a switch on a timer charge the mid-points from voff with under 1 uA a side, while a
+       node hold (lvt 20/0.35 from ib_lna to inp and inn) keeps the node at the LNA gate level until a slower
+       timer lets go; at DC the switches sit at Vgs = 0 (regular Vt) and the hold's gate is 0.24 to 0.51 V above
+       its source
+     - wake (``make wake``, extracted core, 1 us ramp): LNA current within 1% after 95 us (tt), 222 us (ss_cold),
+       363 us (ff_hot) and 515 us (ss_hot), against 1504 to 3767 us without the pre-charge; 49 to 81 us later with
+       the 100 us ramp; overshoot 15.7% worst (ss_cold; 22.9% before); off mid-points within 10 mV after 38 to
+       191 us (537 us at ss_hot, relaxing from above); alpha at least 148 from 300 us at every corner. Cost: trim
+       bank 272.5 kohm at ff_hot (291.2 before), node loss within 0.02% at ss_hot. Sag (``make sag``): core gain back within 1 dB at once and LNA current within 1% in 6.6 us at most, as before. The 0.5 ms aim is
+       missed at ss_hot (and ff_hot is at 363 us): the held node sits 1.1 mV (0.8 mV) above its settled level;
+       pending (wake_slow)
    * - R9
      - the IF common mode has no room at ss, 1.4 V
      - high

@@ -30,9 +30,16 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Node loss 40.55 kohm at ss_hot against the 50 kohm aim (alpha bench); shares then unknown | no bench split the node's conductance by block | the alpha bench copies each block that hangs on the node onto a driven node of its own and prints its share; at ss_hot: Cfix 13.76 uS, core 9.29, trim bank 1.44, blanking 0.16, sum 24.66 against 1/Rx 24.66 |
 | Core's share 9.6 uS at ss_hot; the 8-segment gate-bias line was not the cause: ideal 55.4 kohm resistors in its place gave 8.96 uS, and a cascode twice as wide gave 11.4 uS, an L 0.15 um cascode 13.6 uS, the gain stage taken off the LNA outputs 7.8 uS (scratch runs on the alpha bench's ss_hot deck) | M1's gate-drain capacitance (about 125 fF) sees the cascode source swing with a quadrature part (the cascode's finite output resistance carries the output node's phase back), which puts a real part at the gate | cross-coupled 80 fF MIMs from each gate to the opposite cascode source (about 2/3 of Cgd, so the input stays lossy at every corner): core share 2.2 uS at ss_hot, 2.1 to 3.3 uS over the corners in a sweep; 125 fF nulls it and 150 fF turns it negative, so the value keeps a margin |
 | Cfix's strap estimate, four met5 straps of 14.8 mohm, lost 13.8 uS at ss_hot and carried no plate or via resistance | each half was fed from one end only, and the estimate named no drawable geometry | each half fed from both ends with named estimates: met5 straps (two 90 x 20 um), met5 plane spread (Rsq L / 12 W), a via4 field of 1500 and via3 of 1800 (the kit's via resistances, with their corner and temperature terms), met3 plate spread and met3 straps (two 90 x 10 um); 15.9 mohm a half at tt against 29.7; Cfix share 8.63 uS at ss_hot, node loss 80.4 kohm at ss_hot (alpha bench) |
-| Wake from a 0 V rail (make wake): the LNA current stands 4 to 22% above its level (18% at tt) and alpha under 66 at ss for the first millisecond; the off bits' mid-points take 0.83 ms (ff_hot) to 3.5 ms (ss_cold) to come within 10 mV of the off level | the elements that hold the off mid-points source only a replica current, about 0.5 nA a unit, and the current that charges them through 2C lifts the node's DC by about 9 mV (tt) through the gate line | none in the committed schematic; a pre-charge was tried (next row), results in doc/modes.md |
+| Wake from a 0 V rail (make wake): the LNA current stands 4 to 22% above its level (18% at tt) and alpha under 66 at ss for the first millisecond; the off bits' mid-points take 0.83 ms (ff_hot) to 3.5 ms (ss_cold) to come within 10 mV of the off level | the elements that hold the off mid-points source only a replica current, about 0.5 nA a unit, and the current that charges them through 2C lifts the node's DC by about 9 mV (tt) through the gate line | a pre-charge with a limited current and a node hold in kapnor_trim (rows below); doc/modes.md gives the wake before and after |
 | Pre-charge switches for the wake (pfet_01v8_lvt 1/0.35 from the off level to each off mid-point, gated by a timer) cut the bank's parallel resistance at ff_hot from 291.2 to 264.7 kohm and the node loss from 67.18 to 64.94 kohm | an lvt PMOS at Vgs = 0 still conducts in weak inversion at 85 C, and an off mid-point carries the node's swing | pfet_01v8 1/0.15 switches cost 0.5 kohm of bank and 0.04 kohm of node loss at ff_hot and 0.03 of alpha at ss_hot; 0.42/0.5 costs almost nothing but barely shortens the wake; not taken in this cut, since the rows must stay no worse; a gate taken above the off level after the pre-charge would need a rail pin on the bank |
 | Pre-charge taken with regular-Vt 1/0.15 switches and a 4-unit timer on the current design (make wake's bench at ss_cold, trial copy): the mid-points settled in 40 us, but the LNA current rose to 3.5 times its level (2988 uA against 856 uA at 27 us) and came within 5% only at 218 us; 0.42/0.15 and 1/0.5 switches gave the same 245 to 250% | charging the off mid-points through 2C lifts the node's DC from 0.67 to 0.99 V, and the node returns only through the gate-bias line; the pre-charge's speed does not change the lift | not taken: the node would need its own hold during the pre-charge (a switch from the replica level, counted in the node loss); the wake stays slow and is listed in signoff/pending (wake_slow) |
+| make wake and make sag stopped with "no such device" once the receiver's benches simulated the drawn core | they read the LNA current from xcore.xlna.xm1p and xm1n, which exist only in the schematic; the extraction has 160 input fingers, half of them with drain and source the other way round | benches/lib/lna_current*.inc, written by scripts/lna_probe.py from the extraction, sum every finger (the kit's [id] is positive either way round, checked at tt); tests/test_lna_probe.py keeps them in step with the extraction |
+| Pre-charge with a node hold (lvt 4/0.35, body at voff, on its own 1-unit timer) and the trial's unlimited switches, scratch copy of the wake bench at ss_cold: LNA current 191% over, node at 0.724 V against 0.6745 V, ib_lna 16 mV high | the switches charge every off mid-point as fast as voff can source (about 10 uA), all of it through 2C into the node; the hold dropped 33 mV and the replica rose 16 mV passing it | limit the pre-charge current |
+| A shared limiter a side (500 element units, gate vgp) ahead of the switches, same bench: at ss_cold the mid-points were still 750 mV short at 300 us | at ss_cold the element current is a small fraction of its 0.45 nA at ss_hot, and the regular-Vt switch behind the limiter, its source pulled down to the mid-points' level, had no overdrive | a limiter per bit from vmid (a mirror of the off level's diode, so it follows ib_trim) with the switch's source near voff |
+| Hold 20/0.35 lvt with its body at voff: LNA current 60% over at ss_cold (40 um: 70%) | 0.5 V of back bias raises the threshold where the hold has only the node's 0.67 V for its Vsg | body on its source (ib_lna), own n-well: 15.7% over |
+| Hold released earlier (gate on tmr, or its timer at 2 units), same bench: at ss_hot the LNA current dipped 3.1 to 3.2% below its level and was within 1% only at 732 to 736 us (ss_cold 681 to 696 us, against 229 us) | the mid-points are charged to voff, but their level sits 8 mV (ss_cold) to 26 mV (ss_hot) below it; their relaxation through 2C pulls the free node down through the gate line | hold timer at 1 unit; at ss_hot and ff_hot the LNA current then waits on the hold (515 and 363 us), since the held node is 1.1 and 0.8 mV above its settled level: open |
+| First order of the pre-charge chain (enable, switch, then the limiter on the mid-point), make wake and the rows: bank 399 to 283 kohm at tt and 291 to 241 at ff_hot, node loss 81.5 to 75.8 kohm at ss_hot | the limiter is on at DC: its channel in series with its gate capacitance and the switch node's junctions is an RC loss on every off mid-point | enable, limiter, then the switch, so only the off switch touches the mid-point (2/0.15, to pass the limiter's current with its source below voff at ss_hot): node loss within 0.02% at ss_hot |
+| Hold 20/0.35 lvt: trim bank at ff_hot 291.2 to 272.5 kohm (290.5 without the hold), node loss 108.77 to 108.09 kohm there | at ff_hot the hold's gate (voff) is only 0.15 V (trim bench, node at 0.6 V) or 0.24 V (receiver) above its source, and an L 0.35 lvt device leaks at 85 C | L 0.5 to 1 gave 284 to 290 kohm but let the LNA current overshoot by 60 to 283% at ss_cold; kept, every row still met; a gate taken above voff after the wake would need a rail pin on the bank: open |
 | Crossing x1_hot (ss, res and cap low, 1.4 V, 85 C; make crossings): headroom -5.1 mV at the LNA cascode, gain window 3.24 dB | the constant-gm current goes as 1/(mobility R^2), so the LNA drew 0.92 mA a side against 0.58 at ss_hot; the 24 um loads' Vsg of 1.00 V put the output common mode at 0.39 V while the cascode gate rose to 0.99 V | PMOS loads 36 um wide (L 0.5): headroom 77.0 mV and gain window 1.79 dB at x1_hot; at the signed-off corners lna_noise 2.60 nV/rtHz and lna_cmfb_pm 104 deg worst |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).

@@ -6,8 +6,11 @@ signoff/kapnor.toml with no row, so `signoff run` (and CI) leaves them out; they
     make wake      # signoff sim signoff/kapnor.toml wake --corner tt,ss_cold,ss_hot,ff_hot -j 2
     make sag       # signoff sim signoff/kapnor.toml sag --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.8 -j 2
 
-Every figure below is from one run of each target on the schematic (nothing is drawn yet, so none comes from an
-extracted layout). `make wake` takes about 20 s of wall time for the four corners; `make sag` about 2.3 minutes.
+The receiver's benches simulate the drawn core's extraction (kapnor_core) with every other block schematic, so
+the figures of the runs named "current" below are on the extracted core and the schematic of the rest; the first
+runs (named so) were made before the core was drawn, on the schematic alone. Both benches read the LNA current as
+the sum over every input-pair finger of the extraction (benches/lib/lna_current.inc, written by
+scripts/lna_probe.py). `make wake` takes about 70 s of wall time for the four corners; `make sag` about 6 minutes.
 
 ## Wake (benches/wake.sp, scripts/wake.py)
 
@@ -28,34 +31,79 @@ record ends away from them.
 
 Times are counted from the start of the ramp, when the rail leaves 0 V.
 
+### With the pre-charge and node hold (current run)
+
+One run of `make wake` on this design: kapnor_trim with the wake pre-charge and node hold (section Pre-charge and
+node hold below), the extracted core.
+
 | corner (code) | ramp | lna 5% | lna 1% | lna over | node 1% | mid-points | alpha settled |
 |---|---|---|---|---|---|---|---|
-| tt (52) | 1 us | 1379 us | 1504 us | 18.4% | 1262 us | 1367 us | 149.24 |
-| tt | 100 us | 1435 us | 1560 us | 18.4% | 1319 us | 1423 us | |
-| ss_cold (13) | 1 us | 3542 us | 3765 us | 22.1% | 2792 us | 3527 us | 146.16 |
-| ss_cold | 100 us | 3627 us | 3850 us | 22.1% | 2877 us | 3613 us | |
-| ss_hot (9) | 1 us | 2800 us | 3131 us | 14.4% | 2328 us | 2931 us | 142.47 |
-| ss_hot | 100 us | 2893 us | 3224 us | 14.4% | 2420 us | 3025 us | |
-| ff_hot (106) | 1 us | 102 us | 845 us | 4.4% | 95 us | 827 us | 149.06 |
-| ff_hot | 100 us | 137 us | 910 us | 4.4% | 130 us | 892 us | |
+| tt (52) | 1 us | 69 us | 95 us | 9.0% | 6.5 us | 89 us | 152.25 |
+| tt | 100 us | 123 us | 148 us | 6.6% | 51 us | 143 us | |
+| ss_cold (12) | 1 us | 189 us | 222 us | 15.7% | 9.5 us | 191 us | 151.01 |
+| ss_cold | 100 us | 271 us | 303 us | 15.6% | 73 us | 272 us | |
+| ss_hot (8) | 1 us | 102 us | 515 us | 14.2% | 77 us | 537 us | 149.82 |
+| ss_hot | 100 us | 166 us | 579 us | 12.2% | 141 us | 602 us | |
+| ff_hot (105) | 1 us | 5.3 us | 363 us | 4.4% | 5.2 us | 38 us | 152.86 |
+| ff_hot | 100 us | 71 us | 412 us | 1.3% | 49 us | 87 us | |
 
 Alpha part-way through the wake (1 us ramp; the 100 us ramp in brackets):
 
 | corner | 10 us | 30 us | 100 us | 300 us | 1 ms | 2 ms | 3 ms |
 |---|---|---|---|---|---|---|---|
-| tt | 42.8 (31.0) | 58.8 (34.2) | 74.5 (68.9) | 90.0 (85.5) | 142.3 (139.6) | 149.2 (149.2) | 149.2 (149.2) |
-| ss_cold | 25.1 (19.1) | 33.3 (19.4) | 38.5 (35.0) | 42.1 (40.5) | 57.6 (55.4) | 91.7 (88.2) | 134.7 (131.6) |
-| ss_hot | 21.0 (15.3) | 30.2 (15.4) | 38.8 (34.9) | 43.7 (41.4) | 65.2 (61.9) | 111.7 (107.0) | 141.5 (141.0) |
-| ff_hot | 89.3 (68.2) | 115.2 (91.9) | 132.8 (128.0) | 141.4 (139.2) | 149.1 (148.8) | 149.1 (149.1) | 149.1 (149.1) |
+| tt | 78.6 (29.1) | 107.5 (31.9) | 152.2 (129.7) | 152.2 (152.2) | 152.2 (152.2) | 152.2 (152.2) | 152.2 (152.2) |
+| ss_cold | 43.5 (19.2) | 52.1 (19.4) | 102.1 (47.1) | 150.7 (150.8) | 151.0 (151.0) | 151.0 (151.0) | 151.0 (151.0) |
+| ss_hot | 48.1 (15.3) | 70.1 (15.4) | 150.5 (77.8) | 148.1 (148.0) | 149.8 (149.8) | 149.8 (149.8) | 149.8 (149.8) |
+| ff_hot | 151.3 (66.4) | 153.2 (96.0) | 153.0 (153.0) | 153.0 (153.0) | 152.9 (152.9) | 152.9 (152.9) | 152.9 (152.9) |
 
-What the wake shows. The bias and the LNA gates are up within about 100 us (the node's DC reaches 0.60 V of its
-0.598 V level at tt by 100 us). The off bits' mid-points then take the longest: their elements source only a
-replica current (about 0.5 nA a unit), so bit 6 needs 1.37 ms at tt and 3.5 ms at ss_cold to come within 10 mV of
-the off level. Until they arrive, the tank is detuned (alpha 42 to 90 at tt over the first 300 us, under 66 at the
-slow corners through the first millisecond), and the charge they draw through 2C lifts the node's DC by about 9 mV at
-tt, so the LNA current stands 18% above its level (22% at ss_cold) until the mid-points settle. The 1% figures of
-the LNA current and the node's DC are therefore set by the bank, not by the gate line. At ff_hot the off level is
-lowest (0.75 V) and code 106 leaves only bits 0, 2 and 4 off, so the wake is shorter there (0.83 ms for the mid-points).
+### Before: no pre-charge (current run)
+
+The same bench on the same design without the pre-charge and hold (the worktree before the change; one run of
+`make wake`, extracted core):
+
+| corner (code) | ramp | lna 5% | lna 1% | lna over | node 1% | mid-points | alpha settled |
+|---|---|---|---|---|---|---|---|
+| tt (52) | 1 us | 1379 us | 1504 us | 18.5% | 1262 us | 1366 us | 152.47 |
+| tt | 100 us | 1436 us | 1561 us | 18.5% | 1319 us | 1423 us | |
+| ss_cold (12) | 1 us | 3544 us | 3767 us | 22.9% | 2794 us | 3527 us | 150.64 |
+| ss_cold | 100 us | 3630 us | 3852 us | 22.9% | 2880 us | 3613 us | |
+| ss_hot (8) | 1 us | 2804 us | 3133 us | 15.0% | 2329 us | 2931 us | 149.46 |
+| ss_hot | 100 us | 2897 us | 3226 us | 15.0% | 2421 us | 3024 us | |
+| ff_hot (105) | 1 us | 102 us | 845 us | 4.6% | 95 us | 827 us | 152.72 |
+| ff_hot | 100 us | 136 us | 910 us | 4.6% | 129 us | 892 us | |
+
+| corner | 10 us | 30 us | 100 us | 300 us | 1 ms | 2 ms | 3 ms |
+|---|---|---|---|---|---|---|---|
+| tt | 39.4 (29.1) | 55.8 (31.9) | 72.1 (66.0) | 87.4 (83.0) | 142.0 (138.6) | 152.4 (152.4) | 152.4 (152.4) |
+| ss_cold | 25.3 (19.2) | 34.3 (19.4) | 42.0 (37.1) | 46.5 (44.6) | 66.4 (63.5) | 111.9 (107.2) | 152.3 (151.1) |
+| ss_hot | 21.1 (15.3) | 31.5 (15.4) | 42.4 (37.2) | 48.8 (46.0) | 77.3 (72.8) | 136.7 (131.7) | 150.1 (150.4) |
+| ff_hot | 88.6 (66.7) | 124.5 (91.8) | 144.6 (139.2) | 151.4 (150.0) | 152.7 (152.9) | 152.7 (152.7) | 152.7 (152.7) |
+
+The first wake run, before the core was drawn (schematic alone, no pre-charge), read 1504, 3765, 3131 and 845 us
+for the LNA current's 1% at tt, ss_cold, ss_hot and ff_hot (1 us ramp), and 18.4, 22.1, 14.4 and 4.4% over.
+
+### What the wake shows
+
+Without the pre-charge the bias and the LNA gates are up within about 100 us, and then the off bits' mid-points
+take the longest: their elements source only a replica current, so bit 6 needs 1.37 ms at tt and 3.5 ms at
+ss_cold to come within 10 mV of its level; the charge they draw through 2C lifts the node's DC through the gate
+line, so the LNA current stands up to 23% over its level until they settle, and alpha stays under 78 at the slow
+corners for the first millisecond.
+
+With the pre-charge every off mid-point is charged within 38 to 191 us (1 us ramp) while the node is held at the
+LNA gate level, so the LNA current's overshoot falls to 1.3 to 15.7% and alpha is at least 148 from 300 us on at every
+corner and both ramps (at 100 us: 102 at ss_cold, 150 or more elsewhere, 1 us ramp). The LNA current is within 1%
+by 95 us (tt), 222 us (ss_cold), 363 us (ff_hot) and 515 us (ss_hot) with the 1 us ramp, 49 to 81 us later with
+the 100 us ramp. The aim of well under 0.5 ms is met at tt and ss_cold only:
+
+- at ss_hot the mid-points are charged to voff itself, but their level is 11 to 26 mV below it (the elements
+  balance the junction leakage of the bit's switch at 85 C), so after the pre-charge they relax downwards through
+  2C; released early, the hold lets that pull the node down (the LNA current dipped 3.1% below its level and was
+  within 1% only at 732 us in a trial, doc/failures.md); held, the node sits at ib_lna itself, 1.1 mV above its
+  settled level (the gate line's drop from the node's leakage), and the LNA current stands 1.7% high until the
+  hold lets go near 500 us. The mid-points' figure there (537 us) is that relaxation from above.
+- at ff_hot the mid-points are done by 38 us, but the held node is 0.8 mV above its settled level for the same
+  reason, and the LNA current stays 1.3% high until the hold lets go (363 us).
 
 ## Sag (benches/sag.sp, scripts/sag.py)
 
@@ -73,19 +121,100 @@ level before the sag.
 - lna, node, mid-points: largest departure during the sag, and time after the rail is back until the LNA current
   is within 1%, the node's DC within 1%, every mid-point within 10 mV of its level before.
 
+With the pre-charge and node hold (current run: one run of `make sag`, extracted core):
+
 | corner (code) | before | low rail | dip | back | lna moved, back | node moved, back | mid-points moved, back |
 |---|---|---|---|---|---|---|---|
-| tt (52) | 37.42 dB | 36.59 dB | 1.53 dB | 0 us | 9.3%, 0.22 us | 3.4 mV, 0 us | 8.0 mV, 0 us |
-| ss_cold (13) | 38.20 dB | 37.29 dB | 1.61 dB | 0 us | 4.8%, 6.5 us | 0.68 mV, 0 us | 2.0 mV, 0 us |
-| ss_hot (9) | 37.73 dB | 36.84 dB | 1.32 dB | 0 us | 3.4%, 0 us | 0.49 mV, 0 us | 2.8 mV, 0 us |
-| ff_hot (106) | 36.09 dB | 35.06 dB | 2.11 dB | 0 us | 18.4%, 0.14 us | 10.1 mV, 0.03 us | 16.1 mV, 0.02 us |
+| tt (52) | 36.99 dB | 36.19 dB | 1.53 dB | 0 us | 9.2%, 0.07 us | 3.3 mV, 0 us | 8.5 mV, 0 us |
+| ss_cold (12) | 37.21 dB | 36.31 dB | 1.65 dB | 0 us | 4.9%, 6.6 us | 0.68 mV, 0 us | 1.9 mV, 0 us |
+| ss_hot (8) | 36.84 dB | 36.04 dB | 1.28 dB | 0 us | 3.4%, 0 us | 0.49 mV, 0 us | 2.8 mV, 0 us |
+| ff_hot (105) | 35.99 dB | 35.00 dB | 2.07 dB | 0 us | 18.3%, 0.13 us | 10.1 mV, 0.03 us | 16.1 mV, 0.02 us |
 
-The core gain follows the rail down by 0.8 to 1.0 dB and its lowest window is a further 0.4 to 1.1 dB below the low-rail level
-(on the falling edge at tt), then is within 1 dB of its level as soon as the rail is back, at every corner;
-at the end of the run it is 0.02 to 0.09 dB below its level before. The off level holds the mid-points within
-16 mV (R12), and the LNA current is back within 1% in 6.5 us at most (ss_cold).
+Before: no pre-charge (current run: one run of `make sag` on the worktree before the change, extracted core):
 
-## Pre-charge: tried, not taken in this cut
+| corner (code) | before | low rail | dip | back | lna moved, back | node moved, back | mid-points moved, back |
+|---|---|---|---|---|---|---|---|
+| tt (52) | 36.99 dB | 36.19 dB | 1.53 dB | 0 us | 9.2%, 0.07 us | 3.3 mV, 0 us | 8.5 mV, 0 us |
+| ss_cold (13) | 37.22 dB | 36.33 dB | 1.65 dB | 0 us | 4.9%, 6.4 us | 0.67 mV, 0 us | 1.9 mV, 0 us |
+| ss_hot (9) | 36.86 dB | 36.06 dB | 1.28 dB | 0 us | 3.3%, 0 us | 0.49 mV, 0 us | 2.8 mV, 0 us |
+| ff_hot (105) | 35.99 dB | 35.00 dB | 2.07 dB | 0 us | 18.4%, 0.16 us | 10.4 mV, 0.03 us | 16.1 mV, 0.02 us |
+
+The first sag run, before the core was drawn (schematic alone), read 37.42, 38.20, 37.73 and 36.09 dB before the sag
+and dips of 1.53, 1.61, 1.32 and 2.11 dB at tt, ss_cold (code 13), ss_hot (code 9) and ff_hot (code 106).
+
+The core gain follows the rail down by 0.8 to 1.0 dB and its lowest window is a further 0.4 to 1.1 dB below the
+low-rail level, then is within 1 dB of its level as soon as the rail is back, at every corner. The off level holds
+the mid-points within 16 mV (R12), and the LNA current is back within 1% in 6.6 us at most (ss_cold). The
+pre-charge and hold stay off through the sag (their timers sit at voff): every figure is within 0.03 dB, 0.2 us and
+0.35 mV of the run before, the codes at ss_cold and ss_hot being one step lower (12 and 8) with the new junctions.
+
+## Pre-charge and node hold (kapnor_trim)
+
+The design review (R8) allows short pre-charge switches counted in the node budget. kapnor_trim has them, with one
+new pin, ib_lna (the LNA's replica gate level from kapnor_bias, where the gate-bias line starts). They live in the
+bank because they reach its fourteen mid-points; the hold needs only ib_lna, the node and the bank's timer, so a
+cell of its own would have added a pin pair for no gain.
+
+- Pre-charge, per bit and side: an enable (pfet_01v8_lvt 1/0.35, gate on the bit's trim pin, so an on bit's
+  pull-down never loads voff), a limiter (pfet_01v8_lvt 0.84/2, gate vmid: a mirror of the off level's own
+  diode MPT, so its current follows ib_trim, about 35 nA a unit at ss_cold; 1 unit for bits 0 to 4, 2 for bit 5,
+  4 for bit 6) and the switch (pfet_01v8 2/0.15, gate tmr), the only one of the three on the mid-point. The limit
+  keeps the current that 2C pushes into the node under 1 uA, which the hold passes to the replica with a few mV.
+- Node hold: pfet_01v8_lvt 20/0.35 (4 fingers, body on its source) from ib_lna to inp and to inn, gate tmh. At
+  ss_cold the node is at 0.67 V and the hold has no more than that for its Vsg, so it is lvt with L 0.35 and no
+  back bias (trials with L 0.5 to 1 or the body at voff let the LNA current overshoot by 60 to 283%).
+- Timers: tmr, 2 element units (pfet_01v8 0.42/1, gate vgp) into 0.51 pF; tmh, 1 unit into 0.51 pF, so the hold
+  lets go after the switches. Element units run only once voff is up. At DC both sit at voff: the switches are at
+  Vgs = 0 (regular Vt, little loss) and the hold's gate is 0.24 V (ff_hot) to 0.51 V (ss_cold) above its source.
+
+When the hold lets go, against the mid-points: a scratch copy of the wake bench on the same netlists (extracted
+core) saved the hold's small-signal conductance and every mid-point. The hold is taken as let go once its
+conductance falls below the gate line's 2.3 uS (from a peak of 197 uS at ss_cold to 639 uS at ff_hot):
+
+| corner | ramp | hold let go | mid-points within 10 mV | within 2 mV |
+|---|---|---|---|---|
+| tt | 1 us, 100 us | 499 us, 553 us | 90 us, 144 us | 353 us, 408 us |
+| ss_cold | 1 us, 100 us | 550 us, 632 us | 191 us, 273 us | 740 us, 822 us |
+| ss_hot | 1 us, 100 us | 639 us, 704 us | 538 us, 602 us | 721 us, 786 us |
+| ff_hot | 1 us, 100 us | 410 us, 460 us | 38 us, 87 us | 269 us, 318 us |
+
+At every corner and both ramps the hold lets go after the mid-points are within 10 mV; at the slow corners their
+last 2 mV (relaxing from above at ss_hot, from below at ss_cold) come after it, which the LNA current's 1%
+figures above include.
+
+Rows on the node and the bank, before and after, each from one run of `signoff sim signoff/kapnor.toml alpha
+trim alpha_sag burst lna_cmfb --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted core):
+
+| row (figure) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| node_loss (rx_kohm), before | 105.83 | 103.10 | 81.504 | 108.77 |
+| node_loss, with the pre-charge | 105.82 | 103.09 | 81.487 | 108.09 |
+| g_trim_us (the bank's share), before | 2.4757 | 1.3597 | 1.3715 | 3.3855 |
+| g_trim_us, with the pre-charge | 2.4767 | 1.3608 | 1.3741 | 3.4423 |
+| alpha, before | 152.47 | 150.64 | 149.46 | 152.72 |
+| alpha, with the pre-charge | 152.25 | 151.01 | 149.82 | 152.86 |
+| trim_tau (ps), before | 0.43384 | 0.53684 | 0.82170 | 0.41214 |
+| trim_tau, with the pre-charge | 0.43378 | 0.53684 | 0.82239 | 0.41139 |
+| trim_bank (kohm), before | 399.17 | 711.98 | 694.93 | 291.24 |
+| trim_bank, with the pre-charge | 399.02 | 711.43 | 693.81 | 272.47 |
+| alpha_sag, before | 151.78 | 148.31 | 147.01 | 152.27 |
+| alpha_sag, with the pre-charge | 151.52 | 149.98 | 148.88 | 152.39 |
+| blank_peak (mV), before and with | 1.203, 1.203 | 112.0, 112.0 | 10.82, 10.82 | 1.066, 1.066 |
+| blank_recovery (us), before and with | 0.1626, 0.1626 | 0.1626, 0.1626 | 0.0813, 0.0813 | 0, 0 |
+| lna_cmfb_pm (deg), before and with | 104.89, 104.89 | 102.08, 102.08 | 102.60, 102.60 | 118.26, 118.26 |
+| core_input_lossy (g_core_min_us), before and with | 1.0306, 1.0306 | 0.9629, 0.9629 | 0.90573, 0.90573 | 1.1308, 1.1308 |
+
+Every row still meets its limit. What moved: the bank at ff_hot lost 6.4% in the trim bench (291.2 to 272.5 kohm,
+limit 200) and the node 0.6% at ff_hot (108.77 to 108.09 kohm): the hold's gate is only 0.15 V (the trim bench,
+node at 0.6 V) or 0.24 V (the receiver) above its source there, and an L 0.35 lvt device leaks a little at 85 C;
+the switches at Vgs = 0 cost 0.7 kohm of the bank at ff_hot. The worst node loss (ss_hot) moved by 0.02%. Alpha and
+alpha_sag moved by -0.2 to +1.9 (the hold's and switches' junctions shift the tank by a fraction of an LSB, so the
+code's detuning changes). A hold whose gate could be taken above voff after the wake (a rail pin on the bank)
+would take the ff_hot loss back.
+
+## Earlier pre-charge trials (not taken)
+
+Run before the core was drawn, on the schematic alone; kept as the record of why the node needs a hold.
 
 The design review (R8) allows short pre-charge switches on the bias's ready edge. One was tried inside
 kapnor_trim, with no new pin: for each off bit and side, a PMOS enable gated by the bit's trim pin (off while the
