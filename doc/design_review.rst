@@ -4,10 +4,11 @@ Design review
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
 whole receiver first ran at typical (R10 to R19). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
-that cover it. Figures are on the schematic, from ``signoff run signoff/kapnor.toml`` at the four corners
-of the locked limits (tt; ss_cold; ss_hot; ff_hot), unless the row names another run. Rows R14, R17, R19
-and C1 give figures on the extracted core (kapnor_core drawn as one cell), from ``signoff run
-signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --corner X`` at each corner.
+that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
+locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
+the extraction of their drawn layout and every other block from its schematic, unless the row names another
+run: ``make wake`` and ``make sag`` (doc/modes.md), ``make crossings`` (doc/crossings.md), or the alpha bench
+with ``--schematic`` for the schematic's figures beside the extracted ones.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +22,24 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
    * - R1
      - the range bit's switch loads the node with omega^2 tau C; 0.85 ps with 12.7 pF on gives 155 kohm
      - high
-     - 7-bit bank; every switch R_on C about 0.45 ps at ss_hot; off junctions counted in the steps
-     - trim: tau_ps 0.54 (ss_cold), bank_kohm 291.2 worst (ff_hot); 272.5 kohm at ff_hot with the wake pre-charge of R8 (signoff sim)
+     - 7-bit bank; off junctions counted in the steps; switch R_on C 0.54 ps at ss_cold and 0.82 ps at ss_hot, so the architecture's 0.5 ps share at ss_hot is not met, while the locked rows are (a 1.4 times wider switch was tried: doc/crossings.md)
+     - trim: tau_ps 0.54 (ss_cold), bank_kohm 272.5 worst (ff_hot), 202.6 kohm at the crossing x1_hot (ss, res and cap low, 1.4 V, 85 C)
    * - R2
      - PMOS loads take 1.3 to 1.45 V of Vsg at ss, -40 C and leave the input device nothing
      - high
      - lvt PMOS loads carrying half the current, poly bleed resistors, Rcf to the load gates
-     - headroom: margin_mv 96.0 mV worst (ss_hot, gain-stage tail), 119.9 mV worst of 10 mismatch samples at tt; 10 mismatch samples at tt
+     - headroom: margin_mv 96.3 mV worst (ss_hot, gain-stage tail), 139.5 mV worst of 10 mismatch samples at tt; 100.2 mV at the crossing x1_hot after the LNA loads were widened to 36 um (it read -5.1 mV there with 24 um, doc/crossings.md)
    * - R3
      - the LNA's CM loop has about 50 degrees with its gate pole under crossover
      - medium
      - short lvt loads behind Rcf, gate pole well above crossover
-     - lna_cmfb: pm_deg 108.7 worst (ss_hot)
+     - lna_cmfb: pm_deg 102.1 worst (ss_cold, extracted core)
    * - R4
      - the mixer folds the image band's noise; the LNA budget sat on its 3 nV/rtHz limit hot
      - medium
      - 400 um lvt input pair, 13.6 mS a side at tt
-     - lna_noise: 2.58 nV/rtHz worst (ff_hot); nf: nf_db 0.78 worst (ss_hot); nf_if_db, an estimate from
-       .noise with both sidebands, 1.28 dB at ss_hot
+     - lna_noise: 2.55 nV/rtHz worst (ff_hot); nf: nf_db 0.70 worst (ss_hot); nf_if_db, an estimate from
+       .noise with both sidebands, 1.17 dB at ss_hot (extracted core)
    * - R5
      - Rx derived from alpha turns half an LSB of detuning into a tenfold error
      - medium
@@ -48,14 +49,14 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
    * - R6
      - tank straps and long poly lines lose far more than the kit's models show
      - high
-     - 5 mohm tank loop as kit metal resistors (a wire estimate); every poly line at the node as 8 separate
+     - tank straps, plates and via fields as named estimates (R16); every poly line at the node as 8 separate
        segments
-     - alpha: rx_kohm 40.55 kohm worst (ss_hot), 55.6 kohm at ss_cold
+     - alpha: rx_kohm 81.5 kohm worst (ss_hot, extracted core), with each block's share printed
    * - R7
      - a transmit pulse (54 mV emf) would ring the node to about 8 V
      - high
      - lvt blanking switch across inp-inn with MOS-diode clamps; the node keeps its DC level
-     - burst: node_peak_mv 112.1 mV worst (ss_cold) against the project's 200 mV, 1.2 mV at tt
+     - burst: node_peak_mv 112 mV worst (ss_cold) against the project's 200 mV, about 1 mV at tt and ff_hot
    * - R8
      - wake-up after the rail returns is slow and untested
      - medium
@@ -70,62 +71,62 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
        191 us (537 us at ss_hot, relaxing from above); alpha at least 148 from 300 us at every corner. Cost: trim
        bank 272.5 kohm at ff_hot (291.2 before), node loss within 0.02% at ss_hot. Sag (``make sag``): core gain back within 1 dB at once and LNA current within 1% in 6.6 us at most, as before. The 0.5 ms aim is
        missed at ss_hot (and ff_hot is at 363 us): the held node sits 1.1 mV (0.8 mV) above its settled level;
-       pending (wake_slow)
+       listed in doc/modes.md with its cause; no limit of the specification bears on it
    * - R9
      - the IF common mode has no room at ss, 1.4 V
      - high
      - AC-coupled lvt followers with body tied to source
-     - headroom: if_cm_room_v 0.195 V worst (ss_hot)
+     - headroom: if_cm_room_v 0.19 V worst (ss_hot); 0.14 V at the crossing x1_hot
    * - R10
      - back-to-back PMOS pseudo-resistors leave the LNA gates at 1.5 mV; the core is off
      - high
      - 8-segment res_high_po line a side (8 x L 60 um, 0.35 um wide) from the replica to each gate
-     - chain: function_tt 48.9 dB at tt; conv_gain_corners 47.3 dB worst (ss_hot); headroom prints lna_gate_error_mv, gates within 1.05 mV of the replica (ss_hot)
+     - chain: function_tt 48.5 dB at tt; conv_gain_corners 46.5 dB worst (ss_hot); headroom prints lna_gate_error_mv, gates within 1.05 mV of the replica (ss_hot)
    * - R11
      - node loss at ss_hot sits on its 40 kohm limit
      - high
      - budgeted at ss_hot; Cfix fed from both ends (R16); cross-coupled 80 fF neutralisation MIMs in the LNA take the core's share from 9.3 to 2.2 uS at ss_hot
-     - alpha (schematic, every corner): rx_kohm 80.4 kohm worst (ss_hot), aim 50; prints g_cfix_us, g_trim_us, g_blank_us, g_core_us and their sum beside 1/Rx; project row core_input_lossy holds the core's share above 0 from 1 MHz to 10 GHz (1.03 uS least at tt), with a planted fault (neutralisation typed 200 fF) that it catches
+     - alpha (every corner): rx_kohm 81.5 kohm worst (ss_hot, extracted core; 80.9 on the schematic), aim 50; prints g_cfix_us, g_trim_us, g_blank_us, g_core_us and their sum beside 1/Rx; project row core_input_lossy holds the core's share above 0 from 1 MHz to 10 GHz (0.91 uS least, ss_hot), with a planted fault (neutralisation typed 200 fF) that it catches
    * - R12
      - a held trim code detunes the tank as the rail sags: alpha 107 at ss
      - high
      - the off level is made in the bank from a bias current through two diodes in weak inversion (0.75 to 1.19 V over corners, 7 to 11 mV of rail dependence)
-     - alpha_sag (project row, at least 140): 142.5 worst (ss_hot), from 101.3 before the fix
+     - alpha_sag (project row, at least 140): 148.9 worst (ss_hot), from 101.3 before the fix
    * - R13
      - the blanking switch is weak at ss_cold (15.5 ohm)
      - medium
-     - none needed for the row: the node keeps its DC level and peaks at 112.1 mV, under the project's 200 mV
+     - none needed for the row: the node keeps its DC level and peaks at 112 mV, under the project's 200 mV
      - burst: node_peak_mv, blank_recovery at every corner
    * - R14
      - a core drawn as two cells misses their coupling (1 fF costs 19 uS)
      - high
      - kapnor_core is drawn as one cell (layout/kapnor_core.tcl) with its input and interstage wiring; the gain-stage outputs leave about 180 um from inp and inn, and the extraction has no capacitance between them
-     - extracted core: node_loss 40.16 kohm at ss_hot (40.55 on the schematic), alpha 143.8 worst (ss_hot), nf 0.83 dB worst (ss_hot)
+     - extracted core, every corner: node_loss 81.5 kohm worst (ss_hot; 80.9 on the schematic), the core's share 2.10 uS there (2.12 on the schematic), alpha 149.8 worst (ss_hot), nf 0.70 dB worst (ss_hot), core_input_lossy 0.91 uS
    * - R15
      - pulling the node to vss while blanking takes 75 to 170 us to recover
      - medium
      - the node is never pulled to vss
-     - burst: recovery_us 0.16 us worst against the project's 5 us
+     - burst: recovery_us 0.16 us worst (tt) against the project's 5 us
    * - R16
      - the kit's MIM model has no plate resistance
      - medium
      - each half of Cfix fed from both ends; met5 straps, met5 plane spread, via4 and via3 fields (the kit's via resistance with its corner and temperature terms), met3 plate spread and straps, each a named geometry beside the capacitor
-     - alpha: g_cfix_us 8.63 uS at ss_hot (13.76 before), 4.32 uS at tt
+     - alpha: g_cfix_us 8.63 uS at ss_hot (13.76 before), 4.32 uS at tt, 2.86 uS at ff_hot
    * - R17
      - LNA benches cannot reach a drawn core
      - medium
      - cms and cmg are ports of the drawn kapnor_core; lna_noise and headroom read the extracted devices by name, held to their nets by tests/test_core_probes.py
-     - extracted core: lna_cmfb_pm 107.2 deg worst (ss_hot), lna_noise 2.52 nV/rtHz worst (ff_hot), input_noise 2.56 nV/rtHz worst (ff_hot)
+     - extracted core: lna_cmfb_pm 102.1 deg worst (ss_cold), lna_noise 2.55 nV/rtHz worst (ff_hot); input_noise in signoff/kapnor_core.toml (README)
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
      - medium
      - each off mid-point is held by a short PMOS in weak inversion from that level, gate set by a replica: it sources about 1.7 times the worst leakage and sinks whatever lifts a mid-point
-     - alpha_sag; alpha after the burst's release is not printed yet
+     - alpha_sag 148.9 worst (ss_hot); burst prints alpha_after once released (144.5 to 153.2 over the crossings, 148.9 at ff_hot)
    * - R19
      - a bias line drawn as one serpentine hides its loss
      - medium
      - the gate-bias line is drawn as 8 separate res_high_po_0p35 bars a side (L 60 um), jumpered in metal 1
-     - the extraction holds 16 separate L 60 um devices; the LNA's share of the node loss is not printed by the alpha bench yet
+     - the extraction holds 16 separate L 60 um devices; alpha's g_core_us on the extracted core beside the schematic's: 2.52 / 2.39 (tt), 2.30 / 2.29 (ss_cold), 2.10 / 2.12 (ss_hot), 2.83 / 2.63 (ff_hot) uS
    * - C1
      - LNA and gain stage extracted apart never show the output-to-tank coupling
      - high
@@ -135,10 +136,10 @@ signoff/kapnor_core.toml`` and from ``signoff sim signoff/kapnor.toml BENCH --co
      - a held code detunes the tank as the rail sags, while every bench trims again
      - high
      - the same as R12
-     - alpha_sag: 142.5 worst (ss_hot), from 101.3 before the fix
+     - alpha_sag: 148.9 worst (ss_hot), from 101.3 before the fix
    * - C3
      - the blanking switch barely turns on at ss, -40 C and 1.4 V, so the node rings up to the clamps
      - medium
-     - partly wrong: the lvt switch conducts (the review of the first circuit read 15.5 ohm), and the burst bench shows the node peaking at 112.1 mV, not 0.7 V;
+     - partly wrong: the lvt switch conducts (the review of the first circuit read 15.5 ohm), and the burst bench shows the node peaking at 112 mV, not 0.7 V;
        the suggested pull to vss is not taken (see R15)
      - burst: blank_peak and blank_recovery, project rows at every corner

@@ -32,41 +32,42 @@ no mismatch was run at the crossings, and the project's core_gain_corners and co
 locked rows are stated at typical alone (supply_current, function_tt, nf_stretch); their figures are shown for
 information.
 
-It was run twice on 2026-12-22. The first run, on the schematic, missed two rows at x1_hot (below). After the mend, the
-second run met every row at every crossing; its table follows.
+It was first run on 2026-12-22 on the schematic and missed two rows at x1_hot (below). After the mend it was run again
+on the drawn core, and a last time on 2026-12-23 after the wake pre-charge was added to the trim bank (doc/modes.md):
+every row is met at every crossing in both later runs. The table is the last run's.
 
 ## Results
 
-Second run, `make crossings` of 2026-12-22, with the drawn core's extraction (layout/kapnor_core.tcl, kapnor_core's
+Last run, `make crossings` of 2026-12-23, with the drawn core's extraction (layout/kapnor_core.tcl, kapnor_core's
 `layout` key) and the other blocks on the schematic. All 65 runs finished without an ngspice error.
 
 | row | limit | x1_hot | x1_cold | x2 | x3_hot | x3_cold |
 |---|---|---|---|---|---|---|
-| nf | at most 1.5 dB | 0.4905 met | 0.2626 met | 0.6058 met | 0.7119 met | 0.3755 met |
-| alpha | at least 140 | 151.3 met | 152.3 met | 152.4 met | 150.5 met | 150.1 met |
-| gain_window | at most 3 dB | 1.587 met | 1.587 met | 1.371 met | 1.466 met | 1.466 met |
-| supply_current (typical only) | at most 5 mA | 3.51 | 2.442 | 2.437 | 2.127 | 1.593 |
-| nf_stretch (typical only) | at most 0.9 dB | 0.4905 | 0.2626 | 0.6058 | 0.7119 | 0.3755 |
-| node_loss | at least 40 kohm | 80.57 met | 113 met | 92.87 met | 82.32 met | 105.9 met |
+| nf | at most 1.5 dB | 0.4897 met | 0.2631 met | 0.6062 met | 0.7134 met | 0.3742 met |
+| alpha | at least 140 | 151.4 met | 152 met | 152.4 met | 150.3 met | 150.4 met |
+| gain_window | at most 3 dB | 1.587 met | 1.587 met | 1.363 met | 1.452 met | 1.452 met |
+| supply_current (typical only) | at most 5 mA | 3.51 | 2.442 | 2.438 | 2.129 | 1.593 |
+| nf_stretch (typical only) | at most 0.9 dB | 0.4897 | 0.2631 | 0.6062 | 0.7134 | 0.3742 |
+| node_loss | at least 40 kohm | 80.56 met | 113 met | 92.05 met | 81.51 met | 105.9 met |
 | lna_noise | at most 3 nV/rtHz | 2.483 met | 1.585 met | 2.576 met | 2.572 met | 1.653 met |
-| trim_tau | at most 1 ps | 0.6799 met | 0.4368 met | 0.5796 met | 0.5187 met | 0.3608 met |
-| trim_bank | at least 200 kohm | 202.7 met | 285.2 met | 333.4 met | 696.1 met | 742.9 met |
-| function_tt (typical only) | at least 34 dB | 47.78 | 48.29 | 44.38 | 45.18 | 45.55 |
+| trim_tau | at most 1 ps | 0.6798 met | 0.4368 met | 0.5782 met | 0.5173 met | 0.3608 met |
+| trim_bank | at least 200 kohm | 202.6 met | 285.2 met | 282 met | 444.8 met | 742.4 met |
+| function_tt (typical only) | at least 34 dB | 47.78 | 48.29 | 44.39 | 45.19 | 45.55 |
 | lna_cmfb_pm | at least 60 deg | 114.9 met | 114.3 met | 111.9 met | 105.7 met | 101.9 met |
 | mixer_cmfb_pm | at least 60 deg | 150.4 met | 148.9 met | 156.1 met | 156.2 met | 157 met |
 | bias_startup | at most 10 us | 0 met | 0 met | 0 met | 0 met | 0 met |
-| headroom | at least 50 mV | 100.2 met | 108.8 met | 170.2 met | 182.6 met | 133.8 met |
+| headroom | at least 50 mV | 100.2 met | 108.8 met | 170.2 met | 182.5 met | 133.8 met |
 | if_cm | at least 0 V | 0.1368 met | 0.1675 met | 0.2802 met | 0.313 met | 0.3031 met |
-| core_gain_corners | at least 32 dB | 37.2 met | 37.42 met | 34.05 met | 34.23 met | 34.8 met |
-| conv_gain_corners | at least 34 dB | 47.78 met | 48.29 met | 44.38 met | 45.18 met | 45.55 met |
+| core_gain_corners | at least 32 dB | 37.2 met | 37.42 met | 34.06 met | 34.24 met | 34.8 met |
+| conv_gain_corners | at least 34 dB | 47.78 met | 48.29 met | 44.39 met | 45.19 met | 45.55 met |
 | core_input_lossy | at least 0 uS | 1.21 met | 1.286 met | 0.9641 met | 0.8469 met | 0.9003 met |
-| alpha_sag | at least 140 | 151.3 met | 152.3 met | 152.4 met | 149.6 met | 150.1 met |
-| blank_peak | at most 200 mV | 11.69 met | 111.3 met | 2.573 met | 1.08 met | 0.8639 met |
+| alpha_sag | at least 140 | 151.4 met | 152 met | 152.4 met | 149.4 met | 150.4 met |
+| blank_peak | at most 200 mV | 11.69 met | 111.3 met | 2.572 met | 1.079 met | 0.8639 met |
 | blank_recovery | at most 5 us | 0 met | 0 met | 0 met | 0.1626 met | 0.2439 met |
 
 Other figures that the benches print, with no row: the trim code found by the alpha bench (102, 104, 53, 15, 18 in
 the order of the table), the IF-referred noise figure estimated from .noise (0.83, 0.47, 1.05, 1.21, 0.66 dB) and alpha
-after the burst's release (150.7, 147.9, 150.2, 144.5, 153.2). A blank_recovery of 0 means that the core gain was
+after the burst's release (150.5, 147.4, 149.8, 143.5, 153.2). A blank_recovery of 0 means that the core gain was
 already within 1 dB of its final value in the first window after tx_blank fell. The gain_window bench sweeps supply
 and temperature itself at the corner's process and passives, so x1_hot and x1_cold (and x3_hot and x3_cold) read the
 same window.
@@ -110,16 +111,16 @@ With the wider loads, chain read 48.72 dB and 2.47 mA at tt, 48.18 dB at x1_hot 
 
 ## Close to a limit
 
-The trim bank meets its row at x1_hot by 1.4% (202.7 kohm at code 104). The switches are slow at 1.4 V and 85 C, and
+The trim bank meets its row at x1_hot by 1.3% (202.6 kohm at code 104). The switches are slow at 1.4 V and 85 C, and
 cap low calls for the range bit and most of the bank; their R_on C is 0.68 ps there, and 0.82 ps at ss_hot, where cap
-high needs only a few bits on and the bank reads about 695 kohm. The architecture's share of 0.5 ps at ss, 1.4 V, 85 C
+high needs only a few bits on and the bank reads 694 kohm. The wake pre-charge's node hold leaks a little where it is fast and hot: the bank at x3_hot read 696 kohm before it and 445 kohm after, and 333 against 282 kohm at x2. The architecture's share of 0.5 ps at ss, 1.4 V, 85 C
 is not met; the locked trim_tau row (at most 1 ps at ss_cold) and trim_bank (at least 200 kohm) are. In a scratch trial
 on the first run's schematic the switches were made 1.4 times wider, with each Cfix unit cut from 28.77 to 27.9 um
 square to take up their larger off-state capacitance: 254.6 kohm at x1_hot and tau 0.57 ps, alpha at least 148.4 at all
 nine corners, but the steps shrank by about 15% and the trimmed codes spread from 4 to 120 of 0 to 127, leaving little
 range for mismatch. The bank was left as it is.
 
-The core gain is lowest at x2 (34.05 dB) and x3_hot (34.23 dB), about 2 dB over the 32 dB row. There the LNA draws
+The core gain is lowest at x2 (34.06 dB) and x3_hot (34.24 dB), about 2 dB over the 32 dB row. There the LNA draws
 about 1.0 mA with gm1 of 9.2 mS a side (first run); why the constant-gm bias holds the gain less well at the fast
 corners with nominal and high resistors is not traced. lna_noise is at its worst there as well (2.58 nV/rtHz against 3).
 
