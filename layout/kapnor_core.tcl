@@ -157,6 +157,17 @@ proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
     }
 }
 
+# a pair's gate straps (both sides of the strip) run left to metal-3 bars at xa (A) and xb (B)
+proc gatebars {arr xa xb} {
+    upvar $arr P
+    foreach s {1 -1} {
+        foreach g [list ga$s gb$s] x [list $xa $xb] {
+            rect m2 [- $x 0.14] [lindex $P($g) 0] $P(xg0) [lindex $P($g) 1]
+            via2 $x [expr {([lindex $P($g) 0] + [lindex $P($g) 1]) / 2.0}] 0.4
+        }
+    }
+}
+
 # an n-well tap strip along x at y (for the PMOS loads)
 proc ntap {x1 x2 y} {
     rect nsc $x1 [- $y 0.09] $x2 [+ $y 0.09]
@@ -184,12 +195,7 @@ array set IN [array get PS]
 # gate straps to the inp and inn bars on the left (metal 3), both sides joined there
 set xinp 28.0
 set xinn 26.8
-foreach s {1 -1} {
-    rect m2 [- $xinp 0.14] [lindex $IN(ga$s) 0] $IN(xg0) [lindex $IN(ga$s) 1]
-    rect m2 [- $xinn 0.14] [lindex $IN(gb$s) 0] $IN(xg0) [lindex $IN(gb$s) 1]
-    via2 $xinp [expr {([lindex $IN(ga$s) 0] + [lindex $IN(ga$s) 1]) / 2.0}] 0.4
-    via2 $xinn [expr {([lindex $IN(gb$s) 0] + [lindex $IN(gb$s) 1]) / 2.0}] 0.4
-}
+gatebars IN $xinp $xinn
 set yinp 2.0
 set yinn 1.0
 set yibl -0.5
@@ -434,12 +440,7 @@ pairstrip G1 sky130_fd_pr__nfet_01v8_lvt [expr {$x0g + $Nf_g * $pg}] $yg $Wf_g $
 array set GP [array get PS]
 set xgp 164.8
 set xgn 166.0
-foreach s {1 -1} {
-    rect m2 [- $xgp 0.14] [lindex $GP(ga$s) 0] $GP(xg0) [lindex $GP(ga$s) 1]
-    rect m2 [- $xgn 0.14] [lindex $GP(gb$s) 0] $GP(xg0) [lindex $GP(gb$s) 1]
-    via2 $xgp [expr {([lindex $GP(ga$s) 0] + [lindex $GP(ga$s) 1]) / 2.0}] 0.4
-    via2 $xgn [expr {([lindex $GP(gb$s) 0] + [lindex $GP(gb$s) 1]) / 2.0}] 0.4
-}
+gatebars GP $xgp $xgn
 vw m3 $xgp [lindex $GP(ga-1) 1] [lindex $GP(ga1) 1] 0.4
 vw m3 $xgn [lindex $GP(gb-1) 1] [+ $yan 0.3] 0.4
 hw m3 [- $xacr 0.3] $xgp $yap 0.6
