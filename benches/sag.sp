@@ -18,22 +18,8 @@ rlop lo1 lop 50
 rlon lo2 lon 50
 vblank tx_blank 0 0
 
-* trim pins: the search sets vtrimN at the top level; an on pin's level follows the
-* rail, as logic on the same rail would, and the code is held
-vtrim0 p0 0 0
-vtrim1 p1 0 0
-vtrim2 p2 0 0
-vtrim3 p3 0 0
-vtrim4 p4 0 0
-vtrim5 p5 0 0
-vtrim6 p6 0 0
-btrim0 trim0 0 v = v(p0) * v(vdd) / {vdd}
-btrim1 trim1 0 v = v(p1) * v(vdd) / {vdd}
-btrim2 trim2 0 v = v(p2) * v(vdd) / {vdd}
-btrim3 trim3 0 v = v(p3) * v(vdd) / {vdd}
-btrim4 trim4 0 v = v(p4) * v(vdd) / {vdd}
-btrim5 trim5 0 v = v(p5) * v(vdd) / {vdd}
-btrim6 trim6 0 v = v(p6) * v(vdd) / {vdd}
+* trim pins: code found by the search, on level following the rail as it moves
+.include benches/lib/trim_rail.inc
 
 cifp ifp 0 1p
 cifn ifn 0 1p
