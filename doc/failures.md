@@ -41,9 +41,10 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | First order of the pre-charge chain (enable, switch, then the limiter on the mid-point), make wake and the rows: bank 399 to 283 kohm at tt and 291 to 241 at ff_hot, node loss 81.5 to 75.8 kohm at ss_hot | the limiter is on at DC: its channel in series with its gate capacitance and the switch node's junctions is an RC loss on every off mid-point | enable, limiter, then the switch, so only the off switch touches the mid-point (2/0.15, to pass the limiter's current with its source below voff at ss_hot): node loss within 0.02% at ss_hot |
 | Hold 20/0.35 lvt: trim bank at ff_hot 291.2 to 272.5 kohm (290.5 without the hold), node loss 108.77 to 108.09 kohm there | at ff_hot the hold's gate (voff) is only 0.15 V (trim bench, node at 0.6 V) or 0.24 V (receiver) above its source, and an L 0.35 lvt device leaks at 85 C | L 0.5 to 1 gave 284 to 290 kohm but let the LNA current overshoot by 60 to 283% at ss_cold; kept, every row still met; a gate taken above voff after the wake would need a rail pin on the bank: open |
 | Crossing x1_hot (ss, res and cap low, 1.4 V, 85 C; make crossings): headroom -5.1 mV at the LNA cascode, gain window 3.24 dB | the constant-gm current goes as 1/(mobility R^2), so the LNA drew 0.92 mA a side against 0.58 at ss_hot; the 24 um loads' Vsg of 1.00 V put the output common mode at 0.39 V while the cascode gate rose to 0.99 V | PMOS loads 36 um wide (L 0.5): headroom 77.0 mV and gain window 1.79 dB at x1_hot; at the signed-off corners lna_noise 2.60 nV/rtHz and lna_cmfb_pm 104 deg worst |
+| Both planted circuit faults went uncaught once kapnor_core had its layout key (signoff run: 'no item of spec:core_gain went from pass to fail') | they patched the core's schematic, and the receiver's benches now simulate the core's extraction, which the patch never reaches | circuit faults planted in blocks still simulated from their schematics (a ten-times level resistor in the IF followers, caught by if_cm), and the neutralisation fault patched into both the schematic and the layout script |
+| The alpha bench's new band check voided its run: 'no such function as min' | ngspice's min() takes two arguments; the least of a vector is vecmin() | vecmin() |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
-Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole), and the LNA input conductance reads 4.3 uS differential at 123 MHz against a 4 uS share (cause not found). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
 
 ## Drawing kapnor_core (layout/kapnor_core.tcl)
 
