@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist layout extract chain check test signoff burst wake sag crossings clean
+.PHONY: all netlist layout extract model chain check test signoff burst wake sag crossings clean
 
 all: netlist
 
@@ -35,6 +35,13 @@ build/layout/kapnor_core.gds: layout/kapnor_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/kapnor_core.log 2>&1 || { tail -20 build/layout/kapnor_core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/kapnor_core.log; echo "layout: $@ was not written" >&2; exit 1; }
 
+# the behavioural model, compiled for ngspice's OSDI
+model: build/model/kapnor.osdi
+
+build/model/kapnor.osdi: model/kapnor.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # the flat extraction that the receiver's benches simulate, for reading its device names
 extract: layout netlist
 	signoff extract signoff/kapnor_core.toml
@@ -46,10 +53,10 @@ chain: netlist
 # the test command: every configuration signed off, then the script tests
 check: signoff test
 
-test: netlist extract
+test: netlist extract model
 	python3 -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout model
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
