@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist layout extract chain check test signoff burst wake sag crossings clean
+.PHONY: all netlist layout extract chain check test signoff burst wake sag crossings plots clean
 
 all: netlist
 
@@ -81,6 +81,21 @@ crossings: netlist layout
 	  --samples 0 -j 2 --out build/crossings; status=$$?; \
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv \
 	  signoff/kapnor.limits.toml signoff/kapnor.toml || status=1; exit $$status
+
+# the datasheet's curves (doc/alpha.png, nf.png, core_gain_supply.png, if_waveform.png),
+# outside CI: alpha and noise figure at every corner, the core gain over the rail and
+# temperature at each process corner, and the chain's IF at typical. The script expects
+# exactly these corners, rails and temperatures.
+PLOT_SUPPLIES := 1.4,1.5,1.6,1.7,1.8
+PLOT_TEMPERATURES := -40,27,85
+
+plots: netlist layout
+	signoff sim benches/datasheet.toml alpha_curve nf_curve --corner $(CORNERS) -j 2 \
+	  --out build/plots/curves
+	signoff sim benches/datasheet.toml core_gain_point --corner tt,ss,ff \
+	  --at vdd=$(PLOT_SUPPLIES) --at temp=$(PLOT_TEMPERATURES) -j 2 --out build/plots/supply
+	signoff sim benches/datasheet.toml chain --corner tt --samples 0 --out build/plots/chain
+	python3 scripts/datasheet_plots.py build/plots doc
 
 clean:
 	rm -rf build

@@ -100,6 +100,10 @@ The mode changes at every corner (rail from 0 V in 1 us and 100 us; a sag from 1
     make sag
     make crossings
 
+The datasheet's curves (doc/alpha.png, doc/nf.png, doc/core_gain_supply.png and doc/if_waveform.png), drawn by scripts/datasheet_plots.py from the runs of the benches in benches/datasheet.toml, two at a time, with the extracted core:
+
+    make plots
+
 The drawn core's GDS (build/layout/kapnor_core.gds; needs Magic) and its flat extraction (build/extracted/kapnor_core.spice), whose device names the headroom and LNA-noise benches read:
 
     make layout
@@ -109,4 +113,4 @@ The tests, as CI runs them (every configuration in signoff/ through `signoff run
 
     make check
 
-`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which CI prints. Other tools used: ngspice, xschem, Magic, GNU make and Python 3 with NumPy and pytest; the SKY130 kit is expected under $PDK_ROOT (default /opt/pdk).
+`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which CI prints. Other tools used: ngspice, xschem, Magic, GNU make and Python 3 with NumPy and pytest (and matplotlib for `make plots`); the SKY130 kit is expected under $PDK_ROOT (default /opt/pdk).
