@@ -49,7 +49,7 @@ module kapnor_lna(inp, inn, outp, outn);
   parameter real gm = 20e-3 from (0:inf);          // input device transconductance, each side
   parameter real r_load = 1.5e3 from (0:inf);      // load resistance, each side
   parameter real c_load = 0.2e-12 from [0:inf);    // load capacitance, each side
-  parameter real i_sat = 4e-3 from (0:inf);        // differential output current limit
+  parameter real i_sat = 4e-3 from (0:inf);        // difference-current limit
 
   real i_out;
 
@@ -60,7 +60,8 @@ module kapnor_lna(inp, inn, outp, outn);
   end
 endmodule
 
-// resistively loaded differential pair: the difference current saturates at the tail
+// resistively loaded differential pair: the difference current limits softly at
+// i_limit, a fit to the block run's compression (a tail current bounds it)
 module kapnor_gain(inp, inn, outp, outn);
   input inp, inn;
   output outp, outn;
@@ -68,12 +69,12 @@ module kapnor_gain(inp, inn, outp, outn);
   parameter real gm = 5e-3 from (0:inf);           // pair device transconductance
   parameter real r_load = 1e3 from (0:inf);        // load resistance, each side
   parameter real c_load = 0.3e-12 from [0:inf);    // load capacitance with the mixer's input
-  parameter real i_tail = 1e-3 from (0:inf);       // tail current
+  parameter real i_limit = 1e-3 from (0:inf);      // difference-current limit
 
   real i_out;
 
   analog begin
-    i_out = i_tail * tanh(gm * V(inp, inn) / i_tail);
+    i_out = i_limit * tanh(gm * V(inp, inn) / i_limit);
     I(outp) <+ 0.5 * i_out + V(outp) / r_load + c_load * ddt(V(outp));
     I(outn) <+ -0.5 * i_out + V(outn) / r_load + c_load * ddt(V(outn));
   end

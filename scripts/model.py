@@ -160,7 +160,7 @@ def parameters(core, if_blocks, vdd):
     params["lna"] = {"gm": gm1, "r_load": r1, "c_load": max(c1, 0.0),
                      "i_sat": gm1 * amplitude(f"node_{AMP_LNA}") / x_lna}
     params["gain"] = {"gm": gm2, "r_load": r2, "c_load": max(c2, 0.0),
-                      "i_tail": gm2 * amplitude(f"lna_{AMP_GAIN}") / x_gain}
+                      "i_limit": gm2 * amplitude(f"lna_{AMP_GAIN}") / x_gain}
 
     switch = abs(if_blocks["mix_0.03"]) / abs(if_blocks["mix_0.8"])
     v_switch = switch_voltage(switch)
@@ -271,7 +271,7 @@ def main():
     print(f"gain_gm_ms = {params['gain']['gm'] * 1e3:.3f}")
     print(f"gain_r_kohm = {params['gain']['r_load'] / 1e3:.4f}")
     print(f"gain_c_ff = {params['gain']['c_load'] * 1e15:.1f}")
-    print(f"gain_itail_ma = {params['gain']['i_tail'] * 1e3:.3f}")
+    print(f"gain_ilimit_ma = {params['gain']['i_limit'] * 1e3:.3f}")
     print(f"mixer_gm_ms = {params['mixer']['gm'] * 1e3:.3f}")
     print(f"mixer_r_kohm = {params['mixer']['r_load'] / 1e3:.4f}")
     print(f"mixer_vswitch_mv = {params['mixer']['v_switch'] * 1e3:.1f}")

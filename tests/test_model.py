@@ -137,7 +137,7 @@ def test_parameters_from_known_blocks():
     assert params["gain"]["r_load"] == pytest.approx(1100, rel=1e-6)
     assert params["gain"]["c_load"] == pytest.approx(250e-15, rel=1e-6)
     # the fitted limits give back the compression they came from
-    x_gain = params["gain"]["gm"] * abs(core["lna_8m"]) / params["gain"]["i_tail"]
+    x_gain = params["gain"]["gm"] * abs(core["lna_8m"]) / params["gain"]["i_limit"]
     assert model.tanh_gain(x_gain) == pytest.approx(0.87, rel=1e-4)
     x_lna = params["lna"]["gm"] * abs(core["node_48m"]) / params["lna"]["i_sat"]
     assert model.tanh_gain(x_lna) == pytest.approx(0.99, rel=1e-4)
