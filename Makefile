@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all netlist layout extract chain check test signoff burst wake sag crossings clean
+.PHONY: all netlist layout extract chain check test signoff burst wake sag devices crossings clean
 
 all: netlist
 
@@ -69,6 +69,11 @@ wake: netlist
 # every corner's process and temperature, with the rail starting at 1.8 V
 sag: netlist
 	signoff sim signoff/kapnor.toml sag --corner $(CORNERS) --at vdd=1.8 -j 2
+
+# the kit's devices at the bias the design gives them (doc/devices.md): threshold,
+# gm/Id, gm/gds, Cgg, fT and drain noise factor, MIM density and poly sheets
+devices: netlist
+	signoff sim signoff/kapnor.toml devices --corner $(CORNERS) --out build/devices -j 2
 
 # every block's shortest bench at the crossing corners, once, outside CI; the table
 # lands in build/crossings/spec (doc/crossings.md)

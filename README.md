@@ -84,6 +84,10 @@ doc/modes.md records `make wake` and `make sag` at every corner on the extracted
 
 doc/crossings.md records every bench at five corners where process, passives, supply and temperature cross (`make crossings`): every row is met there, after the LNA's loads were widened for the one crossing (ss with low resistors, 1.4 V, 85 C) where its cascode had left saturation.
 
+## Devices
+
+doc/devices.md sets the SKY130 1.8 V devices, at the bias the receiver gives them (`make devices`, schematic devices at every corner), beside the published design's 1.2 V devices. The L 0.15 um lvt input device runs at 1.53 uA/um with gm/Id 21.2 /V and a drain noise factor of 1.43 at tt, against the 1 that the published design assumed. With that, and with the image band that the mixer folds in (design review R4), the LNA runs 13.0 mS a side where the published one ran 6.3 mS.
+
 ## Commands
 
 The main job, the whole receiver at typical with its conversion gain printed:
@@ -99,6 +103,10 @@ The mode changes at every corner (rail from 0 V in 1 us and 100 us; a sag from 1
     make wake
     make sag
     make crossings
+
+The kit's devices at the bias the design gives them, at every corner, recorded in doc/devices.md:
+
+    make devices
 
 The drawn core's GDS (build/layout/kapnor_core.gds; needs Magic) and its flat extraction (build/extracted/kapnor_core.spice), whose device names the headroom and LNA-noise benches read:
 

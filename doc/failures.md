@@ -43,6 +43,8 @@ Met while designing the receiver, on the schematic at tt unless stated.
 | Crossing x1_hot (ss, res and cap low, 1.4 V, 85 C; make crossings): headroom -5.1 mV at the LNA cascode, gain window 3.24 dB | the constant-gm current goes as 1/(mobility R^2), so the LNA drew 0.92 mA a side against 0.58 at ss_hot; the 24 um loads' Vsg of 1.00 V put the output common mode at 0.39 V while the cascode gate rose to 0.99 V | PMOS loads 36 um wide (L 0.5): headroom 77.0 mV and gain window 1.79 dB at x1_hot; at the signed-off corners lna_noise 2.60 nV/rtHz and lna_cmfb_pm 104 deg worst |
 | Both planted circuit faults went uncaught once kapnor_core had its layout key (signoff run: 'no item of spec:core_gain went from pass to fail') | they patched the core's schematic, and the receiver's benches now simulate the core's extraction, which the patch never reaches | circuit faults planted in blocks still simulated from their schematics (a ten-times level resistor in the IF followers, caught by if_cm), and the neutralisation fault patched into both the schematic and the layout script |
 | The alpha bench's new band check voided its run: 'no such function as min' | ngspice's min() takes two arguments; the least of a vector is vecmin() | vecmin() |
+| The device bench voided its run: 'RHS "v(gt)" invalid' | ngspice reads gt in an expression as the greater-than operator, so a node named gt cannot be read | the gain-stage tail node is gtail in benches/devices.sp |
+| The gm-max threshold lines gave no figure on a known device with a hard threshold ('argument out of range for divide') | they divided the current by gm at every point of the sweep, and gm is zero below threshold | the tangent is taken at the steepest point alone (benches/lib/vth_gmmax.inc) |
 
 Still open: the mixer's load gates cannot be pulled to 0.2 V (its CMFB drives them through a diode-connected PMOS, chosen to keep the CM loop single-pole). The core gain spread of about 6 dB seen with ideal bias currents is gone with the constant-gm bias: the gain_window bench reads 1.5 dB worst (ss_cold).
 
