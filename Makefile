@@ -5,8 +5,10 @@ export PDK_ROOT
 
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
+RECORDS := compression image spectrum burst gain
 
-.PHONY: all netlist layout extract model chain check test signoff burst wake sag crossings clean
+.PHONY: all netlist layout extract model chain check test signoff burst wake sag crossings records \
+  $(RECORDS:%=records-%) clean
 
 all: netlist
 
@@ -88,6 +90,15 @@ crossings: netlist layout
 	  --samples 0 -j 2 --out build/crossings; status=$$?; \
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv \
 	  signoff/kapnor.limits.toml signoff/kapnor.toml || status=1; exit $$status
+
+# long records on the model, outside CI (doc/model_records.md): the model bench's block runs
+# give the cards at each corner, then benches/records/ runs on them, two jobs at a time.
+# 'make records' runs all five (about 15 minutes); each records-NAME runs one into build/records
+records: netlist layout model
+	python3 scripts/records.py
+
+$(RECORDS:%=records-%): records-%: netlist layout model
+	python3 scripts/records.py $*
 
 clean:
 	rm -rf build

@@ -1,0 +1,20 @@
+Kapnor model record: transmit burst blanked, then released
+.include MODEL_CARDS
+.include benches/records/bench.inc
+
+* coil emf: 54 mV burst from 0.2 to 1.2 us, a 5 uV tracking tone otherwise
+bemf inn e1 v = ((time > 0.2u) && (time < 1.2u) ? 54m : 5u) * sin(2 * 3.14159265 * 123e6 * time)
+
+* tx_blank high from 1 ns until 1.5 us, 5 ns edges, at the rail
+vblank tx_blank 0 pwl(0 0 1n 0 6n BLANK_HIGH 1.5u BLANK_HIGH 1.505u 0)
+
+.control
+pre_osdi MODEL_OSDI
+set num_threads=1
+tran 0.05n 6u 0 0.05n
+linearize v(inp) v(inn) v(ifp) v(ifn)
+let vnode = v(inp) - v(inn)
+let vif = v(ifp) - v(ifn)
+wrdata burst.txt vnode vif
+.endc
+.end

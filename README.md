@@ -84,6 +84,10 @@ doc/modes.md records `make wake` and `make sag` at every corner on the extracted
 
 doc/crossings.md records every bench at five corners where process, passives, supply and temperature cross (`make crossings`): every row is met there, after the LNA's loads were widened for the one crossing (ss with low resistors, 1.4 V, 85 C) where its cascode had left saturation.
 
+## Model records
+
+doc/model_records.md records `make records` of 2026-12-23: the long records run on the Verilog-A model, with cards from the model bench's block runs at each corner. The tank rejects the 113 MHz image by 27.4 to 27.6 dB. The model puts the 1 dB compression point at 5.4 mV (ss_cold) to 10.5 mV (ff_hot) of differential node amplitude, where the transistors' large-signal runs place it between 1 and 7.9 mV at tt and ss_cold and between 7.9 and 47 mV at ss_hot and ff_hot. Over supply and temperature the model's chain gain stays within 0.02 dB of the transistors' at each process, and its core gain spreads by 1.30 to 1.38 dB, as the transistors' does. The model reads the blanked node peak at 0.30 to 0.90 times the transistors'. Its blanking switch is a conductance taken at the node's DC level, so the transistor burst bench stays the figure for blanking.
+
 ## Commands
 
 The main job, the whole receiver at typical with its conversion gain printed:
@@ -99,6 +103,10 @@ The mode changes at every corner (rail from 0 V in 1 us and 100 us; a sag from 1
     make wake
     make sag
     make crossings
+
+The long records on the model (compression, image rejection, IF spectrum, the blanked burst, gain over supply and temperature), recorded in doc/model_records.md; about 13 minutes on two cores. `make records-NAME` runs one of them (compression, image, spectrum, burst, gain) into build/records:
+
+    make records
 
 The drawn core's GDS (build/layout/kapnor_core.gds; needs Magic) and its flat extraction (build/extracted/kapnor_core.spice), whose device names the headroom and LNA-noise benches read:
 
