@@ -5,8 +5,10 @@ export PDK_ROOT
 
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
+RECORDS := compression image spectrum burst gain
 
-.PHONY: all netlist layout extract model chain check test signoff burst wake sag devices crossings plots clean
+.PHONY: all netlist layout extract model chain check test signoff burst wake sag devices crossings \
+  plots records $(RECORDS:%=records-%) clean
 
 all: netlist
 
@@ -108,6 +110,15 @@ plots: netlist layout
 	  --at vdd=$(PLOT_SUPPLIES) --at temp=$(PLOT_TEMPERATURES) -j 2 --out build/plots/supply
 	signoff sim benches/datasheet.toml chain --corner tt --samples 0 --out build/plots/chain
 	python3 scripts/datasheet_plots.py build/plots doc
+
+# long records on the model, outside CI (doc/model_records.md): the model bench's block runs
+# give the cards at each corner, then benches/records/ runs on them, two jobs at a time.
+# 'make records' runs all five (about 15 minutes); each records-NAME runs one into build/records
+records: netlist layout model
+	python3 scripts/records.py
+
+$(RECORDS:%=records-%): records-%: netlist layout model
+	python3 scripts/records.py $*
 
 clean:
 	rm -rf build
