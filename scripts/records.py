@@ -475,7 +475,7 @@ def section_compression(results, made):
         "bracket the transistors' 1 dB point but do not place it. The model's gain at the same two amplitudes is "
         "given beside them, each against its own gain at the 1 mV amplitude.",
         "",
-        "Note that the cards take the gain stage's tail from the 8 mV run and the LNA's limit from the 48 mV run, "
+        "Note that the cards take the gain stage's current limit from the 8 mV run and the LNA's limit from the 48 mV run, "
         "so the 8 mV columns agree by construction. Where the LNA shows no compression at 48 mV, its limit is only "
         "a bound and the model's LNA stays linear (marked).",
         "",

@@ -14,7 +14,10 @@ Kapnor is the receive front end of an optically powered catheter-tracking chip t
 
 ## Results
 
-Every figure in this table is from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF OPEN: every row is met but model_agreement, which is not built and stands in signoff/pending. It runs at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_hot (1.8 V, 85 C), with resistors and capacitors at their matching corner (high at ss, low at ff). The LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout; every other block from its schematic. Rows with mismatch samples take them at tt with fixed seeds.
+doc/datasheet.md is the IP's datasheet: ports, operating conditions, these results by corner, the main curves, the model and the move from 1.2 V to 1.8 V devices.
+
+
+Every figure in this table is from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS: every row is met at every corner. It runs at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_hot (1.8 V, 85 C), with resistors and capacitors at their matching corner (high at ss, low at ff). The LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout; every other block from its schematic. Rows with mismatch samples take them at tt with fixed seeds.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -42,7 +45,7 @@ Every figure in this table is from one run of `signoff run signoff/kapnor.toml` 
 | alpha_sag (project) | at least 140 | 148.9 | ss_hot |
 | blank_peak (project) | at most 200 mV | 112 mV | ss_cold |
 | blank_recovery (project) | at most 5 us | 0.16 us | tt |
-| model_agreement | within 0.5 dB | not built | |
+| model_agreement | within 0.5 dB | 0.014 dB | ss_hot |
 
 The locked core_gain and conv_gain rows take their mismatch samples at typical alone, so the project's rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Both configurations' planted faults are caught.
 
@@ -84,6 +87,10 @@ doc/modes.md records `make wake` and `make sag` at every corner on the extracted
 
 doc/crossings.md records every bench at five corners where process, passives, supply and temperature cross (`make crossings`): every row is met there, after the LNA's loads were widened for the one crossing (ss with low resistors, 1.4 V, 85 C) where its cascode had left saturation.
 
+## Model
+
+model/kapnor.va holds one Verilog-A module per block (tank, blanking switch, LNA, gain stage, mixer, low-pass with buffer), each written as its equations, and model/kapnor_chain.spice wires them as the receiver, because OpenVAF takes no module instances. `make model` compiles it into build/model/kapnor.osdi. The model bench (scripts/model.py, a command bench of signoff/kapnor.toml) runs block decks on the transistors at each corner, with the extracted core, to give the model its parameters, then runs the model chain and the transistor chain from the coil emf to the gain-stage output at 123 MHz. In the run above the two agree within 0.014 dB at every corner (row model_agreement). The planted fault tests/faults/gain_load_short.patch types the gain stage's loads at a third of their length: the core gain row fails, and the model's load resistance falls from 1.125 to 0.610 kohm at tt with it (doc/datasheet.md).
+
 ## Devices
 
 doc/devices.md sets the SKY130 1.8 V devices, at the bias the receiver gives them (`make devices`, schematic devices at every corner), beside the published design's 1.2 V devices. The L 0.15 um lvt input device runs at 1.53 uA/um with gm/Id 21.2 /V and a drain noise factor of 1.43 at tt, against the 1 that the published design assumed. With that, and with the image band that the mixer folds in (design review R4), the LNA runs 13.0 mS a side where the published one ran 6.3 mS.
@@ -120,6 +127,11 @@ The long records on the model (compression, image rejection, IF spectrum, the bl
 
     make records
 
+The behavioural model compiled by OpenVAF, and the model bench at one corner, printing the model's parameters and its chain gain beside the transistors':
+
+    make model
+    signoff sim signoff/kapnor.toml model --corner tt
+
 The drawn core's GDS (build/layout/kapnor_core.gds; needs Magic) and its flat extraction (build/extracted/kapnor_core.spice), whose device names the headroom and LNA-noise benches read:
 
     make layout
@@ -129,4 +141,4 @@ The tests, as CI runs them (every configuration in signoff/ through `signoff run
 
     make check
 
-`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which CI prints. Other tools used: ngspice, xschem, Magic, GNU make and Python 3 with NumPy and pytest (and matplotlib for `make plots`); the SKY130 kit is expected under $PDK_ROOT (default /opt/pdk).
+`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which CI prints. Other tools used: ngspice, xschem, Magic, OpenVAF, GNU make and Python 3 with NumPy and pytest (and matplotlib for `make plots`); the SKY130 kit is expected under $PDK_ROOT (default /opt/pdk).

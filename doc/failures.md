@@ -60,3 +60,13 @@ Met while drawing the core in Magic; figures from Magic's DRC in `make layout`, 
 | MIM spacing to via2 (capm.8) at XCG | the vss rail's via2 sat under XCG's capm | XCG moved below the rail, its bottom plate joined by metal 3 |
 | Node loss at ss_hot 39.17 kohm on the extracted core against 40 (40.55 on the schematic): the core alone took 13.82 uS against the schematic's 13.05 | the 160 input fingers, contacted over their whole width, coupled 6.8 fF from each gate to its own drain, and the drain rows carried 82 fF to vss and 15 fF to each other; with the lag of the cascode's source node that Miller coupling is a conductance at the gates | the input pair is contacted over the middle 40% of its 5 um fingers (13.10 uS), and each drain row now faces the other side's gate strap with the source row between the drains (12.97 uS); the extra source and drain resistance of the shorter contacts is not extracted (C only) |
 | A Magic script that stops on an error still exits 0 | magic reports the error and goes on to its end of input | `make layout` deletes the GDS first and fails unless the script wrote it (the write is the script's last step) |
+
+## Model and its planted fault
+
+Met while building the Verilog-A model and its bench (scripts/model.py, `signoff sim signoff/kapnor.toml model`).
+
+| symptom | cause | fix |
+|---|---|---|
+| A chain module that instantiates the block modules did not compile ("unexpected token '#'; expected identifier") | OpenVAF takes no module instances | the chain is a SPICE subcircuit of the modules, model/kapnor_chain.spice |
+| Stage parameters read at 1 MHz put the gain stage's gain at 3.5 (ss at 10 MHz: 3.66 with 17 degrees of lead) against 3.77 at 123 MHz | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
+| The planted gain-load fault typed L=3 for L=6 went uncaught at tt: core gain 33.7 dB, model load 1.125 to 0.759 kohm | the stage's load in place is the poly in parallel with the pair's output resistance and the mixer's input, and each poly load keeps its heads, so half the length cost only 3.3 dB | the slip planted is L=2, which takes the core gain to 31.8 dB at tt and 30.6 dB at ss_hot |

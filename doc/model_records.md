@@ -8,7 +8,7 @@ These records are too long for CI, so they run on the Verilog-A model (model/kap
 
 The coil emf is stepped so that the node's differential amplitude runs from about 0.5 to 50 mV at 123 MHz (benches/records/compression.sp). Each step is a 4 us transient on a fixed 0.05 ns step, and the node and gain-stage output are read by their fundamentals over the last microsecond, after the tank has settled. The 1 dB point is the node amplitude where the gain from the node to the gain-stage output falls 1 dB below the model's small-signal (AC) gain, interpolated between steps. The transistor figures are the model bench's own large-signal runs at 1, 8 and 48 mV of node amplitude (benches/model/core_blocks.sp), which bracket the transistors' 1 dB point but do not place it. The model's gain at the same two amplitudes is given beside them, each against its own gain at the 1 mV amplitude.
 
-Note that the cards take the gain stage's tail from the 8 mV run and the LNA's limit from the 48 mV run, so the 8 mV columns agree by construction. Where the LNA shows no compression at 48 mV, its limit is only a bound and the model's LNA stays linear (marked).
+Note that the cards take the gain stage's current limit from the 8 mV run and the LNA's limit from the 48 mV run, so the 8 mV columns agree by construction. Where the LNA shows no compression at 48 mV, its limit is only a bound and the model's LNA stays linear (marked).
 
 | corner | small-signal gain, model (dB) | gain at 1 mV, transistors (dB) | 1 dB point, model (mV) | 1 dB point, transistors (mV) | at 8 mV, transistors (dB) | at 8 mV, model (dB) | at 48 mV, transistors (dB) | at 48 mV, model (dB) |
 |---|---|---|---|---|---|---|---|---|

@@ -1,0 +1,192 @@
+# Kapnor receive front end
+
+Kapnor is the receive front end of an optically powered catheter-tracking chip that sits inside a 2.9 T MRI bore, built on SKY130 with its 1.8 V devices. It takes the 123 MHz signal of a small tracking coil, amplifies it with a noise figure well under 1.5 dB against the coil's own resistance, mixes it down to 5 MHz with an external LO at 118 MHz and buffers the IF for an LED uplink. It runs from a photodiode-fed rail that can sag anywhere between 1.4 and 1.8 V.
+
+The coil is resonated on chip. A 51.5 pF MIM capacitor with a trim bank tunes the coil's 32.5 nH to 123 MHz, and the tank's passive gain (alpha, about 150) lifts the coil's signal and its noise together above the amplifier's noise. This is noise matching to a 0.158 ohm source, not 50 ohm matching, so the chip's input stays a high impedance and every parallel loss at the node costs noise figure (4.0 kohm over Rx of noise factor).
+
+## Block diagram
+
+```
+ coil: emf - 32.5 nH - 0.158 ohm -+- inp -+------+-------+-------+--> LNA --AC--> gain --AC--+
+                                  |       | Cfix | trim  | blank |   (kapnor_core, drawn)     |
+                                  +- inn -+      | 7 bit | clamp +-->                         v
+ LO 118 MHz, 50 ohm a side ---- lop/lon --AC---------------------------------------------> mixer
+                                                                                  5 MHz IF |
+                                  ifp/ifn <-- followers <--AC-- RC low-pass <--------------+
+ bias: constant-gm with start-up --> every block's currents, cascode and common-mode levels
+```
+
+| block | cell | what it is |
+|---|---|---|
+| tank | kapnor_tank | Cfix, two MIM halves fed from both ends |
+| trim bank | kapnor_trim | 7-bit binary MIM bank with lvt NMOS switches, 0.129 pF steps (0.25% of C) |
+| blanking | kapnor_blank | lvt NMOS across the node driven by tx_blank, with anti-parallel clamps |
+| LNA and gain stage | kapnor_core | pseudo-differential common-source LNA with cascodes, PMOS and poly loads, resistive common-mode feedback and cross-coupled neutralisation; resistively loaded differential pair. Drawn as one cell |
+| mixer | kapnor_mixer | Gilbert cell with an AC-coupled RF pair, lvt LO quad, PMOS loads and its own common-mode feedback |
+| low-pass and buffer | kapnor_lpf | series poly R and MIM shunt C, AC-coupled into lvt source followers |
+| bias | kapnor_bias | constant-gm (beta multiplier with a poly resistor) with a start-up device |
+
+## Ports
+
+The top cell is kapnor_rx (netlist/kapnor_rx.spice).
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | analog in | coil terminals, the resonant node. Their DC level is the LNA's gate level (0.52 to 0.67 V) through an on-chip poly bias line; the coil ties them together at DC |
+| lop, lon | analog in | LO, a 118 MHz sine, AC-coupled on chip. Characterised at 0.4 V peak a side from 50 ohm |
+| ifp, ifn | analog out | buffered IF, differential, for the LED driver. Characterised into 1 pF a side |
+| trim0 to trim6 | digital in | tank trim code, binary, 0 V or VDD. Bit 6 (8.2 pF) re-centres the capacitor corners, bits 0 to 5 are the 0.25% steps |
+| tx_blank | digital in | high during the scanner's transmit pulse. Shorts the tank while the node keeps its DC level |
+| vdd, vss | supply | 1.4 to 1.8 V |
+
+The trim code is found once per part by maximising the response at 123 MHz. In simulation the code that does so lands near 52 at tt, 8 to 12 at ss with high capacitors and 105 at ff with low capacitors. The code is held from pins and needs no refresh when the rail sags (the alpha_sag row below).
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.4 to 1.8 V, typical 1.8 V |
+| temperature | -40 to 85 C, typical 27 C |
+| coil | 32.5 nH in series with 0.158 ohm (Q 159), noise taken at 300 K |
+| LO | 118 MHz, 0.4 V peak a side behind 50 ohm |
+| IF load | 1 pF a side |
+| signal | 1 uV of coil emf for tracking; up to 54 mV of emf while tx_blank is high |
+
+The corners below are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_hot (1.8 V, 85 C), with resistors and capacitors at the matching corner (high at ss, low at ff).
+
+## Performance
+
+Every figure in this table comes from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS. In every bench of that run the LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout and every other block from its schematic. So "extracted core" below means that netlist, and "schematic" marks a figure that belongs to a block that is not drawn. model_agreement compares the Verilog-A model with that same netlist. Rows with mismatch samples take them at tt with fixed seeds. The rows marked "project" are the project's own, added by its design review; the others are the specification's.
+
+| row | limit | worst | corner | netlist |
+|---|---|---|---|---|
+| noise figure against the coil at 123 MHz | at most 1.5 dB | 0.70 dB | ss_hot | extracted core |
+| noise figure at typical (stretch) | at most 0.9 dB | 0.42 dB | tt | extracted core |
+| alpha at 123 MHz | at least 140 | 149.8 | ss_hot | extracted core |
+| core gain, node to gain-stage output, 123 MHz | at least 32 dB | 36.0 dB | tt, sample 8 of 10 | extracted core |
+| core gain at every corner (project) | at least 32 dB | 35.9 dB | ss_hot | extracted core |
+| core gain window over supply and temperature | at most 3 dB | 1.38 dB | ff_hot | extracted core |
+| conversion gain, node to IF, 2 us transient | at least 34 dB | 47.5 dB | tt, sample 8 of 8 | whole receiver, extracted core |
+| conversion gain at every corner (project) | at least 34 dB | 46.5 dB | ss_hot | whole receiver, extracted core |
+| the whole circuit downconverts at typical | at least 34 dB | 48.5 dB | tt | whole receiver, extracted core |
+| supply current at typical | at most 5 mA | 2.47 mA | tt | whole receiver, extracted core |
+| node loss Rx | at least 40 kohm | 81.5 kohm | ss_hot | extracted core |
+| LNA input noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot | extracted core |
+| trim switch R_on C, 1.4 V, cold, slow | at most 1 ps | 0.54 ps | ss_cold | schematic trim bank |
+| trim bank at the trimmed code | at least 200 kohm | 272.5 kohm | ff_hot | schematic trim bank |
+| LNA common-mode loop phase margin | at least 60 deg | 102.1 deg | ss_cold | extracted core |
+| mixer common-mode loop phase margin | at least 60 deg | 151.8 deg | ff_hot | schematic mixer |
+| bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | schematic bias |
+| model chain gain less the transistors' | within 0.5 dB | 0.014 dB | ss_hot | model against extracted core |
+| headroom, least Vds - Vdsat (project) | at least 50 mV | 96.3 mV | ss_hot | extracted core |
+| headroom over mismatch (project) | at least 50 mV | 139.5 mV | tt, sample 1 of 10 | extracted core |
+| IF common mode room inside 0.4 V to VDD - 0.4 V (project) | at least 0 V | 0.19 V | ss_hot | schematic followers |
+| core input stays lossy, 1 MHz to 10 GHz (project) | at least 0 uS | 0.91 uS | ss_hot | extracted core |
+| alpha with the code held through a sag (project) | at least 140 | 148.9 | ss_hot | extracted core |
+| node peak while blanked, 54 mV emf (project) | at most 200 mV | 112 mV | ss_cold | extracted core |
+| recovery after tx_blank falls (project) | at most 5 us | 0.16 us | tt | extracted core |
+
+The same run at each corner:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| trim code | 52 | 12 | 8 | 105 |
+| noise figure (dB) | 0.42 | 0.37 | 0.70 | 0.47 |
+| alpha | 152.3 | 151.0 | 149.8 | 152.9 |
+| node loss Rx (kohm) | 105.8 | 103.1 | 81.5 | 108.1 |
+| core gain (dB) | 37.0 | 36.2 | 35.9 | 36.0 |
+| conversion gain, node to IF (dB) | 48.5 | 46.5 | 46.5 | 47.2 |
+| supply current (mA) | 2.47 | 1.58 | 2.22 | 3.37 |
+| LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
+| headroom (mV) | 156.4 | 103.0 | 96.3 | 207.5 |
+| model chain gain less the transistors' (dB) | -0.003 | 0.001 | 0.014 | 0.009 |
+
+The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.82 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 46 devices and 11 ports, 642 fF of extracted wiring in 17,126 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot).
+
+## Curves
+
+The curves are drawn by scripts/datasheet_plots.py from the runs of `make plots` on 2026-12-23 (benches/datasheet.toml), with the extracted core and every other block from its schematic.
+
+![alpha and node phase against frequency](alpha.png)
+
+After trim, alpha peaks at 123.0 to 123.1 MHz at every corner, between 151.0 and 152.9, with a 3 dB bandwidth of 0.81 to 0.82 MHz.
+
+![noise figure against frequency](nf.png)
+
+The noise figure against the coil's resistance is lowest at the trimmed frequency and climbs above 20 dB at 100 and 145 MHz, where the tank no longer lifts the coil's noise above the amplifier's.
+
+![core gain across supply and temperature](core_gain_supply.png)
+
+The core gain, trimmed again at every point, spreads by 1.30 dB (tt), 1.33 dB (ss) and 1.38 dB (ff) over 1.4 to 1.8 V and -40 to 85 C. It is lowest at 1.4 V. The locked gain_window row holds the code found at each corner instead and reads the same windows.
+
+![IF output](if_waveform.png)
+
+The whole receiver at tt with 1 uV of coil emf gives 38.5 mV peak of differential IF at 5 MHz, once the tank has rung up (2Q/omega0 is about 0.4 us), a conversion gain of 48.5 dB from the node.
+
+![kapnor_core layout](kapnor_core_layout.png)
+
+The drawn core, from the GDS that `make layout` writes (scripts/layout_png.py). The input pair is common-centroid with dummies, the PMOS loads are interdigitated in one n-well, and the gate-bias line is 16 separate poly bars.
+
+## Behavioural model
+
+model/kapnor.va holds one Verilog-A module per block, compiled by OpenVAF (`make model`, into build/model/). Each reads like its block's equations. The signals are small-signal voltages about 0 V, since the bias points stay in the transistor netlists.
+
+| module | equation | parameters |
+|---|---|---|
+| kapnor_tank | node admittance g + jωc across inp and inn | c_node, g_node |
+| kapnor_blank | g_on (1 + tanh((v_ctl - v_on) / v_slope)) / 2 across the node | g_on, v_on, v_slope |
+| kapnor_lna | i = i_sat tanh(gm v_in / i_sat), half into each side's r_load and c_load | gm, r_load, c_load, i_sat |
+| kapnor_gain | the same, with the difference current's limit i_limit | gm, r_load, c_load, i_limit |
+| kapnor_mixer | i = gm v_rf tanh(v_lo / v_switch) into r_load and c_load, so 2/pi gm r_load with a hard LO | gm, r_load, c_load, v_switch |
+| kapnor_lpf | a_buf / (1 + j f / f_pole), then the follower's r_out | f_pole, a_buf, r_out |
+
+OpenVAF takes no module instances, so the chain above the modules is the SPICE subcircuit model/kapnor_chain.spice. The modules compile only continuous-time constructs.
+
+The model bench (`model`, scripts/model.py) finds the trim code on the transistors at the corner it is given, then runs block decks there (benches/model/core_blocks.sp and if_blocks.sp). Each stage is read in place at the frequency it works at. The node's admittance comes from a test current with the coil removed, and each stage's output admittance from a test current between its outputs, with the next stage as its load. Its gm is the magnitude of its gain times that admittance. The LNA's and gain stage's limits are fitted to their compression with the node driven at 1, 8 and 48 mV. The mixer's gm and v_switch come from AC runs with the LO difference held at 0.8 V and at 30 mV, and the low-pass corner from its gain at 5 and 12 MHz. The model chain then runs with those cards, and the transistor chain beside it, both from the coil emf to the gain-stage output at 123 MHz.
+
+| parameter (model bench, 2026-12-23) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| node c (pF) | 51.55 | 51.46 | 51.47 | 51.49 |
+| node g (uS) | 9.45 | 9.70 | 12.27 | 9.25 |
+| LNA gm (mS) | 11.89 | 9.80 | 9.32 | 12.52 |
+| LNA r_load (kohm) | 1.633 | 1.871 | 1.875 | 1.406 |
+| gain-stage gm (mS) | 3.40 | 2.87 | 2.83 | 3.95 |
+| gain-stage r_load (kohm) | 1.125 | 1.300 | 1.350 | 0.940 |
+| mixer gm (mS) | 3.03 | 2.41 | 2.53 | 3.73 |
+| mixer v_switch (mV) | 231 | 156 | 246 | 358 |
+| low-pass f_pole (MHz) | 34.8 | 27.9 | 26.4 | 45.8 |
+| chain gain, transistors (dB) | 80.66 | 79.75 | 79.42 | 79.70 |
+| chain gain, model (dB) | 80.66 | 79.75 | 79.44 | 79.71 |
+
+The low-pass's own RC corner is 26 to 46 MHz. The mixer's output resistance with the RC's input forms the rest of the IF pole, so the mixer's r_load and c_load, read at 5 MHz, carry it. With the model's cards, the emf-to-IF gain at tt reads 92.2 dB (doc/model_records.md), against 48.5 dB of conversion gain from the node plus 43.6 dB of alpha, 92.1 dB, on the transistors.
+
+The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0`, 2026-12-23), the model's gain-stage r_load falls from 1.125 to 0.610 kohm at tt and from 1.350 to 0.718 kohm at ss_hot, and the model chain gain from 80.66 to 75.45 dB at tt and from 79.44 to 74.11 dB at ss_hot, while the model still agrees with the transistors within 0.014 dB. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
+
+## Long records on the model
+
+Records too long for CI run on the model with the cards of each corner (`make records`, 2026-12-23, doc/model_records.md gives the tables and the runs). All figures here come from the model, except where the transistors are named.
+
+| record | result |
+|---|---|
+| input 1 dB compression at the node, to the gain-stage output | 7.0 mV differential at tt, 5.4 mV at ss_cold, 8.4 mV at ss_hot, 10.5 mV at ff_hot. The transistors' runs bracket it between 1 and 7.9 mV at tt and ss_cold |
+| image rejection by the tank, 123 against 113 MHz | 27.4 to 27.6 dB at the node, 27.4 to 27.5 dB at the IF |
+| IF spectrum, 1 uV emf | LO + RF (241 MHz) 35.9 to 45.0 dB below the IF line, 3 LO - RF 49.6 to 56.3 dB below. The model's mixer is exactly balanced, so LO feedthrough and even-order lines are not modelled |
+| blanked burst, 54 mV emf | node peak while blanked 1.0 mV (tt) to 34 mV (ss_cold), against 1.2 to 112 mV on the transistors; the transistor burst bench stays the figure, since the model's switch is a conductance taken at the node's DC level and it has no bias dynamics |
+| gain over 1.4 to 1.8 V and -40 to 85 C | the model's chain gain within 0.018 dB of the transistors' at each of 27 points; core gain spreads 1.30, 1.33 and 1.38 dB at tt, ss and ff |
+
+## From the published design's 1.2 V devices to SKY130's 1.8 V devices
+
+Kapnor follows the front end of "The Design Aspects of an Optically Powered CMOS Receiver Front-End for Electrically Isolated Applications" (PhD thesis, chapter 3), which ran from 1.2 V on 1.2 V devices. doc/devices.md gives the method and the full tables. The device figures below come from `make devices` (2026-12-23, schematic devices at the bias the receiver gives them); the circuit figures from the sign-off runs above.
+
+| quantity | published design (1.2 V devices) | Kapnor (SKY130 1.8 V devices) | what it changed |
+|---|---|---|---|
+| supply | 1.2 V, falling from 1.35 to 1.15 V under optical power (section 3.5) | 1.4 to 1.8 V | every row is held at 1.4 V and 1.8 V. The constant-gm bias makes each gain a ratio of poly resistors across the range, so the core gain moves 1.3 to 1.4 dB |
+| thresholds and headroom | the LO gates sit at 0.8 V to keep the RF pair saturated at 1.2 V (section 3.4) | lvt NMOS at L 0.15 um 0.56 to 0.70 V, lvt PMOS at L 0.5 um 0.43 to 0.72 V (gm-max at 50 mV). Least Vds - Vdsat 96.3 mV at ss_hot | the LNA's loads are lvt PMOS carrying about half the current, with poly bleed resistors carrying the rest, because regular PMOS loads would take 1.3 to 1.45 V of Vsg at ss and -40 C. The input pair is lvt, which saves 71 to 98 mV of Vgs against regular Vt |
+| gm/Id and noise of the short input device | gm/Id of at least 12.6 /V (gm1 6.3 mS in a 1 mA budget, section 3.3.2); gamma taken as 1 (sections 3.3.1 and 3.3.2) | gm/Id 21.2 /V at 1.53 uA/um (moderate inversion) at tt, 18.0 to 26.5 /V over the corners; gamma 1.43 at tt, 1.34 to 1.53 | with gamma 1.43 and the image band that the mixer folds in, the LNA runs 13.0 mS a side, 400 um of L 0.15 um per side at 0.61 mA, for 2.05 to 2.58 nV/rtHz at the drawn core's input |
+| gate capacitance | the LNA's input is 1345 - j4445 ohm at 123 MHz (section 3.3.2) | 1.13 fF/um, 451 fF a side for the input device at tt | the pair's capacitance is part of the 51.5 pF that resonates the coil. Its Cgd with the cascode's swing put 9.3 uS of loss on the node at ss_hot until cross-coupled 80 fF MIMs neutralised it |
+| MIM capacitance | not given | 2.00 fF/um2 at tt, +12.9% and -12.2% for the trim unit between the cap corners | the specification's 6-bit bank (8% each way) cannot re-centre that spread, so the bank has a seventh bit. The bank's 254 units alone take about 56,100 um2, over three times the drawn core's area |
+| supply current | 1.65 mA for the whole front end at 1.2 V, 1.98 mW (section 3.5) | 2.47 mA at tt, 4.45 mW at 1.8 V (1.58 to 3.37 mA over the corners) | within the specification's 5 mA. The LNA and gain stage take about 1.6 mA for twice the published gm; the mixer, followers and bias take the other 0.86 mA |
+
+## What was run and what was not
+
+The performance table comes from the whole sign-off run named above, the curves from `make plots`, the long records from `make records` and the device figures from `make devices`, all of 2026-12-23. The mode changes (`make wake`, `make sag`) and the crossing corners (`make crossings`) are recorded in doc/modes.md and doc/crossings.md. Not run: mismatch samples at the crossing corners, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no LO feedthrough and no limiting after the gain stage.
