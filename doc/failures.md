@@ -68,5 +68,5 @@ Met while building the Verilog-A model and its bench (scripts/model.py, `signoff
 | symptom | cause | fix |
 |---|---|---|
 | A chain module that instantiates the block modules did not compile ("unexpected token '#'; expected identifier") | OpenVAF takes no module instances | the chain is a SPICE subcircuit of the modules, model/kapnor_chain.spice |
-| Stage parameters read at 1 MHz put the gain stage's gain at 3.5 (ss at 10 MHz: 3.66 with 17 degrees of lead) against 3.77 at 123 MHz | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
+| Stage parameters read below the band put the gain stage's gain at 1.11 (1 MHz) and at 3.66 with 17 degrees of lead (10 MHz), against 3.77 at 123 MHz (tt, block deck in a scratch run) | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
 | The planted gain-load fault typed L=3 for L=6 went uncaught at tt: core gain 33.7 dB, model load 1.125 to 0.759 kohm | the stage's load in place is the poly in parallel with the pair's output resistance and the mixer's input, and each poly load keeps its heads, so half the length cost only 3.3 dB | the slip planted is L=2, which takes the core gain to 31.8 dB at tt and 30.6 dB at ss_hot |
