@@ -23,41 +23,35 @@ alter rdrvn 1e12
 echo "block code $&code 0"
 
 * transistor chain and stage gains in place, 1 V emf driving the tank
-foreach freq 123e6 10e6
-  ac lin 1 $freq $freq
-  let chain = v(xrx.rfp, xrx.rfn)
-  let a1 = v(xrx.xcore.lnap, xrx.xcore.lnan) / v(inp, inn)
-  let a2 = v(xrx.rfp, xrx.rfn) / v(xrx.xcore.lnap, xrx.xcore.lnan)
-  let re = real(chain)
-  let im = imag(chain)
-  echo "block chain_$freq $&re $&im"
-  let re = real(a1)
-  let im = imag(a1)
-  echo "block a1_$freq $&re $&im"
-  let re = real(a2)
-  let im = imag(a2)
-  echo "block a2_$freq $&re $&im"
-end
+ac lin 1 123e6 123e6
+let chain = v(xrx.rfp, xrx.rfn)
+let a1 = v(xrx.xcore.lnap, xrx.xcore.lnan) / v(inp, inn)
+let a2 = v(xrx.rfp, xrx.rfn) / v(xrx.xcore.lnap, xrx.xcore.lnan)
+let re = real(chain)
+let im = imag(chain)
+echo "block chain_123e6 $&re $&im"
+let re = real(a1)
+let im = imag(a1)
+echo "block a1_123e6 $&re $&im"
+let re = real(a2)
+let im = imag(a2)
+echo "block a2_123e6 $&re $&im"
 
 * output impedances of the LNA and the gain stage, 1 A between the outputs
 alter vemf acmag = 0
 alter iinj_lna acmag = 1
-foreach freq 123e6 10e6
-  ac lin 1 $freq $freq
-  let z = v(xrx.xcore.lnap, xrx.xcore.lnan)
-  let re = real(z)
-  let im = imag(z)
-  echo "block z1_$freq $&re $&im"
-end
+ac lin 1 123e6 123e6
+let z = v(xrx.xcore.lnap, xrx.xcore.lnan)
+let re = real(z)
+let im = imag(z)
+echo "block z1_123e6 $&re $&im"
 alter iinj_lna acmag = 0
 alter iinj_gain acmag = 1
-foreach freq 123e6 10e6
-  ac lin 1 $freq $freq
-  let z = v(xrx.rfp, xrx.rfn)
-  let re = real(z)
-  let im = imag(z)
-  echo "block z2_$freq $&re $&im"
-end
+ac lin 1 123e6 123e6
+let z = v(xrx.rfp, xrx.rfn)
+let re = real(z)
+let im = imag(z)
+echo "block z2_123e6 $&re $&im"
 alter iinj_gain acmag = 0
 
 * node impedance with the coil removed, blanking off and on
