@@ -451,18 +451,25 @@ def corner_cards_line(corners):
             "CORNER), the extracted core with every other block schematic.")
 
 
+def corner_rows(results, width, make_row):
+    """A table row per corner; a corner whose record failed reads 'failed' in each column."""
+    return [[corner] + (["failed"] * width if results.get(corner) is None else make_row(results[corner]))
+            for corner in CORNERS]
+
+
+def corners_run(made):
+    return run_line(made, ", ".join(CORNERS)) + " " + corner_cards_line(CORNERS)
+
+
 def section_compression(results, made):
-    rows = []
-    for corner in CORNERS:
-        result = results.get(corner)
-        if result is None:
-            rows.append([corner] + ["failed"] * 8)
-            continue
+    def row(result):
         bound = " (no LNA limit seen)" if result["flags"]["lna_limit_bound"] else ""
-        rows.append([corner, cell(result["small_db"], 2), cell(result["transistor_1m_db"], 2),
-                     cell(result["p1db_mv"], 2) + bound, result["bracket"],
-                     cell(result["transistor_8m_db"], 2), cell(result["model_8m_db"], 2),
-                     cell(result["transistor_48m_db"], 2), cell(result["model_48m_db"], 2)])
+        return [cell(result["small_db"], 2), cell(result["transistor_1m_db"], 2),
+                cell(result["p1db_mv"], 2) + bound, result["bracket"],
+                cell(result["transistor_8m_db"], 2), cell(result["model_8m_db"], 2),
+                cell(result["transistor_48m_db"], 2), cell(result["model_48m_db"], 2)]
+
+    rows = corner_rows(results, 8, row)
     return "\n".join([
         "## Input compression",
         "",
@@ -484,19 +491,13 @@ def section_compression(results, made):
                "at 8 mV, transistors (dB)", "at 8 mV, model (dB)",
                "at 48 mV, transistors (dB)", "at 48 mV, model (dB)"], rows),
         "",
-        run_line(made, ", ".join(CORNERS)) + " " + corner_cards_line(CORNERS),
+        corners_run(made),
     ])
 
 
 def section_image(results, made):
-    rows = []
-    for corner in CORNERS:
-        result = results.get(corner)
-        if result is None:
-            rows.append([corner] + ["failed"] * 4)
-            continue
-        rows.append([corner, cell(result["alpha"], 1), cell(result["node_db"], 2), cell(result["out_db"], 2),
-                     cell(result["if_db"], 2)])
+    rows = corner_rows(results, 4, lambda result: [
+        cell(result["alpha"], 1), cell(result["node_db"], 2), cell(result["out_db"], 2), cell(result["if_db"], 2)])
     return "\n".join([
         "## Image rejection by the tank",
         "",
@@ -509,7 +510,7 @@ def section_image(results, made):
         table(["corner", "alpha at 123 MHz", "node, AC (dB)", "gain-stage output, AC (dB)", "IF, transient (dB)"],
               rows),
         "",
-        run_line(made, ", ".join(CORNERS)) + " " + corner_cards_line(CORNERS),
+        corners_run(made),
     ])
 
 
@@ -550,20 +551,14 @@ def section_spectrum(results, made):
         "",
         table(header, rows),
         "",
-        run_line(made, ", ".join(CORNERS)) + " " + corner_cards_line(CORNERS),
+        corners_run(made),
     ])
 
 
 def section_burst(results, made):
-    rows = []
-    for corner in CORNERS:
-        result = results.get(corner)
-        if result is None:
-            rows.append([corner] + ["failed"] * 6)
-            continue
-        rows.append([corner, cell(result["peak_mv"], 3), cell(result["transistor_peak_mv"], 3),
-                     cell(result["after_mv"], 3), cell(result["recovery_us"], 2),
-                     cell(result["transistor_recovery_us"], 2), cell(result["if_mv"], 1)])
+    rows = corner_rows(results, 6, lambda result: [
+        cell(result["peak_mv"], 3), cell(result["transistor_peak_mv"], 3), cell(result["after_mv"], 3),
+        cell(result["recovery_us"], 2), cell(result["transistor_recovery_us"], 2), cell(result["if_mv"], 1)])
     ratios = [(results[corner]["peak_mv"] / results[corner]["transistor_peak_mv"], corner)
               for corner in CORNERS if results.get(corner) and results[corner]["transistor_peak_mv"]]
     compared = ""
