@@ -2,8 +2,9 @@ bias start-up: supply ramp 0 to vdd in 10 us from every node at zero
 
 * supply ramp, ends at 10 us
 vvdd vdd 0 pwl(0 0 10u {vdd})
+vpd pd 0 0
 
-xbias lna cas gain mix cmfb lpf trm vdd 0 kapnor_bias
+xbias lna cas gain mix cmfb lpf trm pd vdd 0 kapnor_bias
 
 * consumer diodes, the sensed one through a 0 V source
 vsense lna lnad 0

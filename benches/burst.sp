@@ -2,6 +2,7 @@ Kapnor burst: scanner transmit pulse blanked, then released
 .include netlist/kapnor_rx.spice
 
 vvdd vdd 0 {vdd}
+vpd pd 0 0
 
 * the trim search drives the coil through vemf in AC; it is 0 V in the transient
 vemf inn e0 dc 0 ac 1
@@ -27,7 +28,7 @@ vtrim6 trim6 0 0
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd 0 kapnor_rx
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd 0 kapnor_rx
 
 .control
 set num_threads=1

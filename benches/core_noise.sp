@@ -2,6 +2,7 @@ Kapnor core_noise: differential input-referred noise of the drawn core at 123 MH
 * the core alone: LNA, interstage wiring and gain stage, output taken at the gain stage
 * bias pins from 10 uA bench sources (the bias cell stands in at the level above)
 vvdd vdd 0 {vdd}
+vpd pd 0 0
 ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
@@ -10,7 +11,7 @@ ibg vdd ib_gain 10u
 vin inp inn dc 0 ac 1
 
 * the core, its LNA common-mode loop closed by a wire as in kapnor_rx
-xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain vdd 0 kapnor_core
+xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 
 * mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
 cmp gp mp 1p

@@ -3,6 +3,7 @@ Kapnor lna_cmfb: LNA common-mode loop gain and phase margin, loop broken between
 * (voltage run) and a current into cmg (current run); both sides stay loaded
 * bias pins from 10 uA bench sources (the bias cell stands in later)
 vvdd vdd 0 {vdd}
+vpd pd 0 0
 ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
@@ -11,7 +12,7 @@ ibg vdd ib_gain 10u
 vin inp inn dc 0
 
 * LNA and gain stage as drawn, the LNA's common-mode loop open at cms and cmg
-xcore inp inn gp gn cms cmg ib_lna ib_cas ib_gain vdd 0 kapnor_core
+xcore inp inn gp gn cms cmg ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 * mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
 cmp gp mp 1p
 cmn gn mn 1p

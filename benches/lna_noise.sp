@@ -1,6 +1,7 @@
 Kapnor lna_noise: LNA input-referred differential noise at 123 MHz, gain stage as its load
 * bias pins from 10 uA bench sources (the bias cell stands in later)
 vvdd vdd 0 {vdd}
+vpd pd 0 0
 ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
@@ -9,7 +10,7 @@ ibg vdd ib_gain 10u
 vin inp inn dc 0 ac 1
 
 * LNA and gain stage as drawn, CM loop closed by a wire as in kapnor_rx
-xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain vdd 0 kapnor_core
+xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 
 * mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
 cmp gp mp 1p

@@ -4,6 +4,7 @@ Kapnor sag: rail 1.8 to 1.4 V and back with 1 us edges, trim code found at the t
 * rail: from {vdd} (run at 1.8 V at every corner: make sag passes --at vdd=1.8)
 * down from 1.5 to 2.5 us, 1.4 V until 4 us, back up by 5 us
 vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1.5u {vdd} 2.5u 1.4 4u 1.4 5u {vdd})
+vpd pd 0 0
 
 * bench coil: 5 uV emf at 123 MHz, 32.5 nH, 0.158 ohm
 vemf inn e1 dc 0 ac 1 sin(0 5u 123e6)
@@ -23,7 +24,7 @@ vblank tx_blank 0 0
 
 cifp ifp 0 1p
 cifn ifn 0 1p
-xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd 0 kapnor_rx
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd 0 kapnor_rx
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ Kapnor wake: the rail ramps from 0 V to the corner's level in 1 us and in 100 us
 * rail: the corner's level for the operating point and the trim search; the
 * ramp from 0 V for each transient (its length altered between the two runs)
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vpd pd 0 0
 
 * coil with no emf in the transient; vemf carries the search's AC only
 vemf inn e1 dc 0 ac 1
@@ -20,7 +21,7 @@ vblank tx_blank 0 0
 
 cifp ifp 0 1p
 cifn ifn 0 1p
-xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd 0 kapnor_rx
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd 0 kapnor_rx
 
 * Bench only: holds for alpha part-way through the wake. Each slow node (the
 * bank's mid-points and the node's DC) can be held at its level from the

@@ -1,5 +1,5 @@
 * Kapnor receive front end, top level
-.subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd vss
+.subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd vss
 
 * resonant node: fixed capacitor, trim bank, transmit blanking; the bank's off
 * level is made inside it from ib_trim, so it does not follow the rail (R12);
@@ -9,7 +9,7 @@ xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim ib_lna vss kapno
 xblank inp inn tx_blank vdd vss kapnor_blank
 
 * LNA and gain stage, drawn as one cell; the LNA's common-mode loop closes here, cms to cmg
-xcore inp inn rfp rfn lcm lcm ib_lna ib_cas ib_gain vdd vss kapnor_core
+xcore inp inn rfp rfn lcm lcm ib_lna ib_cas ib_gain pd vdd vss kapnor_core
 
 * core to mixer, about 100 um a side (wire estimate)
 cwrp rfp vss 12f
@@ -29,5 +29,5 @@ cwb4 ib_mix vss 30f
 cwb5 ib_cmfb vss 30f
 cwb6 ib_lpf vss 30f
 cwb7 ib_trim vss 30f
-xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf ib_trim vdd vss kapnor_bias
+xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf ib_trim pd vdd vss kapnor_bias
 .ends kapnor_rx

@@ -14,8 +14,9 @@ C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=cmg}
 C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=ib_lna}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=ib_cas}
 C {devices/iopin.sym} -400 20 0 0 {name=p8 lab=ib_gain}
-C {devices/iopin.sym} -400 60 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 100 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -400 60 0 0 {name=p11 lab=pd}
+C {devices/iopin.sym} -400 100 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 140 0 0 {name=p10 lab=vss}
 C {kapnor_lna.sym} 200 0 0 0 {name=xlna}
 C {devices/lab_pin.sym} 50 0 0 0 {name=la0 sig_type=std_logic lab=inp}
 N 50 0 50 0 {lab=inp}
@@ -33,10 +34,12 @@ C {devices/lab_pin.sym} 50 120 0 0 {name=la6 sig_type=std_logic lab=ib_lna}
 N 50 120 50 120 {lab=ib_lna}
 C {devices/lab_pin.sym} 50 140 0 0 {name=la7 sig_type=std_logic lab=ib_cas}
 N 50 140 50 140 {lab=ib_cas}
-C {devices/lab_pin.sym} 50 160 0 0 {name=la8 sig_type=std_logic lab=vdd}
-N 50 160 50 160 {lab=vdd}
-C {devices/lab_pin.sym} 50 180 0 0 {name=la9 sig_type=std_logic lab=vss}
-N 50 180 50 180 {lab=vss}
+C {devices/lab_pin.sym} 50 160 0 0 {name=la10 sig_type=std_logic lab=pd}
+N 50 160 50 160 {lab=pd}
+C {devices/lab_pin.sym} 50 180 0 0 {name=la8 sig_type=std_logic lab=vdd}
+N 50 180 50 180 {lab=vdd}
+C {devices/lab_pin.sym} 50 200 0 0 {name=la9 sig_type=std_logic lab=vss}
+N 50 200 50 200 {lab=vss}
 C {kapnor_gain.sym} 800 0 0 0 {name=xgain}
 C {devices/lab_pin.sym} 650 0 0 0 {name=lg0 sig_type=std_logic lab=lnap}
 C {devices/lab_pin.sym} 650 20 0 0 {name=lg1 sig_type=std_logic lab=lnan}

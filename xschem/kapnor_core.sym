@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -10 -130 240 {}
-L 4 130 -10 130 240 {}
-T {@symname} -60 245 0 0 0.3 0.3 {}
+L 4 -130 260 130 260 {}
+L 4 -130 -10 -130 260 {}
+L 4 130 -10 130 260 {}
+T {@symname} -60 265 0 0 0.3 0.3 {}
 T {@name} 135 -25 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=inp dir=inout}
 L 7 -150 0 -130 0 {}
@@ -40,9 +40,12 @@ T {ib_cas} -125 134 0 0 0.2 0.2 {}
 B 5 -152.5 157.5 -147.5 162.5 {name=ib_gain dir=inout}
 L 7 -150 160 -130 160 {}
 T {ib_gain} -125 154 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=vdd dir=inout}
+B 5 -152.5 177.5 -147.5 182.5 {name=pd dir=inout}
 L 7 -150 180 -130 180 {}
-T {vdd} -125 174 0 0 0.2 0.2 {}
-B 5 -152.5 197.5 -147.5 202.5 {name=vss dir=inout}
+T {pd} -125 174 0 0 0.2 0.2 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=vdd dir=inout}
 L 7 -150 200 -130 200 {}
-T {vss} -125 194 0 0 0.2 0.2 {}
+T {vdd} -125 194 0 0 0.2 0.2 {}
+B 5 -152.5 217.5 -147.5 222.5 {name=vss dir=inout}
+L 7 -150 220 -130 220 {}
+T {vss} -125 214 0 0 0.2 0.2 {}

@@ -13,8 +13,9 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p4 lab=cms}
 C {devices/iopin.sym} -400 0 0 0 {name=p5 lab=cmg}
 C {devices/iopin.sym} -400 40 0 0 {name=p6 lab=ib_lna}
 C {devices/iopin.sym} -400 80 0 0 {name=p7 lab=ib_cas}
-C {devices/iopin.sym} -400 120 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -400 120 0 0 {name=p10 lab=pd}
+C {devices/iopin.sym} -400 160 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 200 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M1P W=400 L=0.15 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l0 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l1 sig_type=std_logic lab=inp}
@@ -29,13 +30,13 @@ C {devices/lab_pin.sym} 540 -200 0 1 {name=l7 sig_type=std_logic lab=vss}
 T {input gm 13.6 mS at 0.64 mA, wide for gm/Id 21 and noise 1.4 nV a side} 560 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -200 0 0 {name=M2P W=100 L=0.25 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 960 -230 0 1 {name=l8 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 920 -200 0 0 {name=l9 sig_type=std_logic lab=ib_cas}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l9 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l10 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {cascode L 0.25 for ro, Vdsat 0.1 V headroom at 1.4 V} 980 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -200 0 0 {name=M2N W=100 L=0.25 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 1380 -230 0 1 {name=l12 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1340 -200 0 0 {name=l13 sig_type=std_logic lab=ib_cas}
+C {devices/lab_pin.sym} 1340 -200 0 0 {name=l13 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} 1380 -170 0 1 {name=l14 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1380 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {cascode L 0.25 for ro, Vdsat 0.1 V headroom at 1.4 V} 1400 -160 0 0 0.2 0.2 {}
@@ -175,3 +176,15 @@ T {cross-coupled neutralisation, 80 fF, about 2/3 of M1's Cgd: cancels the real 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1400 0 0 {name=CNN model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1370 0 0 {name=l122 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1360 1430 0 0 {name=l123 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1700 0 0 {name=MCP W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 1670 0 1 {name=l124 sig_type=std_logic lab=ib_cas}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l125 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 120 1730 0 1 {name=l126 sig_type=std_logic lab=cas}
+C {devices/lab_pin.sym} 120 1700 0 1 {name=l127 sig_type=std_logic lab=vdd}
+T {standby switch: passes ib_cas to the main cascodes when pd is low, no DC current} 60 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1700 0 0 {name=MCS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1670 0 1 {name=l128 sig_type=std_logic lab=cas}
+C {devices/lab_pin.sym} 500 1700 0 0 {name=l129 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 1730 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1700 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {standby: main cascodes off, the replica keeps ib_cas (R24)} 480 1740 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ xshblank shbp shbn tx_blank vdd 0 kapnor_blank
 * core with its load as in kapnor_rx: wire, mixer (LO from its own 50 ohm) and low-pass
 vshcp shcp shcm dc 0 ac 0.5
 vshcn shcn shcm dc 0 ac 0.5 180
-xshcore shcp shcn shrfp shrfn shlcm shlcm shib_lna shib_cas shib_gain vdd 0 kapnor_core
+xshcore shcp shcn shrfp shrfn shlcm shlcm shib_lna shib_cas shib_gain pd vdd 0 kapnor_core
 cshwrp shrfp 0 12f
 cshwrn shrfn 0 12f
 rshlop lo1 shlop 50
@@ -36,4 +36,4 @@ xshmix shrfp shrfn shlop shlon shmixp shmixn shcmfb shcmfb shib_mix shib_cmfb vd
 xshlpf shmixp shmixn shifp shifn shib_lpf vdd 0 kapnor_lpf
 cshifp shifp 0 1p
 cshifn shifn 0 1p
-xshbias shib_lna shib_cas shib_gain shib_mix shib_cmfb shib_lpf shib_trim vdd 0 kapnor_bias
+xshbias shib_lna shib_cas shib_gain shib_mix shib_cmfb shib_lpf shib_trim pd vdd 0 kapnor_bias

@@ -2,6 +2,7 @@
 .include netlist/kapnor_rx.spice
 
 vvdd vdd 0 {vdd}
+vpd pd 0 0
 
 * bench coil: 1 uV emf at 123 MHz, 32.5 nH, 0.158 ohm
 vemf inn e1 dc 0 ac 1 sin(0 1u 123e6)
@@ -31,4 +32,4 @@ vblank tx_blank 0 0
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank vdd 0 kapnor_rx
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd 0 kapnor_rx
