@@ -48,9 +48,11 @@ build/model/kapnor.osdi: model/kapnor.va
 extract: layout netlist
 	signoff extract signoff/kapnor_core.toml
 
-# the main job: the whole receiver at typical, conversion gain printed
-chain: netlist
-	signoff sim signoff/kapnor.toml chain --corner tt
+# the main job: the whole receiver at typical, conversion gain printed, without the
+# mismatch samples that the conv_gain row adds in CI; the receiver's benches simulate
+# the drawn core's extraction, so every target that runs them builds the layout first
+chain: netlist layout
+	signoff sim signoff/kapnor.toml chain --corner tt --samples 0
 
 # the test command: every configuration signed off, then the script tests
 check: signoff test
@@ -62,7 +64,7 @@ signoff: netlist layout model
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
-burst: netlist
+burst: netlist layout
 	signoff sim signoff/kapnor.toml burst --corner tt
 
 # mode changes at every corner (design review R8), two runs at a time; no row
@@ -71,17 +73,17 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 
 # rail from 0 V in 1 us and in 100 us, no RF: LNA current, node DC, the trim
 # bank's mid-points, and alpha part-way
-wake: netlist
+wake: netlist layout
 	signoff sim signoff/kapnor.toml wake --corner $(CORNERS) -j 2
 
 # rail 1.8 to 1.4 V and back with the code held: core gain's dip and return;
 # every corner's process and temperature, with the rail starting at 1.8 V
-sag: netlist
+sag: netlist layout
 	signoff sim signoff/kapnor.toml sag --corner $(CORNERS) --at vdd=1.8 -j 2
 
 # the kit's devices at the bias the design gives them (doc/devices.md): threshold,
 # gm/Id, gm/gds, Cgg, fT and drain noise factor, MIM density and poly sheets
-devices: netlist
+devices: netlist layout
 	signoff sim signoff/kapnor.toml devices --corner $(CORNERS) --out build/devices -j 2
 
 # every block's shortest bench at the crossing corners, once, outside CI; the table
