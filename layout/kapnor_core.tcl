@@ -24,6 +24,10 @@ set W_mr    6.4     ;# replica MR
 set L_mr    0.15
 set W_mrc   1.6     ;# replica cascode MRC and cascode-bias diode MCD
 set L_mrc   0.25
+set W_cp    2       ;# standby pass MCP (pfet_01v8_lvt, body vdd): ib_cas to cas while pd is low; the gates draw no DC
+set L_cp    0.35
+set W_cs    1       ;# standby pull-down MCS (nfet_01v8): cas to vss while pd is high
+set L_cs    0.15
 set C_cb    20      ;# XCB, XCC: MIM 20 x 20
 set C_n     6.3     ;# CNP, CNN: neutralisation MIM 6.3 x 6.3 (80 fF), gate to the other side's drain
 set Wf_g    5       ;# gain pair M1P/M1N: W 40 = 8 fingers of 5, L 0.15
@@ -229,7 +233,7 @@ foreach d {P N} xv {45.0 56.0} row {yb ya} {
     via2 $xv $yr
 }
 
-# ---- cascodes M2P (source xp, drain lnap) and M2N (source xn, drain lnan), gates ib_cas
+# ---- cascodes M2P (source xp, drain lnap) and M2N (source xn, drain lnan), gates cas
 set pc [pitch $L_cas $Nf_cas]
 set hc [expr {$Wf_cas / 2.0}]
 set cas(P) [expr {$IN(x1) + 1.24 + $Nf_cas / 2.0 * $pc}]
@@ -332,7 +336,7 @@ via2 $xibl 29.5
 via3 $xibl 45.0
 hw m4 57.5 [+ $xibl 0.2] 45.0 0.6
 vw m4 57.5 40.0 45.3 0.6
-# ib_cas: MRC and MCD gates, MCD drain; from the cascode gates over metal 4
+# ib_cas: MRC and MCD gates, MCD drain; over metal 4 to the standby pass switch
 set xibc 82.5
 vw m1 $cmrc $yrt 33.15 0.26
 vw m1 $cmcd $yrt 33.15 0.26
@@ -347,10 +351,9 @@ via2 $xibc 28.7
 via2 $xibc 33.0
 via3 $xibc 62.0
 set yibc 62.0
-vw m3 $xcasj $yL $yibc 0.4
-via3 $xcasj $yibc
-hw m4 33.0 [+ $xcasj 0.2] $yibc 0.6
+hw m4 33.0 [+ $xcasj 2.92] $yibc 0.6
 vw m4 33.0 40.0 $yibc 0.6
+
 # xcs: MCD source to RCS; RCS's top end to vss on XCB's bottom plate
 set crcs 88.0
 set cyrcs [expr {$L_rcs / 2.0 + 26.0}]
@@ -416,6 +419,47 @@ via1 [xbar $cxr 1.89 2 0] $yend(RB)
 hw m2 $xvdd [xbar $cxr 1.89 2 0] $yend(RB) 0.36
 via2 $xvdd $yend(RB)
 
+# ---- standby switches (Design review R24) where the cascode gate joint met the ib_cas line:
+# MCP passes ib_cas to cas while pd is low, MCS pulls cas to vss while pd is high. One column
+# right of the joint, MCS below and MCP above in an n-well under the vdd rail; single fingers,
+# gate contacts on top. Left stripes cas, right stripes vss (MCS) and ib_cas (MCP).
+set xsw [+ $xcasj 2.3]
+set ysn 65.0                   ;# MCS box centre: diffusion from -0.655 to +0.345 of it, gate pad at +0.62
+set ysp 67.8                   ;# MCP box centre: diffusion from -1.095 to +0.905 of it, gate pad at +1.225
+dev MCS sky130_fd_pr__nfet_01v8 $xsw $ysn [list w $W_cs l $L_cs nf 1 guard 0 botc 0]
+dev MCP sky130_fd_pr__pfet_01v8_lvt $xsw $ysp [list w $W_cp l $L_cp nf 1 guard 0 botc 0]
+# MCP's n-well, tapped below the vdd rail
+set ysnt [- $yvddr 1.0]
+rect nwell [- $xsw 0.9] [- $ysp 1.6] [+ $xsw 0.9] [+ $ysnt 0.45]
+ntap [- $xsw 0.5] [+ $xsw 0.5] $ysnt
+vw m1 $xsw $ysnt [+ $yvddr 0.13] 0.3
+via1 $xsw $yvddr
+# cas: the joint rises on metal 3 at xcasj, metal 2 to both left stripes
+vw m3 $xcasj $yL 64.8 0.4
+via2 $xcasj 64.6
+hw m2 [- $xcasj 0.14] [- $xsw 0.09] 64.6 0.36
+via1 [- $xsw 0.22] 64.6
+via1 [- $xsw 0.32] 67.0
+rect m2 [- $xsw 0.45] 64.42 [- $xsw 0.09] 67.18
+# ib_cas: the line comes down on metal 4 to MCP's right stripe
+vw m4 [+ $xsw 0.32] $yibc 67.3 0.6
+via12 [+ $xsw 0.32] 67.0
+rect m3 [+ $xsw 0.11] 66.7 [+ $xsw 0.53] 67.3
+via3 [+ $xsw 0.32] 67.0
+# vss: MCS's right stripe down to a tap strip, metal 3 down to the rail
+set ysst 63.6
+vw m1 [+ $xsw 0.22] $ysst $ysn 0.23
+ptap [- $xsw 1.2] [+ $xsw 0.6] $ysst
+via12 [- $xsw 1.0] $ysst
+vw m3 [- $xsw 1.0] [- $yvss 0.2] [+ $ysst 0.2] 0.4
+via2 [- $xsw 1.0] $yvss 0.4
+# pd: both gate pads on metal 1 to a metal-3 line that leaves at the top edge
+set xpd [+ $xsw 1.2]
+hw m1 [- $xsw 0.145] [+ $xpd 0.18] [+ $ysn 0.62] 0.23
+hw m1 [- $xsw 0.155] [+ $xpd 0.18] [+ $ysp 1.225] 0.23
+via12 $xpd [+ $ysn 0.62]
+via12 $xpd [+ $ysp 1.225]
+vw m3 $xpd [+ $ysn 0.42] [+ $yvddr 1.0] 0.4
 # =================================================================================================
 # Gain stage (kapnor_gain)
 # =================================================================================================
@@ -552,6 +596,7 @@ pin ib_lna m2 20.0 [- $yibl 0.2] 21.0 [+ $yibl 0.2]
 pin vss m2 -0.5 [- $yvss 0.3] 0.5 [+ $yvss 0.3]
 pin vdd m2 [- $xvdd 0.3] [- $yvddr 0.3] [+ $xvdd 0.7] [+ $yvddr 0.3]
 pin ib_cas m4 100.0 [- $yibc 0.3] 101.0 [+ $yibc 0.3]
+pin pd m3 [- $xpd 0.2] [+ $yvddr 0.5] [+ $xpd 0.2] [+ $yvddr 1.0]
 pin cmg m3 [- $xcmg 0.2] [lindex $LD(gb1) 0] [+ $xcmg 0.2] [lindex $LD(gb1) 1]
 pin cms m1 [- [xbar $cxr 0.83 2 0] 0.125] [- $yend(RC) 0.25] [+ [xbar $cxr 0.83 2 1] 0.125] [+ $yend(RC) 0.25]
 pin ib_gain m3 170.0 [- $ytg 0.2] 171.0 [+ $ytg 0.2]
