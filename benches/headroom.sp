@@ -17,14 +17,14 @@ let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xlna.xm1n (extracted finger xcore.x2): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm2p (extracted finger xcore.x46): $&room mV"
+let room = (abs(@m.xrx.xcore.x47.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x47.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm2p (extracted finger xcore.x47): $&room mV"
 let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xcore.x7.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x7.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xlna.xm2n (extracted finger xcore.x7): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.x201.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x201.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xlna.xm3p (extracted finger xcore.x201): $&room mV"
+let room = (abs(@m.xrx.xcore.x203.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x203.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xlna.xm3p (extracted finger xcore.x203): $&room mV"
 let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xcore.x11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x11.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xlna.xm3n (extracted finger xcore.x11): $&room mV"
@@ -32,11 +32,11 @@ let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xgain.xm1p (extracted finger xcore.x0): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.x88.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x88.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xcore.xgain.xm1n (extracted finger xcore.x88): $&room mV"
+let room = (abs(@m.xrx.xcore.x89.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x89.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xcore.xgain.xm1n (extracted finger xcore.x89): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xcore.x108.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.x108.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xcore.xgain.xmt (extracted finger xcore.x108): $&room mV"
+let room = (abs(@m.xrx.xcore.x110.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.x110.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xcore.xgain.xmt (extracted finger xcore.x110): $&room mV"
 let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "headroom of xmix.xmrp: $&room mV"

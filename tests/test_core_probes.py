@@ -13,8 +13,8 @@ EXTRACTED = ROOT / "build" / "extracted" / "kapnor_core.spice"
 ROLES = {
     "xlna.xm1p": ("xlna_xp", "inp", "vss", "nfet_01v8_lvt"),
     "xlna.xm1n": ("xlna_xn", "inn", "vss", "nfet_01v8_lvt"),
-    "xlna.xm2p": ("lnap", "ib_cas", "xlna_xp", "nfet_01v8_lvt"),
-    "xlna.xm2n": ("lnan", "ib_cas", "xlna_xn", "nfet_01v8_lvt"),
+    "xlna.xm2p": ("lnap", "xlna_cas", "xlna_xp", "nfet_01v8_lvt"),
+    "xlna.xm2n": ("lnan", "xlna_cas", "xlna_xn", "nfet_01v8_lvt"),
     "xlna.xm3p": ("lnap", "cmg", "vdd", "pfet_01v8_lvt"),
     "xlna.xm3n": ("lnan", "cmg", "vdd", "pfet_01v8_lvt"),
     "xgain.xm1p": ("outp", "xgain_gp", "xgain_tail", "nfet_01v8_lvt"),
