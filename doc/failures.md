@@ -70,3 +70,12 @@ Met while building the Verilog-A model and its bench (scripts/model.py, `signoff
 | A chain module that instantiates the block modules did not compile ("unexpected token '#'; expected identifier") | OpenVAF takes no module instances | the chain is a SPICE subcircuit of the modules, model/kapnor_chain.spice |
 | Stage parameters read below the band put the gain stage's gain at 1.11 (1 MHz) and at 3.66 with 17 degrees of lead (10 MHz), against 3.77 at 123 MHz (tt, block deck in a scratch run) | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
 | The planted gain-load fault typed L=3 for L=6 went uncaught at tt: core gain 33.7 dB, model load 1.125 to 0.759 kohm | the stage's load in place is the poly in parallel with the pair's output resistance and the mixer's input, and each poly load keeps its heads, so half the length cost only 3.3 dB | the slip planted is L=2, which takes the core gain to 31.8 dB at tt and 30.6 dB at ss_hot |
+
+## Standby switches in the drawn core
+
+Met while drawing MCP and MCS (design review R24) into layout/kapnor_core.tcl and its planted fault; figures from `make layout` and `signoff run signoff/kapnor_core.toml`.
+
+| symptom | cause | fix |
+|---|---|---|
+| `make layout` stopped: "can't read yvddr" | the switch block stood with the ib_cas line, before the loads' section sets the vdd rail's level | the block is drawn after the bleed and Rcf resistors, at the end of the LNA |
+| The planted slip's layout (MCS's drain up to the ib_cas line) failed drc: met3.6 (Magic) and m3.6 (KLayout), metal 3 under 0.24 um2 at the via stack | a via2 under a via3 leaves only their own metal-3 pads, about 0.42 x 0.33 um | a 0.42 x 0.6 um metal-3 pad at the stack, as at the ib_cas stack on MCP |
