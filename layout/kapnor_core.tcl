@@ -14,6 +14,10 @@ set Cov_in  40      ;# ... contacted over 40% of each finger's width, centred: l
 set Wf_cas  5       ;# cascodes M2P/M2N: W 100 = 20 fingers of 5, L 0.25
 set Nf_cas  20
 set L_cas   0.25
+set W_cp    2       ;# standby pass MCP (pfet_01v8_lvt, body vdd): ib_cas to cas while pd is low; the gates draw no DC
+set L_cp    0.35
+set W_cs    1       ;# standby pull-down MCS (nfet_01v8): cas to vss while pd is high
+set L_cs    0.15
 set Wf_ld   9       ;# PMOS loads M3P/M3N: W 36 = 4 fingers of 9, L 0.5
 set Nf_ld   4
 set L_ld    0.5
@@ -24,10 +28,6 @@ set W_mr    6.4     ;# replica MR
 set L_mr    0.15
 set W_mrc   1.6     ;# replica cascode MRC and cascode-bias diode MCD
 set L_mrc   0.25
-set W_cp    2       ;# standby pass MCP (pfet_01v8_lvt, body vdd): ib_cas to cas while pd is low; the gates draw no DC
-set L_cp    0.35
-set W_cs    1       ;# standby pull-down MCS (nfet_01v8): cas to vss while pd is high
-set L_cs    0.15
 set C_cb    20      ;# XCB, XCC: MIM 20 x 20
 set C_n     6.3     ;# CNP, CNN: neutralisation MIM 6.3 x 6.3 (80 fF), gate to the other side's drain
 set Wf_g    5       ;# gain pair M1P/M1N: W 40 = 8 fingers of 5, L 0.15
