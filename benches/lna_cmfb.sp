@@ -1,25 +1,41 @@
 Kapnor lna_cmfb: LNA common-mode loop gain and phase margin, loop broken between cms and cmg
 * Middlebrook double injection (Tian's form) at the break: a 0 V source in series
 * (voltage run) and a current into cmg (current run); both sides stay loaded
-* bias pins from 10 uA bench sources (the bias cell stands in later)
+* bias pins from 10 uA bench sources, as the core_noise bench has them
 vvdd vdd 0 {vdd}
 vpd pd 0 0
 ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
+ibm vdd ib_mix 10u
+ibf vdd ib_cmfb 10u
+ibp vdd ib_lpf 10u
 
 * gates at their own bias, no differential drive
 vin inp inn dc 0
 
 * LNA and gain stage as drawn, the LNA's common-mode loop open at cms and cmg
 xcore inp inn gp gn cms cmg ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
-* mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
-cmp gp mp 1p
-cmn gn mn 1p
-cmp2 mp 0 50f
-cmn2 mn 0 50f
-rmp mp 0 100k
-rmn mn 0 100k
+
+* core to mixer wire estimate, as in kapnor_rx
+cwrp gp 0 12f
+cwrn gn 0 12f
+
+* LO pins at 0 V behind 50 ohm, the DC of the bench LO source: the mixer couples its
+* LO through capacitors onto its own gate bias, so the quad sits balanced (both halves
+* equally on, the LO's zero crossing) and the source is the AC ground the LO sees
+vlop lo1 0 0
+vlon lo2 0 0
+rlop lo1 lop 50
+rlon lo2 lon 50
+
+* mixer, its common-mode loop closed cmo to cmg as in kapnor_rx
+xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd 0 kapnor_mixer
+
+* low-pass and followers, LED driver input as their load
+xlpf mixp mixn ifp ifn ib_lpf vdd 0 kapnor_lpf
+cifp ifp 0 1p
+cifn ifn 0 1p
 
 * the break: forward side cmg (load gates), return side cms (Rcf mid-point)
 vbrk cmg cms dc 0 ac 1
