@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=netlist/%.spice)
 RECORDS := compression image spectrum burst gain
 
 .PHONY: all netlist layout extract model chain check test signoff burst wake sag devices crossings \
-  plots records $(RECORDS:%=records-%) clean
+  ifcorner plots records $(RECORDS:%=records-%) clean
 
 all: netlist
 
@@ -83,6 +83,11 @@ sag: netlist
 # gm/Id, gm/gds, Cgg, fT and drain noise factor, MIM density and poly sheets
 devices: netlist
 	signoff sim signoff/kapnor.toml devices --corner $(CORNERS) --out build/devices -j 2
+
+# the IF path's -3 dB corner and its droop at 5 MHz, LO steered, a test current into the
+# mixer's outputs (design review R23); no row takes its figures, so CI leaves it out
+ifcorner: netlist layout
+	signoff sim signoff/kapnor.toml if_corner --corner $(CORNERS) -j 2 --out build/ifcorner
 
 # every block's shortest bench at the crossing corners, once, outside CI; the table
 # lands in build/crossings/spec (doc/crossings.md)
