@@ -70,3 +70,13 @@ Met while building the Verilog-A model and its bench (scripts/model.py, `signoff
 | A chain module that instantiates the block modules did not compile ("unexpected token '#'; expected identifier") | OpenVAF takes no module instances | the chain is a SPICE subcircuit of the modules, model/kapnor_chain.spice |
 | Stage parameters read below the band put the gain stage's gain at 1.11 (1 MHz) and at 3.66 with 17 degrees of lead (10 MHz), against 3.77 at 123 MHz (tt, block deck in a scratch run) | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
 | The planted gain-load fault typed L=3 for L=6 went uncaught at tt: core gain 33.7 dB, model load 1.125 to 0.759 kohm | the stage's load in place is the poly in parallel with the pair's output resistance and the mixer's input, and each poly load keeps its heads, so half the length cost only 3.3 dB | the slip planted is L=2, which takes the core gain to 31.8 dB at tt and 30.6 dB at ss_hot |
+
+## Real loads for the core benches, and the IF corner
+
+Met while loading core_noise and lna_cmfb with the mixer (design review R22) and building the if_corner bench (R23); schematic core, `signoff sim` at tt, ss_cold, ss_hot and ff_hot unless stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| The first IF deck voided its run: 'device already exists, bail out: iinj' | benches/lib/receiver.inc already holds iinj, the node's test current | the mixer's test current is iinj_mix |
+| The pass band's peak frequency, taken as WHEN the response equals its maximum, found nothing at tt and ss_hot (scratch deck) | the maximum is one sample of the sweep, and WHEN needs a crossing, which a sampled peak gives only by chance | the peak is where the response's slope falls through zero |
+| Against the response at 1 MHz the IF corner read 12.45, 9.81, 9.48 and 16.99 MHz, and the 5 MHz droop -0.23 dB at ff_hot, a gain (scratch deck) | the followers' AC coupling puts a lower -3 dB corner at 259 to 410 kHz, so 1 MHz sits on its skirt, 0.10 to 0.51 dB below the pass band's peak | benches/if_corner.sp takes the corner and the droop against the pass band's peak: 11.77, 9.55, 9.28 and 15.27 MHz, droop 0.28 to 0.98 dB |
