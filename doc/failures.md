@@ -79,3 +79,13 @@ Met while drawing MCP and MCS (design review R24) into layout/kapnor_core.tcl an
 |---|---|---|
 | `make layout` stopped: "can't read yvddr" | the switch block stood with the ib_cas line, before the loads' section sets the vdd rail's level | the block is drawn after the bleed and Rcf resistors, at the end of the LNA |
 | The planted slip's layout (MCS's drain up to the ib_cas line) failed drc: met3.6 (Magic) and m3.6 (KLayout), metal 3 under 0.24 um2 at the via stack | a via2 under a via3 leaves only their own metal-3 pads, about 0.42 x 0.33 um | a 0.42 x 0.6 um metal-3 pad at the stack, as at the ib_cas stack on MCP |
+
+## Real loads for the core benches, and the IF corner
+
+Met while loading core_noise and lna_cmfb with the mixer (design review R22) and building the if_corner bench (R23); schematic core, `signoff sim` at tt, ss_cold, ss_hot and ff_hot unless stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| The first IF deck voided its run: 'device already exists, bail out: iinj' | benches/lib/receiver.inc already holds iinj, the node's test current | the mixer's test current is iinj_mix |
+| The pass band's peak frequency, taken as WHEN the response equals its maximum, found nothing at tt and ss_hot (scratch deck) | the maximum is one sample of the sweep, and WHEN needs a crossing, which a sampled peak gives only by chance | the peak is where the response's slope falls through zero |
+| Against the response at 1 MHz the IF corner read 12.45, 9.81, 9.48 and 16.99 MHz, and the 5 MHz droop -0.23 dB at ff_hot, a gain (scratch deck) | the followers' AC coupling puts a lower -3 dB corner at 259 to 410 kHz, so 1 MHz sits on its skirt, 0.10 to 0.51 dB below the pass band's peak | benches/if_corner.sp takes the corner and the droop against the pass band's peak: 11.77, 9.55, 9.28 and 15.27 MHz, droop 0.28 to 0.98 dB |
