@@ -100,9 +100,9 @@ C {devices/lab_pin.sym} 940 610 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 580 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {20 k x 10 uA gives input Vds about 0.22 V} 980 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 580 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 550 0 1 {name=l53 sig_type=std_logic lab=ib_cas}
+C {devices/lab_pin.sym} 1360 550 0 1 {name=l53 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} 1360 610 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {0.8 pF cascode gate AC ground} 1400 620 0 0 0.2 0.2 {}
+T {0.8 pF cascode gate AC ground, on cas: on ib_cas it sat behind the standby switch's on-resistance, and the CM loop lost half its unity-gain frequency} 1400 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 840 0 0 {name=RGP1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 810 0 1 {name=l71 sig_type=std_logic lab=ib_lna}
 C {devices/lab_pin.sym} 100 870 0 0 {name=l72 sig_type=std_logic lab=gbp1}
