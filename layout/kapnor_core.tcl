@@ -291,7 +291,7 @@ foreach side {P N} cx {5.0 14.5} gate {inp inn} yg [list $yinp $yinn] {
 hw m2 -0.5 [+ $xinp 0.14] $yinp 0.4
 hw m2 -0.5 [+ $xinn 0.14] $yinn 0.4
 
-# ---- bias decoupling MIMs: XCC (ib_cas) and XCB (ib_lna), bottom plates to vss
+# ---- bias decoupling MIMs: XCC (cas) and XCB (ib_lna), bottom plates to vss
 set yC 32
 foreach {name cx} {XCC 33.0 XCB 57.5} {
     dev $name sky130_fd_pr__cap_mim_m3_1 $cx $yC [list w $C_cb l $C_cb]
@@ -336,8 +336,10 @@ via2 $xibl 29.5
 via3 $xibl 45.0
 hw m4 57.5 [+ $xibl 0.2] 45.0 0.6
 vw m4 57.5 40.0 45.3 0.6
-# ib_cas: MRC and MCD gates, MCD drain; over metal 4 to the standby pass switch
+# ib_cas: MRC and MCD gates, MCD drain; over metal 4, one track above the cas line, to the
+# standby pass switch
 set xibc 82.5
+set yibc 63.5
 vw m1 $cmrc $yrt 33.15 0.26
 vw m1 $cmcd $yrt 33.15 0.26
 via1 $cmrc 33.0
@@ -346,13 +348,17 @@ hw m2 $cmrc $cmcd 33.0 0.36
 vw m1 [- $cmcd 0.27] 28.5 [- $yrt 1.0] 0.23
 via1 [- $cmcd 0.27] 28.7
 hw m2 $xibc [- $cmcd 0.27] 28.7 0.36
-vw m3 $xibc 28.5 62.3 0.4
+vw m3 $xibc 28.5 [+ $yibc 0.3] 0.4
 via2 $xibc 28.7
 via2 $xibc 33.0
-via3 $xibc 62.0
-set yibc 62.0
-hw m4 33.0 [+ $xcasj 2.92] $yibc 0.6
-vw m4 33.0 40.0 $yibc 0.6
+via3 $xibc $yibc
+hw m4 [- $xibc 0.2] [+ $xcasj 2.92] $yibc 0.6
+# cas: XCC's top plate over metal 4 to the cascode gate joint, behind the pass switch, so the
+# cascodes' gates are grounded at RF and not through the switch's 7.5 kohm
+set ycas 62.0
+vw m4 33.0 40.0 $ycas 0.6
+hw m4 33.0 [+ $xcasj 0.2] $ycas 0.6
+via3 $xcasj $ycas
 
 # xcs: MCD source to RCS; RCS's top end to vss on XCB's bottom plate
 set crcs 88.0
@@ -419,7 +425,7 @@ via1 [xbar $cxr 1.89 2 0] $yend(RB)
 hw m2 $xvdd [xbar $cxr 1.89 2 0] $yend(RB) 0.36
 via2 $xvdd $yend(RB)
 
-# ---- standby switches (Design review R24) where the cascode gate joint met the ib_cas line:
+# ---- standby switches (Design review R24) beside the cascode gate joint:
 # MCP passes ib_cas to cas while pd is low, MCS pulls cas to vss while pd is high. One column
 # right of the joint, MCS below and MCP above in an n-well under the vdd rail; single fingers,
 # gate contacts on top. Left stripes cas, right stripes vss (MCS) and ib_cas (MCP).
@@ -441,7 +447,7 @@ hw m2 [- $xcasj 0.14] [- $xsw 0.09] 64.6 0.36
 via1 [- $xsw 0.22] 64.6
 via1 [- $xsw 0.32] 67.0
 rect m2 [- $xsw 0.45] 64.42 [- $xsw 0.09] 67.18
-# ib_cas: the line comes down on metal 4 to MCP's right stripe
+# ib_cas: the line rises on metal 4 to MCP's right stripe
 vw m4 [+ $xsw 0.32] $yibc 67.3 0.6
 via12 [+ $xsw 0.32] 67.0
 rect m3 [+ $xsw 0.11] 66.7 [+ $xsw 0.53] 67.3
