@@ -79,3 +79,11 @@ Met while drawing MCP and MCS (design review R24) into layout/kapnor_core.tcl an
 |---|---|---|
 | `make layout` stopped: "can't read yvddr" | the switch block stood with the ib_cas line, before the loads' section sets the vdd rail's level | the block is drawn after the bleed and Rcf resistors, at the end of the LNA |
 | The planted slip's layout (MCS's drain up to the ib_cas line) failed drc: met3.6 (Magic) and m3.6 (KLayout), metal 3 under 0.24 um2 at the via stack | a via2 under a via3 leaves only their own metal-3 pads, about 0.42 x 0.33 um | a 0.42 x 0.6 um metal-3 pad at the stack, as at the ib_cas stack on MCP |
+
+## Cascode gate AC ground after the standby split
+
+Met after the standby switches split the main cascodes' gate net cas from ib_cas; figures from `signoff sim signoff/kapnor.toml lna_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` (extracted core, and with `--schematic`).
+
+| symptom | cause | fix |
+|---|---|---|
+| The LNA's common-mode loop lost about half its unity-gain frequency: 117 MHz at tt on the extracted core (phase margin 115.7 deg) against 220 MHz (104.9 deg) on the core drawn before standby, and 129 MHz on the schematic core | the 0.8 pF XCC, the cascodes' gate AC ground, stayed on ib_cas, so the cascodes' gates reached it only through the pass switch MCP's on-resistance | XCC on cas in the schematic and the drawn core (the metal-4 line from XCC meets the cascode gate joint again; ib_cas runs to MCP on a metal-4 track of its own): 221 MHz at tt on the extracted core (104.7 deg), 252 MHz on the schematic core |
