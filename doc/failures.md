@@ -89,3 +89,11 @@ Met while loading core_noise and lna_cmfb with the mixer (design review R22) and
 | The first IF deck voided its run: 'device already exists, bail out: iinj' | benches/lib/receiver.inc already holds iinj, the node's test current | the mixer's test current is iinj_mix |
 | The pass band's peak frequency, taken as WHEN the response equals its maximum, found nothing at tt and ss_hot (scratch deck) | the maximum is one sample of the sweep, and WHEN needs a crossing, which a sampled peak gives only by chance | the peak is where the response's slope falls through zero |
 | Against the response at 1 MHz the IF corner read 12.45, 9.81, 9.48 and 16.99 MHz, and the 5 MHz droop -0.23 dB at ff_hot, a gain (scratch deck) | the followers' AC coupling puts a lower -3 dB corner at 259 to 410 kHz, so 1 MHz sits on its skirt, 0.10 to 0.51 dB below the pass band's peak | benches/if_corner.sp takes the corner and the droop against the pass band's peak: 11.77, 9.55, 9.28 and 15.27 MHz, droop 0.28 to 0.98 dB |
+
+## Cascode gate AC ground after the standby split
+
+Met after the standby switches split the main cascodes' gate net cas from ib_cas; figures from `signoff sim signoff/kapnor.toml lna_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` (extracted core, and with `--schematic`).
+
+| symptom | cause | fix |
+|---|---|---|
+| The LNA's common-mode loop lost about half its unity-gain frequency: 117 MHz at tt on the extracted core (phase margin 115.7 deg) against 220 MHz (104.9 deg) on the core drawn before standby, and 129 MHz on the schematic core | the 0.8 pF XCC, the cascodes' gate AC ground, stayed on ib_cas, so the cascodes' gates reached it only through the pass switch MCP's on-resistance | XCC on cas in the schematic and the drawn core (the metal-4 line from XCC meets the cascode gate joint again; ib_cas runs to MCP on a metal-4 track of its own): 221 MHz at tt on the extracted core (104.7 deg), 252 MHz on the schematic core |
