@@ -1,10 +1,13 @@
-Kapnor lna_noise: LNA input-referred differential noise at 123 MHz, gain stage as its load
-* bias pins from 10 uA bench sources (the bias cell stands in later)
+Kapnor lna_noise: LNA input-referred differential noise at 123 MHz, gain stage and mixer as its load
+* bias pins from 10 uA bench sources
 vvdd vdd 0 {vdd}
 vpd pd 0 0
 ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
+ibm vdd ib_mix 10u
+ibf vdd ib_cmfb 10u
+ibp vdd ib_lpf 10u
 
 * differential ideal drive at the gates; 0 V DC, the LNA's own gate bias keeps the DC
 vin inp inn dc 0 ac 1
@@ -12,13 +15,21 @@ vin inp inn dc 0 ac 1
 * LNA and gain stage as drawn, CM loop closed by a wire as in kapnor_rx
 xcore inp inn gp gn cm cm ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 
-* mixer RF input as load: 1 pF AC coupling into 50 fF a side, 100 k bias (bench model)
-cmp gp mp 1p
-cmn gn mn 1p
-cmp2 mp 0 50f
-cmn2 mn 0 50f
-rmp mp 0 100k
-rmn mn 0 100k
+* core to mixer wire estimate, as in kapnor_rx
+cwrp gp 0 12f
+cwrn gn 0 12f
+
+* LO pins at 0 V behind 50 ohm: the quad sits balanced, as in benches/core_noise.sp
+vlop lo1 0 0
+vlon lo2 0 0
+rlop lo1 lop 50
+rlon lo2 lon 50
+
+* mixer with its common-mode loop closed, then the low-pass, followers and IF load
+xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd 0 kapnor_mixer
+xlpf mixp mixn ifp ifn ib_lpf vdd 0 kapnor_lpf
+cifp ifp 0 1p
+cifn ifn 0 1p
 
 .control
 set num_threads=1
