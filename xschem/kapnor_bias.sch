@@ -132,48 +132,48 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 710 0 0 {name=CW7 model=cap_mim_m3_1 W=3 
 C {devices/lab_pin.sym} 1360 680 0 1 {name=l71 sig_type=std_logic lab=ib_trim}
 C {devices/lab_pin.sym} 1360 740 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {wire estimate} 1320 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1030 0 0 {name=MW1 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1030 0 0 {name=MW1 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1000 0 1 {name=l73 sig_type=std_logic lab=sw_gain}
 C {devices/lab_pin.sym} 80 1030 0 0 {name=l74 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 120 1060 0 1 {name=l75 sig_type=std_logic lab=ib_gain}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {standby: cuts the output when pd is high} 60 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l76 sig_type=std_logic lab=sw_gain}
+T {standby: cuts the output when pd is high. 24/0.5, body on its source (own n-well): drops at most 34 mV, current within 0.12%; 2/0.35 on vdd dropped 153 mV and 0.9%, and an L 0.35 lvt leaks 1.8 uA at ff_hot} 60 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1030 0 0 {name=MD1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l77 sig_type=std_logic lab=ib_gain}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l78 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 540 1060 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {standby: holds the block's mirror off} 480 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1030 0 0 {name=MW2 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1030 0 0 {name=MW2 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 1000 0 1 {name=l81 sig_type=std_logic lab=sw_mix}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l82 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 960 1060 0 1 {name=l83 sig_type=std_logic lab=ib_mix}
-C {devices/lab_pin.sym} 960 1030 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {standby: cuts the output when pd is high} 900 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 1030 0 1 {name=l84 sig_type=std_logic lab=sw_mix}
+T {standby: cuts the output when pd is high. 24/0.5, body on its source (own n-well): drops at most 34 mV, current within 0.12%; 2/0.35 on vdd dropped 153 mV and 0.9%, and an L 0.35 lvt leaks 1.8 uA at ff_hot} 900 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1030 0 0 {name=MD2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1000 0 1 {name=l85 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 1340 1030 0 0 {name=l86 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1380 1060 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1030 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {standby: holds the block's mirror off} 1320 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1030 0 0 {name=MW3 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1030 0 0 {name=MW3 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1000 0 1 {name=l89 sig_type=std_logic lab=sw_cmfb}
 C {devices/lab_pin.sym} 1760 1030 0 0 {name=l90 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1800 1060 0 1 {name=l91 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {standby: cuts the output when pd is high} 1740 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 1030 0 1 {name=l92 sig_type=std_logic lab=sw_cmfb}
+T {standby: cuts the output when pd is high. 24/0.5, body on its source (own n-well): drops at most 34 mV, current within 0.12%; 2/0.35 on vdd dropped 153 mV and 0.9%, and an L 0.35 lvt leaks 1.8 uA at ff_hot} 1740 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1030 0 0 {name=MD3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1000 0 1 {name=l93 sig_type=std_logic lab=ib_cmfb}
 C {devices/lab_pin.sym} 2180 1030 0 0 {name=l94 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2220 1060 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {standby: holds the block's mirror off} 2160 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 1030 0 0 {name=MW4 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 1030 0 0 {name=MW4 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2640 1000 0 1 {name=l97 sig_type=std_logic lab=sw_lpf}
 C {devices/lab_pin.sym} 2600 1030 0 0 {name=l98 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2640 1060 0 1 {name=l99 sig_type=std_logic lab=ib_lpf}
-C {devices/lab_pin.sym} 2640 1030 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {standby: cuts the output when pd is high} 2580 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2640 1030 0 1 {name=l100 sig_type=std_logic lab=sw_lpf}
+T {standby: cuts the output when pd is high. 24/0.5, body on its source (own n-well): drops at most 34 mV, current within 0.12%; 2/0.35 on vdd dropped 153 mV and 0.9%, and an L 0.35 lvt leaks 1.8 uA at ff_hot} 2580 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 1030 0 0 {name=MD4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3060 1000 0 1 {name=l101 sig_type=std_logic lab=ib_lpf}
 C {devices/lab_pin.sym} 3020 1030 0 0 {name=l102 sig_type=std_logic lab=pd}
