@@ -7,7 +7,7 @@ CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lp
 NETLISTS := $(CELLS:%=netlist/%.spice)
 RECORDS := compression image spectrum burst gain
 
-.PHONY: all netlist layout extract model chain check test signoff burst wake sag devices crossings \
+.PHONY: all netlist layout extract model chain check test signoff burst burst-standby wake sag devices crossings \
   plots records $(RECORDS:%=records-%) clean
 
 all: netlist
@@ -64,6 +64,12 @@ signoff: netlist layout model
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
 burst: netlist
 	signoff sim signoff/kapnor.toml burst --corner tt
+
+# the same burst with pd high (standby) beside pd low, at ss_cold, where the blanking switch
+# is weakest; outside CI (doc/modes.md). BURST_STANDBY_OPTS=--schematic takes the core's schematic
+burst-standby: netlist layout
+	signoff sim signoff/kapnor.toml burst --corner ss_cold --at standby=0,1 -j 2 \
+	  $(BURST_STANDBY_OPTS) --out build/burst-standby
 
 # mode changes at every corner (design review R8), two runs at a time; no row
 # takes their figures, so CI leaves them out. doc/modes.md records them.

@@ -2,7 +2,10 @@ Kapnor burst: scanner transmit pulse blanked, then released
 .include netlist/kapnor_rx.spice
 
 vvdd vdd 0 {vdd}
-vpd pd 0 0
+
+* standby = 1 holds pd high through the burst (make burst-standby); the rows run it low
+.param standby = 0
+vpd pd 0 {standby * vdd}
 
 * the trim search drives the coil through vemf in AC; it is 0 V in the transient
 vemf inn e0 dc 0 ac 1
@@ -32,8 +35,12 @@ xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank p
 
 .control
 set num_threads=1
+* the code is found awake, then pd is set as asked
+let pd_level = @vpd[dc]
+alter vpd dc = 0
 .include benches/lib/trim_search.inc
 echo "code = $&code"
+alter vpd dc = $&pd_level
 tran 0.1n 7u 0 0.1n
 let vnode = v(inp) - v(inn)
 let vcore = v(xrx.rfp) - v(xrx.rfn)
