@@ -1,8 +1,9 @@
-Kapnor standby: supply current and the node's DC with pd high and with pd low, no RF
+Kapnor standby: supply current, the node's DC and the bias outputs with pd high and with pd low, no RF
 .include benches/lib/receiver.inc
 
 .control
 set num_threads=1
+* the code is the receiver's own, found awake
 .include benches/lib/trim_search.inc
 echo "code = $&code"
 
@@ -11,7 +12,7 @@ alter @vemf[sin] = [ 0 0 123e6 0 0 0 ]
 alter @vlop[sin] = [ 0 0 118e6 0 0 0 ]
 alter @vlon[sin] = [ 0 0 118e6 0 0 180 ]
 
-save i(vvdd) v(inp) v(inn) v(pd) v(xrx.ib_lna) v(xrx.ib_cas) v(xrx.ib_trim) v(xrx.ib_gain) v(xrx.ib_mix) v(xrx.ib_cmfb) v(xrx.ib_lpf)
+save i(vvdd) v(inp) v(inn) v(xrx.ib_lna) v(xrx.ib_cas) v(xrx.ib_trim) v(xrx.ib_gain) v(xrx.ib_mix) v(xrx.ib_cmfb) v(xrx.ib_lpf)
 
 * active: from the operating point with pd low
 tran 10n 4u
@@ -26,7 +27,8 @@ let idd = -i(vvdd)
 let vcm = (v(inp) + v(inn)) / 2
 wrdata standby_standby.txt idd vcm v(xrx.ib_lna) v(xrx.ib_cas) v(xrx.ib_trim) v(xrx.ib_gain) v(xrx.ib_mix) v(xrx.ib_cmfb) v(xrx.ib_lpf)
 
-* the way in: from the active operating point, pd rising at 2 us in 5 ns
+* the way in, 200 us from the active operating point with pd rising at 2 us in 5 ns:
+* it must end where the standby record sits, or that operating point was a false one
 alter vpd dc = 0
 alter @vpd[pwl] = [ 0 0 2u 0 2.005u $ts_vsup ]
 tran 50n 200u

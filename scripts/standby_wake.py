@@ -8,9 +8,10 @@ takes it. Each short window holds one IF period (200 ns) for the IF and 25 RF pe
 the node, centred on it; 25 RF periods are also 23.98 LO periods. The settled value comes from the last
 microsecond, which holds whole periods of the IF, the LO and the RF (and of every tone at a whole MHz).
 The wake is counted from pd's fall through half its level to the centre of the first window after
-which every window's gain lies within 1 dB of the settled value; the post fails if the last microsecond
-is not flat, if the spurs on either signal could leak into a short window, or if the gain before pd
-falls is not far below the settled value.
+which every window's gain lies within 1 dB of the settled value. While the IF grows, a one-period
+window reads part of its image too, so the gain reads in steps every half IF period: the wake is good
+to about 0.1 us. The post fails if the last microsecond is not flat, if the spurs on either signal
+could leak into a short window, or if the gain before pd falls is not far below the settled value.
 """
 import math
 import os
@@ -122,7 +123,7 @@ def wake(time, node, intermediate, pd):
     return {
         "wake_us": (woken - fall) * 1e6,
         "conv_gain_db": gain,
-        "standby_if_nv": if_asleep * 1e9,
+        "standby_if_pv": if_asleep * 1e12,
         "flat_db": departure,
         "leak_db": leak_db,
         "pd_fall_us": fall * 1e6,

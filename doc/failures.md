@@ -70,3 +70,13 @@ Met while building the Verilog-A model and its bench (scripts/model.py, `signoff
 | A chain module that instantiates the block modules did not compile ("unexpected token '#'; expected identifier") | OpenVAF takes no module instances | the chain is a SPICE subcircuit of the modules, model/kapnor_chain.spice |
 | Stage parameters read below the band put the gain stage's gain at 1.11 (1 MHz) and at 3.66 with 17 degrees of lead (10 MHz), against 3.77 at 123 MHz (tt, block deck in a scratch run) | the gain stage's AC coupling into its bias resistors has its corner at about 4 MHz | every stage is read in place at the frequency it works at (123 MHz for the RF stages, 5 MHz for the mixer's load), and the coupling is left out of the RF modules, which serve 100 to 150 MHz |
 | The planted gain-load fault typed L=3 for L=6 went uncaught at tt: core gain 33.7 dB, model load 1.125 to 0.759 kohm | the stage's load in place is the poly in parallel with the pair's output resistance and the mixer's input, and each poly load keeps its heads, so half the length cost only 3.3 dB | the slip planted is L=2, which takes the core gain to 31.8 dB at tt and 30.6 dB at ss_hot |
+
+## Standby (pd)
+
+Met while checking the standby switches in kapnor_bias and writing the standby benches, on the schematic of every block (the core included). The switch figures come from a scratch comparison: the receiver of benches/lib/receiver.inc at its operating point with pd low, once with the switches and once with each replaced by a 0 V source, at tt, ss_cold, ss_hot and ff_hot; the standby currents from the standby bench.
+
+| symptom | cause | fix |
+|---|---|---|
+| The first-cut output switches (pfet_01v8_lvt 2/0.35, body on vdd) dropped 55 to 153 mV with pd low (153 mV on ib_cmfb at ss_cold) and took up to 0.92% off an output current (ib_gain at ss_hot) | each switch's source sits 0.65 to 1.0 V above vss, so it has 0.4 to 0.75 V of back bias and little overdrive; 10 uA through its 6 to 24 kohm | 16/0.35 with its body on its source (own n-well): drop at most 20 mV, current within 0.08% |
+| With the 16/0.35 switches the standby current at ff_hot rose from 87.2 to 92.3 uA, and the cut outputs sat 1.9 mV above vss | an lvt PMOS at L 0.35 and Vgs = 0 leaks about 1.8 uA at 85 C on the ff models, into each output's pull-down | 24/0.5, body on its source: 86.1 uA at ff_hot, outputs within 0.31 mV of vss, drop at most 34 mV (ib_cmfb at ss_cold) and every output current within 0.12% at every corner; 40/0.75 and 48/1 leak a little less (85.3 and 85.1 uA) but drop 38 and 43 mV |
+| On wake the IF output ifp dips from its level to 0.23 V at ss_cold (level 0.60 V) 0.54 us after pd falls, and is still 19 mV short 3.5 us after (level 1.03 V, 9 mV short at ff_hot), in a scratch copy of the standby_wake deck that saved the inner nodes; the conversion gain is unaffected (standby_wake flat within 0.005 dB over its last microsecond) | in standby the followers' level vlev and their gates sit at vdd and the mixer outputs at the rail; on wake the mixer outputs fall by about 0.6 V and kick the followers' gates down through the 1.9 pF couplings, which come back through 230 um of poly over several microseconds | open: no row holds the IF common mode during a wake; keeping ib_lpf on in standby would cost its four 1:1 branches, about 40 uA at tt and 59 uA at ff_hot, more than the standby budget leaves there |

@@ -253,3 +253,76 @@ node's swing, so the fast switches cost 0.04 kohm of node loss and 0.5 kohm of b
 at ss_hot; the 0.42/0.5 switch costs almost nothing and barely shortens the wake. A switch whose gate could be
 taken above the off level once the pre-charge ends (a rail pin on the bank) would be off by a few hundred mV and
 could be both fast and lossless; that needs a pin on kapnor_trim and a change at the top level.
+
+## Standby (pd high)
+
+With pd high, kapnor_bias cuts the outputs for the gain stage, the mixer, its CMFB and the followers (a
+pfet_01v8_lvt 24/0.5 switch in series with each, its body on its source, and an nfet_01v8 1/0.15 pull-down)
+and kapnor_core pulls the LNA's main cascode gates to vss, while the constant-gm core, ib_lna, ib_cas with the
+LNA's replica, and ib_trim stay on (design review R24). Every figure in this section is on the schematic of
+every block, the core included: its drawn layout is being redrawn and did not match the schematic when these
+runs were made, so the extracted figures are still to be run.
+
+### Burst in standby (make burst-standby)
+
+The burst bench (benches/burst.sp, scripts/burst.py: 54 mV of coil emf from 0.2 to 1.2 us with tx_blank high
+until 1.5 us, 7 us in all) takes a parameter standby, 0 by default and in the rows. With standby = 1 the trim
+search still runs with pd low, since the code is the receiver's own, and pd is then held high through the
+transient. `make burst-standby` runs both at ss_cold, where the blanking switch is weakest; the figures below
+are from one run of `make burst-standby BURST_STANDBY_OPTS=--schematic` (80 s of wall time):
+
+| ss_cold, code 13 | node peak (blank_peak: at most 200 mV) | recovery (blank_recovery: at most 5 us) | core gain after | alpha after release |
+|---|---|---|---|---|
+| pd low (standby = 0) | 111.5 mV, met | 0.16 us, met | 36.42 dB | 147.0 |
+| pd high (standby = 1) | 112.3 mV, met | 0 us, met in form only | -138.2 dB | 145.0 |
+
+The blanking switch works in standby as it does awake: the node sits at its usual DC (0.6746 V at ss_cold in
+both states, standby bench) and the switch's gate swings from vdd, so the blanked peak moves by 0.8 mV. The
+recovery figure says nothing in standby: the cascodes and the gain stage are off, so the core output is the
+feedthrough of a core that carries no current, 138 dB below the node from the first window on, and "within 1
+dB of its last value" holds at once. Alpha after release is 2.0 lower in standby, as the detuning that the
+architecture expects from the LNA's input pair at zero drain voltage (more gate capacitance on the node) would
+make it; that cause was not isolated in a run. A burst in standby followed by a wake has not been run.
+
+### Standby and wake rows
+
+One run of `signoff sim signoff/kapnor.toml standby standby_wake --corner tt,ss_cold,ss_hot,ff_hot
+--schematic -j 2` (about 100 s of wall time):
+
+| corner (code) | idd standby (standby_current: at most 100 uA) | idd active | average at 10% duty | node DC, both states | node DC shift (standby_node_dc: at most 10 mV) | wake (standby_wake: at most 5 us) | settled conversion gain |
+|---|---|---|---|---|---|---|---|
+| tt (52) | 59.16 uA | 2.447 mA | 297.9 uA | 0.5979 V | 2e-6 mV | 0.60 us | 48.85 dB |
+| ss_cold (13) | 37.04 uA | 1.625 mA | 195.8 uA | 0.6746 V | 3e-7 mV | 1.00 us | 47.46 dB |
+| ss_hot (9) | 50.44 uA | 2.253 mA | 270.6 uA | 0.5972 V | 4e-5 mV | 0.80 us | 47.31 dB |
+| ff_hot (106) | 86.05 uA | 3.264 mA | 403.8 uA | 0.5237 V | 4e-5 mV | 0.40 us | 47.25 dB |
+
+- standby (benches/standby.sp, scripts/standby.py): no RF and the LO off, so the steps are long. Active and
+  standby each from their operating point, 4 us of transient, means over the last 2 us (the post fails if the
+  two halves of that span differ by 0.5% of the current or 0.1 mV of the node). A third transient starts awake
+  and raises pd at 2 us; after 200 us it must end within 2% and 1 mV of the standby record, so a false standby
+  operating point fails the run. The active current is with the LO off (2.472 mA at tt in the chain bench, LO
+  running, on the same netlists). The cut outputs sit within 0.31 mV of vss (ff_hot), and ib_lna, ib_cas and
+  ib_trim move by at most 0.5 uV between the states.
+- standby_wake (benches/standby_wake.sp, scripts/standby_wake.py): the coil's 1 uV emf and the LO run
+  throughout; the receiver starts at its standby operating point and pd falls at 0.5 us in 5 ns; 4 us at 0.1
+  ns steps. The conversion gain is taken in windows of one IF period (200 ns) for the IF and 25 RF periods for
+  the node, centred on it, every 25 ns; the settled value from the last microsecond, which holds whole periods
+  of the IF, the LO and the RF. The wake runs from pd's fall through half its level to the centre of the first
+  window after which every window is within 1 dB. While the IF grows, a one-period window reads part of its
+  image as well, so the gain rises in steps every 100 ns and the wake figures are good to about 0.1 us. The
+  post fails if a window of the last microsecond departs by more than 0.1 dB from the settled value (0.005 dB
+  at most in this run), if the spurs that it measures there (LO, RF and their sums on the IF; the IF, the LO
+  and the image on the node) could move a short window's gain by more than 0.1 dB (0.004 dB at most), or if
+  the gain in the window before pd falls is not 20 dB below the settled value (it is about 200 dB below: 1 to
+  2.5 pV of IF).
+
+What sets the wake (a scratch copy of the same deck that also saved the inner nodes, one run at ss_cold and
+ff_hot on the same netlists): the LNA's outputs come down from the rail within 0.1 us, and their step kicks
+the gain stage's AC-coupled gates to -0.54 V (ss_cold; -0.51 V at ff_hot) and ib_gain through the gate
+resistors to -0.37 V; they are back at their level about 1 us later at ss_cold and 0.5 us later at ff_hot. The
+cascode gate net takes its charge from ib_cas, which dips from 0.87 to 0.78 V for about 0.1 us, and the
+replica's ib_lna rises by 12 mV meanwhile; the node's DC moves by 1.3 mV at most. The slowest is the mixer:
+ib_mix charges the couplings of the mixer's RF and LO gates from 0 V with the bias current alone (0.81 V of
+0.92 V after 0.5 us at ss_cold), and only then does the mixer's CMFB pull its outputs from the rail, which is
+the 1.0 us at ss_cold. The followers' gates take several microseconds to come back to their level, which moves
+the IF common mode (doc/failures.md) but not the conversion gain.
