@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 2220 -280 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -220 0 1 {name=l21 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 2220 -250 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {weak pull-up, under 1 uA} 2160 -200 0 0 0.2 0.2 {}
+T {weak pull-up: 2.9 uA at tt, 3.4 uA at ff_hot, into MS2 while running} 2160 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 70 0 0 {name=MS2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 40 0 1 {name=l23 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 80 70 0 0 {name=l24 sig_type=std_logic lab=vn}
