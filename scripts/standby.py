@@ -4,9 +4,11 @@
 The deck writes three records as wrdata writes them (time, then each signal of SIGNALS), with no RF and the
 LO off: standby_active.txt (pd low, from its operating point), standby_standby.txt (pd high, from its
 operating point) and standby_entry.txt (from the active operating point, pd rising early in the record).
-Each figure is the time-weighted mean over the last MEASURE_S of its record. The post fails if a record
-is not steady there, or if the state the entry record ends in is not the standby record's: a false
-operating point would give a standby current that the receiver never reaches.
+Each level is the time-weighted mean over the last MEASURE_S of its record, and the post fails if the
+active or the standby record is not steady there. Standby is judged at both of its states, the one that
+its operating point gives and the one that the entry reaches after 200 us (the mean over its last
+ENTRY_TAIL_S, with its drift there printed), and each figure takes the worse: a false operating point, or
+a node left floating that holds what it had, then cannot read better than the receiver really sleeps.
 """
 import os
 
@@ -21,8 +23,6 @@ MEASURE_S = 2e-6
 ENTRY_TAIL_S = 20e-6
 STEADY_CURRENT = 0.005
 STEADY_NODE_V = 0.1e-3
-ENTRY_CURRENT = 0.02
-ENTRY_NODE_V = 1e-3
 DUTY = 0.1
 
 
@@ -36,46 +36,51 @@ def span_mean(time, value, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
-def steady_levels(time, signals, name):
-    """Means over the last MEASURE_S; the two halves of that span must agree in current and node DC."""
+def steady_levels(time, signals, name, span=MEASURE_S):
+    """Means over the last span; the two halves of that span must agree in current and node DC."""
     stop = time[-1]
-    start = stop - MEASURE_S
+    start = stop - span
     if start < time[0]:
-        raise ValueError(f"{name}: the record is shorter than {MEASURE_S * 1e6:g} us")
+        raise ValueError(f"{name}: the record is shorter than {span * 1e6:g} us")
     middle = (start + stop) / 2
     for key, limit, relative in (("idd", STEADY_CURRENT, True), ("vcm", STEADY_NODE_V, False)):
         first = span_mean(time, signals[key], start, middle)
         last = span_mean(time, signals[key], middle, stop)
         scale = abs(last) if relative else 1.0
         if abs(last - first) > limit * scale:
-            raise ValueError(f"{name}: {key} not steady over the last {MEASURE_S * 1e6:g} us ({first:g} then {last:g})")
+            raise ValueError(f"{name}: {key} not steady over the last {span * 1e6:g} us ({first:g} then {last:g})")
     return {key: span_mean(time, value, start, stop) for key, value in signals.items()}
 
 
 def standby(active, asleep, entry):
     """Figures from the three records, each a (time, {signal: array}) pair."""
     on = steady_levels(*active, "active")
-    off = steady_levels(*asleep, "standby")
-    if on["idd"] <= 0 or off["idd"] <= 0:
-        raise ValueError(f"a supply current is not positive (active {on['idd']:g} A, standby {off['idd']:g} A)")
-    time, signals = entry
+    time = entry[0]
     if time[-1] - time[0] < 5 * ENTRY_TAIL_S:
         raise ValueError("the entry record is too short")
-    tail = {key: span_mean(time, signals[key], time[-1] - ENTRY_TAIL_S, time[-1]) for key in ("idd", "vcm")}
-    if abs(tail["idd"] - off["idd"]) > ENTRY_CURRENT * off["idd"]:
-        raise ValueError(f"the entry ends at {tail['idd'] * 1e6:.4g} uA, not at the standby record's {off['idd'] * 1e6:.4g} uA")
-    if abs(tail["vcm"] - off["vcm"]) > ENTRY_NODE_V:
-        raise ValueError(f"the entry ends with the node at {tail['vcm']:.5g} V, not at the standby record's {off['vcm']:.5g} V")
+    signals = entry[1]
+    tail = time[-1] - ENTRY_TAIL_S
+    reached = {key: span_mean(time, value, tail, time[-1]) for key, value in signals.items()}
+    drift = span_mean(time, signals["vcm"], (tail + time[-1]) / 2, time[-1]) - \
+        span_mean(time, signals["vcm"], tail, (tail + time[-1]) / 2)
+    states = [steady_levels(*asleep, "standby"), reached]
+    currents = [state["idd"] for state in states]
+    if on["idd"] <= 0 or min(currents) <= 0:
+        raise ValueError(f"a supply current is not positive (active {on['idd']:g} A, standby {currents} A)")
+    worst_node = max(states, key=lambda state: abs(state["vcm"] - on["vcm"]))
+    idd = max(currents)
     return {
         "idd_active_ma": on["idd"] * 1e3,
-        "idd_standby_ua": off["idd"] * 1e6,
-        "avg_duty10_ua": (DUTY * on["idd"] + (1 - DUTY) * off["idd"]) * 1e6,
+        "idd_standby_ua": idd * 1e6,
+        "avg_duty10_ua": (DUTY * on["idd"] + (1 - DUTY) * idd) * 1e6,
         "node_dc_active_v": on["vcm"],
-        "node_dc_standby_v": off["vcm"],
-        "node_dc_shift_mv": abs(off["vcm"] - on["vcm"]) * 1e3,
-        "cut_output_mv": max(abs(off[key]) for key in CUT) * 1e3,
-        "held_bias_shift_mv": max(abs(off[key] - on[key]) for key in HELD) * 1e3,
-        "idd_entry_ua": tail["idd"] * 1e6,
+        "node_dc_standby_v": worst_node["vcm"],
+        "node_dc_shift_mv": abs(worst_node["vcm"] - on["vcm"]) * 1e3,
+        "cut_output_mv": max(abs(state[key]) for state in states for key in CUT) * 1e3,
+        "held_bias_shift_mv": max(abs(state[key] - on[key]) for state in states for key in HELD) * 1e3,
+        "idd_op_ua": states[0]["idd"] * 1e6,
+        "idd_entry_ua": states[1]["idd"] * 1e6,
+        "entry_node_drift_mv": drift * 1e3,
     }
 
 

@@ -85,11 +85,33 @@ def test_drifting_node_fails():
         standby.standby(steady(ACTIVE), (time, signals), entry())
 
 
-def test_standby_state_that_the_entry_never_reaches_fails():
-    with pytest.raises(ValueError, match="entry ends"):
-        figures(entered=entry(after={**ASLEEP, "idd": 2 * ASLEEP["idd"]}))
-    with pytest.raises(ValueError, match="entry ends"):
-        figures(entered=entry(after={**ASLEEP, "vcm": ASLEEP["vcm"] + 5e-3}))
+def test_the_worse_standby_state_is_taken_either_way():
+    # the operating point's standby and the entry's end disagree: each figure takes the worse
+    entry_high = figures(entered=entry(after={**ASLEEP, "idd": 2 * ASLEEP["idd"], "vcm": ASLEEP["vcm"] + 5e-3}))
+    op_high = figures(asleep={**ASLEEP, "idd": 2 * ASLEEP["idd"], "vcm": ASLEEP["vcm"] + 5e-3}, entered=entry())
+    for values in (entry_high, op_high):
+        assert values["idd_standby_ua"] == pytest.approx(118.0, rel=1e-6)
+        assert values["node_dc_shift_mv"] == pytest.approx(5.5, rel=1e-6)
+        assert values["avg_duty10_ua"] == pytest.approx(0.1 * 2445 + 0.9 * 118, rel=1e-6)
+    assert entry_high["idd_entry_ua"] == pytest.approx(118.0, rel=1e-6)
+    assert op_high["idd_op_ua"] == pytest.approx(118.0, rel=1e-6)
+
+
+def test_the_worse_node_shift_is_taken_across_signs():
+    # one state above the active level by 3 mV, the other below it by 7 mV
+    values = figures(asleep={**ASLEEP, "vcm": ACTIVE["vcm"] + 3e-3},
+                     entered=entry(after={**ASLEEP, "vcm": ACTIVE["vcm"] - 7e-3}))
+    assert values["node_dc_shift_mv"] == pytest.approx(7.0, rel=1e-6)
+    assert values["node_dc_standby_v"] == pytest.approx(ACTIVE["vcm"] - 7e-3, rel=1e-9)
+
+
+def test_entry_still_moving_counts_where_it_has_got_to():
+    # the node creeps 10 mV over the 200 us entry: the mean of its last 20 us, 9.5 mV up, is its state
+    time, signals = entry()
+    signals["vcm"] = signals["vcm"] + 10e-3 * time / time[-1]
+    values = figures(entered=(time, signals))
+    assert values["node_dc_shift_mv"] == pytest.approx(0.5 + 9.5, rel=1e-3)
+    assert values["entry_node_drift_mv"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_short_record_fails():
