@@ -2,13 +2,14 @@ Design review
 =============
 
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
-whole receiver first ran at typical (R10 to R19). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
+whole receiver first ran at typical (R10 to R19), and a third time once every row was met at every corner with the core
+drawn (R20 to R27). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
 locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
 the extraction of their drawn layout and every other block from its schematic, unless the row names another
-run: ``make wake`` and ``make sag`` (doc/modes.md), ``make crossings`` (doc/crossings.md), or the alpha bench
-with ``--schematic`` for the schematic's figures beside the extracted ones.
+run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``make crossings`` (doc/crossings.md),
+``make ifcorner``, or a bench with ``--schematic`` for the schematic's figures beside the extracted ones.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +144,79 @@ with ``--schematic`` for the schematic's figures beside the extracted ones.
      - partly wrong: the lvt switch conducts (the review of the first circuit read 15.5 ohm), and the burst bench shows the node peaking at 112 mV, not 0.7 V;
        the suggested pull to vss is not taken (see R15)
      - burst: blank_peak and blank_recovery, project rows at every corner
+   * - R20
+     - the model bench reads each stage's gain and output impedance in place on the transistor chain and solves gm from
+       them, so the model agrees with the transistors (0.003 to 0.014 dB) whatever its equations say, while its
+       compression and blanked peak are off by up to a factor of 3
+     - high
+     - open: each block's parameters are to come from a deck of that block alone (short-circuit transconductance,
+       output admittance with the input grounded, input admittance carried by each module), which is the next piece of
+       work on the model
+     - model_agreement (met by construction today: 0.014 dB worst, ss_hot); the rows of R26 once built
+   * - R21
+     - ``make chain`` on a fresh clone stopped at once (no drawn core built), and after ``make layout`` it ran 4 min 41 s
+       because it also ran the conversion gain's 8 mismatch samples; burst, wake, sag and devices stopped the same way
+     - medium
+     - every target that simulates the receiver (chain, burst, burst-standby, wake, sag, devices, ifcorner, crossings,
+       plots, records) builds the drawn core first, and records the model too; the main job runs the chain at tt with
+       ``--samples 0``
+     - ``make chain`` on a fresh clone with nothing run before: CHAIN_FRESH
+   * - R22
+     - core_noise (the drawn core's locked row) and lna_cmfb loaded the gain stage with 1 pF, 50 fF and 100 kohm a side
+       labelled a bench model
+     - medium
+     - both benches, and lna_noise too, load the gain stage as kapnor_rx does: 12 fF of wire a side, the mixer's own
+       netlist with its common-mode loop closed, the low-pass and followers and 1 pF a side of IF load, the LO pins at
+       0 V behind 50 ohm (the quad balanced, as at the LO's zero crossing)
+     - schematic core, before and after the load alone (``signoff sim`` of both decks at the four corners): core_noise
+       2.056 / 1.558 / 2.448 / 2.639 nV/rtHz both (tt / ss_cold / ss_hot / ff_hot); lna_cmfb_pm 116.78 / 115.36 /
+       113.18 / 128.35 deg before and 116.78 / 115.37 / 113.19 / 128.36 after. Extracted core in the run above:
+       core_noise CORE_NOISE_AFTER nV/rtHz, lna_cmfb_pm LNA_CMFB_AFTER deg
+   * - R23
+     - the IF path's corner moves from 9.5 to 17 MHz over the corners and is stated nowhere; the low-pass is specified at
+       12 MHz
+     - low
+     - none needed in the circuit; bench if_corner (LO steered by a floating 0.8 V across the quad's gates, an AC current
+       into the mixer's outputs, ac sweep to ifp/ifn with the IF load) prints the corner and the droop at 5 MHz, both
+       taken against the pass band's peak, because the followers' AC coupling puts a lower corner at 259 to 410 kHz
+       and a 1 MHz reference sits on its skirt
+     - ``make ifcorner`` (extracted core): f3db_mhz 11.77 / 9.55 / 9.28 / 15.27 MHz, droop_5mhz_db 0.56 / 0.91 / 0.98 /
+       0.28 dB (tt / ss_cold / ss_hot / ff_hot); the datasheet states both
+   * - R24
+     - standby with ib_cas pulled to vss starves the LNA's replica: ib_lna and the node rise toward the rail, the
+       blanking switch loses its drive, and the node needs about 94 us to come back
+     - high
+     - the main cascodes XM2P/XM2N have a gate net of their own, cas, with XCC on it as their AC ground: a pfet_01v8_lvt
+       pass switch from ib_cas while pd is low and an nfet_01v8 pull-down while pd is high, drawn in kapnor_core; the
+       replica and the cascode diode keep ib_cas; kapnor_bias cuts and holds down the gain, mixer, CMFB and follower
+       outputs. A planted fault puts the pull-down on ib_cas in schematic and layout
+     - project rows at every corner in the run above: standby_node_dc NODE_DC_WORST; standby_current STANDBY_WORST;
+       standby_wake WAKE_WORST. The planted fault reads 725 to 1276 mV of node shift and is caught. ``make
+       burst-standby`` at ss_cold (pd high): node peak 112.9 mV against 112.0 mV awake (doc/modes.md)
+   * - R25
+     - a drawn tank's capacitance-only extraction holds only the loss typed into it: one unmarked 10 x 20 um met3 jumper
+       (127 mohm at 85 C) would take the node from 81.5 to 29.7 kohm while drc, lvs and an extracted node_loss pass
+     - high
+     - the tank stays on its schematic, with its straps, plate spreads and via fields as named estimates beside Cfix:
+       its figure is metal loss, which Magic's capacitance-only extraction cannot see (metal outside a resistor marker
+       extracts as a perfect wire) and its resistance extraction fails on a cell with no MOS. The trim bank and the
+       blanking switch stay schematic too, because their thousands of 5 um fingers, each kept as a device by the
+       extraction, would slow every transient bench tens of times
+     - none beyond the alpha bench's Cfix share, g_cfix_us CFIX_SSHOT uS at ss_hot
+   * - R26
+     - composed in-place parameters still reproduce the RF chain almost by identity, and the mixer and low-pass enter the
+       locked comparison only as a load: a v_switch fit doubled at ff_hot would move every IF record by 2.4 dB and no row
+     - high
+     - open: two project rows at every corner on figures that no fit touches, the model's conversion gain from the coil
+       emf to the IF against the transistors' transient and its image response at the IF (113 MHz in) against the
+       transistors', each within 1 dB, which come with the model's parameters from blocks alone (R20)
+     - not built; until then doc/model_records.md says where the model and the transistors differ
+   * - R27
+     - a planted circuit fault stops reaching the simulation once its cell is drawn: the low-pass fault patches only its
+       schematic and builds with ``make netlist``
+     - medium
+     - the faults in the drawn core (neutralisation_oversized, gain_load_short, standby_pulldown_on_ib_cas) patch its
+       Magic script too and build with ``make netlist layout``; open for kapnor_lpf, whose fault
+       (lpf_level_resistor) must patch layout/kapnor_lpf.tcl as well once the low-pass is drawn, which is the next
+       piece of layout work
+     - the faults check in CI: all five planted faults caught in the run above
