@@ -16,6 +16,8 @@ save v(inp) v(inn) v(ifp) v(ifn) v(pd)
 tran 0.1n 4u 0 0.1n
 let vnode = v(inp) - v(inn)
 let vif = v(ifp) - v(ifn)
-wrdata standby_wake.txt vnode vif v(pd)
+* IF common mode, which the LED driver sees
+let ifcm = (v(ifp) + v(ifn)) / 2
+wrdata standby_wake.txt vnode vif v(pd) ifcm
 .endc
 .end

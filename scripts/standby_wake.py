@@ -12,6 +12,13 @@ which every window's gain lies within 1 dB of the settled value. While the IF gr
 window reads part of its image too, so the gain reads in steps every half IF period: the wake is good
 to about 0.1 us. The post fails if the last microsecond is not flat, if the spurs on either signal
 could leak into a short window, or if the gain before pd falls is not far below the settled value.
+
+The record's fourth column is the IF common mode, (ifp + ifn) / 2, which the LED driver sees. Its figures
+come from the raw samples, the LO's ripple included: the lowest level after pd falls and when it comes,
+the settled level (the mean over the last microsecond), its drift there (second half's mean less the
+first's), and the time from pd falling until it stays within 20 mV of the settled level. If any sample
+of the last microsecond lies outside that band, there is no settled level: the post says so in words
+and prints neither the level nor the time. No row takes these figures.
 """
 import math
 import os
@@ -19,6 +26,7 @@ import os
 import numpy as np
 
 from fourier import read_wrdata, run_post, tone_amplitude
+from standby import span_mean
 
 F_RF = 123e6
 F_LO = 118e6
@@ -31,6 +39,7 @@ TOLERANCE_DB = 1.0
 FLAT_DB = 0.1
 LEAK_DB = 0.1
 ASLEEP_DB = 20.0
+CM_BAND_V = 0.020
 # tones other than the wanted one that may sit on each signal: LO and RF feedthrough and their
 # sums on the IF; the IF, the LO's kickback and the image on the node
 IF_SPURS = (F_LO, F_RF, 2 * F_LO, F_LO + F_RF, 2 * F_RF)
@@ -130,11 +139,54 @@ def wake(time, node, intermediate, pd):
     }
 
 
+def common_mode(time, cm, pd):
+    """IF common-mode figures after pd falls; ifcm_settled_v and ifcm_settle_us are None if it never settles."""
+    fall = pd_fall(time, pd)
+    stop = time[-1]
+    start = stop - SETTLED_S
+    if start <= fall:
+        raise ValueError("the record's last microsecond starts before pd falls")
+    after = np.nonzero(time >= fall)[0]
+    lowest = after[np.argmin(cm[after])]
+    level = span_mean(time, cm, start, stop)
+    middle = (start + stop) / 2
+    figures = {
+        "ifcm_min_v": float(cm[lowest]),
+        "ifcm_min_us": (time[lowest] - fall) * 1e6,
+        "ifcm_drift_mv": (span_mean(time, cm, middle, stop) - span_mean(time, cm, start, middle)) * 1e3,
+        "ifcm_last_low_v": float(np.min(cm[time >= start])),
+        "ifcm_last_high_v": float(np.max(cm[time >= start])),
+        "ifcm_settled_v": None,
+        "ifcm_settle_us": None,
+    }
+    outside = after[np.abs(cm[after] - level) > CM_BAND_V]
+    if len(outside) and time[outside[-1]] >= start:
+        return figures
+    figures["ifcm_settled_v"] = level
+    if not len(outside):
+        figures["ifcm_settle_us"] = 0.0
+        return figures
+    # where the last sample outside the band meets its edge
+    k = outside[-1]
+    edge = level + CM_BAND_V * np.sign(cm[k] - level)
+    crossing = time[k] + (time[k + 1] - time[k]) * (cm[k] - edge) / (cm[k] - cm[k + 1])
+    figures["ifcm_settle_us"] = (crossing - fall) * 1e6
+    return figures
+
+
 def main(folder):
-    time, (node, intermediate, pd) = read_wrdata(os.path.join(folder, "standby_wake.txt"), 3)
+    time, (node, intermediate, pd, cm) = read_wrdata(os.path.join(folder, "standby_wake.txt"), 4)
     figures = wake(time, node, intermediate, pd)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
+    levels = common_mode(time, cm, pd)
+    if levels["ifcm_settle_us"] is None:
+        print(f"ifcm: not settled: over the record's last microsecond the IF common mode runs from "
+              f"{levels['ifcm_last_low_v']:.4g} to {levels['ifcm_last_high_v']:.4g} V, more than "
+              f"{CM_BAND_V * 1e3:g} mV from its mean; no settled level or settling time")
+    for name in ("ifcm_min_v", "ifcm_min_us", "ifcm_settled_v", "ifcm_settle_us", "ifcm_drift_mv"):
+        if levels[name] is not None:
+            print(f"{name} = {levels[name]:.5g}")
 
 
 if __name__ == "__main__":
