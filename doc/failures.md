@@ -107,3 +107,13 @@ Met while checking the standby switches in kapnor_bias and writing the standby b
 | The first-cut output switches (pfet_01v8_lvt 2/0.35, body on vdd) dropped 55 to 153 mV with pd low (153 mV on ib_cmfb at ss_cold) and took up to 0.92% off an output current (ib_gain at ss_hot) | each switch's source sits 0.65 to 1.0 V above vss, so it has 0.4 to 0.75 V of back bias and little overdrive; 10 uA through its 6 to 24 kohm | 16/0.35 with its body on its source (own n-well): drop at most 20 mV, current within 0.08% |
 | With the 16/0.35 switches the standby current at ff_hot rose from 87.2 to 92.3 uA, and the cut outputs sat 1.9 mV above vss | an lvt PMOS at L 0.35 and Vgs = 0 leaks about 1.8 uA at 85 C on the ff models, into each output's pull-down | 24/0.5, body on its source: 86.1 uA at ff_hot, outputs within 0.31 mV of vss, drop at most 34 mV (ib_cmfb at ss_cold) and every output current within 0.12% at every corner; 40/0.75 and 48/1 leak a little less (85.3 and 85.1 uA) but drop 38 and 43 mV |
 | On wake the IF output ifp dips from its level to 0.23 V at ss_cold (level 0.60 V) 0.54 us after pd falls, and is still 19 mV short 3.5 us after (level 1.03 V, 9 mV short at ff_hot), in a scratch copy of the standby_wake deck that saved the inner nodes; the conversion gain is unaffected (standby_wake flat within 0.005 dB over its last microsecond) | in standby the followers' level vlev and their gates sit at vdd and the mixer outputs at the rail; on wake the mixer outputs fall by about 0.6 V and kick the followers' gates down through the 1.9 pF couplings, which come back through 230 um of poly over several microseconds | open: no row holds the IF common mode during a wake; keeping ib_lpf on in standby would cost its four 1:1 branches, about 40 uA at tt and 59 uA at ff_hot, more than the standby budget leaves there |
+
+## IF common mode on wake from standby
+
+Met while holding the IF common mode, (ifp + ifn) / 2, through a wake from standby. Figures from `signoff sim signoff/kapnor.toml standby_wake --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted core), whose post prints ifcm_min_v and ifcm_settle_us (within 20 mV of the level over the record's last microsecond); the time spent outside the room (0.4 V to VDD - 0.4 V) read from the same records by a scratch script; the inner nodes (mixer outputs, cmg, ib_mix, the follower gates) from a scratch copy of that deck that saved them, on the schematic core at ss_cold and ff_hot; the CMFB's error (cms less vref) from a scratch operating point on the schematic core; the standby current and conversion gain from the standby and chain benches at the four corners (`--samples 0`).
+
+| symptom | cause | fix |
+|---|---|---|
+| Before any change the IF common mode fell to 0.606, 0.218, 0.328 and 0.698 V (tt, ss_cold, ss_hot, ff_hot) 0.30 to 0.70 us after pd fell, below 0.4 V for about 650 ns at ss_cold and ss_hot, and stayed within 20 mV of its level only 1.67 to 2.37 us after pd fell | asleep, the mixer's outputs sit at the rail; on wake they fall 0.56 to 0.72 V to 0.6 vdd and kick the followers' gates down through the 1.9 pF couplings, while vlev falls only 0.15 V; the gates come back through 250 kohm (about 0.5 us) | attempt 1: a PMOS switch (MH4) from the CMFB's sense cms to its reference vref, on in standby, driven by a detector on ib_cmfb (MH0 to MH3), so the outputs sleep at vref and not at the rail |
+| Attempt 1 kept the low side in its room (lowest 0.933, 0.513, 0.507 and 0.923 V; within 20 mV at 1.54, 1.99, 1.91 and 1.30 us), but the common mode now spent 188, 216 and 134 ns above VDD - 0.4 V at tt, ss_hot and ff_hot (up to 1.56 V at ff_hot), where before the change only the first 16 to 30 ns after pd fell were above it | the CMFB's tails come up with ib_cmfb within about 20 ns, the mixer's tail only as ib_mix charges the RF and LO couplings, about 0.5 us at ss_cold; meanwhile the loop runs out of range (its 17 k degeneration steers fully at about 0.3 V), so the loads outrun the tail and the outputs rise 0.3 V at ss_cold and 0.5 V at ff_hot before coming back, which the couplings pass on | attempt 2: the CMFB's split tails XMC1, XMC2 copy the RF reference vbrf (2.2/0.3 beside XMB1's 2/0.3; W 2.2 for their lower Vds) instead of ib_cmfb, so the loop's range grows with the tail it balances; ib_cmfb keeps only its diode and the detector |
+| Attempt 2: lowest 1.009, 0.569, 0.589 and 1.009 V, within 20 mV at 0.71, 0.85, 0.77 and 0.62 us; above VDD - 0.4 V only in the first 16 to 30 ns after pd falls, as before any change | that is the followers' standby level (1.18 V at ss_cold, 1.80 V at ff_hot, sinks off) falling as the sinks turn on; holding it inside the room asleep would take a sink current in standby | kept; standby current 86.74 uA at ff_hot (86.06 before), wake_us unchanged, conversion gain 0.003 to 0.042 dB lower, the CMFB's error 5 to 23 mV in magnitude (8 to 25 before); the tails keep 147 to 154 mV of Vds - Vdsat at ss_cold (148 to 155 before) |
