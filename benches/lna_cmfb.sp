@@ -8,7 +8,6 @@ ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
 ibm vdd ib_mix 10u
-ibf vdd ib_cmfb 10u
 ibp vdd ib_lpf 10u
 
 * gates at their own bias, no differential drive
@@ -30,7 +29,7 @@ rlop lo1 lop 50
 rlon lo2 lon 50
 
 * mixer, its common-mode loop closed cmo to cmg as in kapnor_rx
-xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd 0 kapnor_mixer
+xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix pd vdd 0 kapnor_mixer
 
 * low-pass and followers, LED driver input as their load
 xlpf mixp mixn ifp ifn ib_lpf vdd 0 kapnor_lpf

@@ -6,7 +6,6 @@ ibl vdd ib_lna 10u
 ibc vdd ib_cas 10u
 ibg vdd ib_gain 10u
 ibm vdd ib_mix 10u
-ibf vdd ib_cmfb 10u
 ibp vdd ib_lpf 10u
 
 * differential ideal drive at the gates; 0 V DC, the LNA's own gate bias keeps the DC
@@ -26,7 +25,7 @@ rlop lo1 lop 50
 rlon lo2 lon 50
 
 * mixer with its common-mode loop closed, then the low-pass, followers and IF load
-xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd 0 kapnor_mixer
+xmix gp gn lop lon mixp mixn cmfb cmfb ib_mix pd vdd 0 kapnor_mixer
 xlpf mixp mixn ifp ifn ib_lpf vdd 0 kapnor_lpf
 cifp ifp 0 1p
 cifn ifn 0 1p

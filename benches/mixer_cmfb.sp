@@ -7,7 +7,6 @@ vvdd vdd 0 {vdd}
 
 * bias stand-ins for kapnor_bias
 ibmix vdd ib_mix 10u
-ibcmfb vdd ib_cmfb 10u
 iblpf vdd ib_lpf 10u
 
 * LO from 50 ohm a side at 0 V, RF from the gain stage's output resistance
@@ -18,7 +17,8 @@ rlon lons lon 50
 rrfp rfp 0 1k
 rrfn rfn 0 1k
 
-xmix rfp rfn lop lon mixp mixn cmo cmg ib_mix ib_cmfb vdd 0 kapnor_mixer
+* awake: pd low, the standby hold off
+xmix rfp rfn lop lon mixp mixn cmo cmg ib_mix 0 vdd 0 kapnor_mixer
 xlpf mixp mixn ifp ifn ib_lpf vdd 0 kapnor_lpf
 cifp ifp 0 1p
 cifn ifn 0 1p

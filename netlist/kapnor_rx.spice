@@ -15,8 +15,8 @@ xcore inp inn rfp rfn lcm lcm ib_lna ib_cas ib_gain pd vdd vss kapnor_core
 cwrp rfp vss 12f
 cwrn rfn vss 12f
 
-* mixer; its common-mode loop closes here, cmo to cmg
-xmix rfp rfn lop lon mixp mixn cmfb cmfb ib_mix ib_cmfb vdd vss kapnor_mixer
+* mixer; its common-mode loop closes here, cmo to cmg; pd holds its outputs at vref
+xmix rfp rfn lop lon mixp mixn cmfb cmfb ib_mix pd vdd vss kapnor_mixer
 
 * low-pass and IF buffer
 xlpf mixp mixn ifp ifn ib_lpf vdd vss kapnor_lpf
@@ -26,8 +26,7 @@ cwb1 ib_lna vss 30f
 cwb2 ib_cas vss 30f
 cwb3 ib_gain vss 30f
 cwb4 ib_mix vss 30f
-cwb5 ib_cmfb vss 30f
 cwb6 ib_lpf vss 30f
 cwb7 ib_trim vss 30f
-xbias ib_lna ib_cas ib_gain ib_mix ib_cmfb ib_lpf ib_trim pd vdd vss kapnor_bias
+xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd vss kapnor_bias
 .ends kapnor_rx

@@ -16,9 +16,9 @@ import numpy as np
 
 from fourier import read_wrdata, run_post
 
-SIGNALS = ["idd", "vcm", "ib_lna", "ib_cas", "ib_trim", "ib_gain", "ib_mix", "ib_cmfb", "ib_lpf"]
+SIGNALS = ["idd", "vcm", "ib_lna", "ib_cas", "ib_trim", "ib_gain", "ib_mix", "ib_lpf"]
 HELD = ["ib_lna", "ib_cas", "ib_trim"]
-CUT = ["ib_gain", "ib_mix", "ib_cmfb", "ib_lpf"]
+CUT = ["ib_gain", "ib_mix", "ib_lpf"]
 MEASURE_S = 2e-6
 ENTRY_TAIL_S = 20e-6
 STEADY_CURRENT = 0.005

@@ -12,8 +12,8 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "standby.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
 ACTIVE = {"idd": 2.445e-3, "vcm": 0.5980, "ib_lna": 0.598, "ib_cas": 0.903, "ib_trim": 0.957,
-          "ib_gain": 0.959, "ib_mix": 0.953, "ib_cmfb": 0.666, "ib_lpf": 0.784}
-ASLEEP = {**ACTIVE, "idd": 59.0e-6, "vcm": 0.5985, "ib_gain": 8e-6, "ib_mix": 8e-6, "ib_cmfb": 8e-6, "ib_lpf": 8e-6}
+          "ib_gain": 0.959, "ib_mix": 0.953, "ib_lpf": 0.784}
+ASLEEP = {**ACTIVE, "idd": 59.0e-6, "vcm": 0.5985, "ib_gain": 8e-6, "ib_mix": 8e-6, "ib_lpf": 8e-6}
 
 
 def steady(levels, stop=4e-6):

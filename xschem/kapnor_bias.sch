@@ -4,12 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, seven 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
+T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, six 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p0 lab=ib_lna}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=ib_cas}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=ib_gain}
 C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=ib_mix}
-C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=ib_cmfb}
 C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=ib_lpf}
 C {devices/iopin.sym} -400 -60 0 0 {name=p8 lab=ib_trim}
 C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=pd}
@@ -86,12 +85,6 @@ C {devices/lab_pin.sym} 2180 70 0 0 {name=l44 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 2220 100 0 1 {name=l45 sig_type=std_logic lab=sw_mix}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {10 uA out, L 4 for compliance to vdd - 0.35 V} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 390 0 0 {name=MO5 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 360 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 390 0 0 {name=l48 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 120 420 0 1 {name=l49 sig_type=std_logic lab=sw_cmfb}
-C {devices/lab_pin.sym} 120 390 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 390 0 0 {name=MO6 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 360 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 390 0 0 {name=l52 sig_type=std_logic lab=vp}
@@ -114,10 +107,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 390 0 0 {name=CW4 model=cap_mim_m3_1 W=3 
 C {devices/lab_pin.sym} 2200 360 0 1 {name=l61 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 2200 420 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {wire estimate} 2160 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 710 0 0 {name=CW5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 680 0 1 {name=l63 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 100 740 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {wire estimate} 60 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 710 0 0 {name=CW6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 680 0 1 {name=l65 sig_type=std_logic lab=ib_lpf}
 C {devices/lab_pin.sym} 520 740 0 1 {name=l66 sig_type=std_logic lab=vss}
@@ -156,18 +145,6 @@ C {devices/lab_pin.sym} 1340 1030 0 0 {name=l86 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1380 1060 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1030 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {standby: holds the block's mirror off} 1320 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1030 0 0 {name=MW3 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1000 0 1 {name=l89 sig_type=std_logic lab=sw_cmfb}
-C {devices/lab_pin.sym} 1760 1030 0 0 {name=l90 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1800 1060 0 1 {name=l91 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l92 sig_type=std_logic lab=sw_cmfb}
-T {standby: cuts the output when pd is high. 24/0.5, body on its source (own n-well): drops at most 34 mV, current within 0.12%; 2/0.35 on vdd dropped 153 mV and 0.9%, and an L 0.35 lvt leaks 1.8 uA at ff_hot} 1740 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1030 0 0 {name=MD3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1000 0 1 {name=l93 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 2180 1030 0 0 {name=l94 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 2220 1060 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {standby: holds the block's mirror off} 2160 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 1030 0 0 {name=MW4 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2640 1000 0 1 {name=l97 sig_type=std_logic lab=sw_lpf}
 C {devices/lab_pin.sym} 2600 1030 0 0 {name=l98 sig_type=std_logic lab=pd}

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=outn}
 C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=cmo}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=cmg}
 C {devices/iopin.sym} -400 20 0 0 {name=p8 lab=ib_mix}
-C {devices/iopin.sym} -400 60 0 0 {name=p9 lab=ib_cmfb}
+C {devices/iopin.sym} -400 60 0 0 {name=p9 lab=pd}
 C {devices/iopin.sym} -400 100 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 140 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -250 0 0 {name=RLO L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -140,12 +140,6 @@ C {devices/lab_pin.sym} 2200 680 0 1 {name=l72 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2200 740 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 710 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {CM reference at 0.6 vdd} 2160 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1030 0 0 {name=MC0 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l75 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 80 1030 0 0 {name=l76 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 120 1060 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {ib_cmfb diode, for the standby detector MH0} 60 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1030 0 0 {name=MC1 W=2.2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l79 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l80 sig_type=std_logic lab=vbrf}
@@ -181,30 +175,18 @@ C {devices/lab_pin.sym} 80 1350 0 0 {name=l99 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 120 1380 0 1 {name=l100 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 120 1350 0 1 {name=l101 sig_type=std_logic lab=vdd}
 T {cmo diode, keeps the load-gate pole near 100 MHz} 60 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1350 0 0 {name=MH0 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1320 0 1 {name=l200 sig_type=std_logic lab=sleep}
-C {devices/lab_pin.sym} 500 1350 0 0 {name=l201 sig_type=std_logic lab=ib_cmfb}
-C {devices/lab_pin.sym} 540 1380 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1350 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {standby detector: copy of the ib_cmfb diode, off asleep} 480 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1350 0 0 {name=MH1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1320 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 1350 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 1380 0 1 {name=l206 sig_type=std_logic lab=sleep}
-C {devices/lab_pin.sym} 960 1350 0 1 {name=l207 sig_type=std_logic lab=vdd}
-T {sleep pull-up: 0.3 to 1.6 uA awake, leakage asleep} 900 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1350 0 0 {name=MH2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1320 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 1350 0 0 {name=l209 sig_type=std_logic lab=sleep}
+C {devices/lab_pin.sym} 1340 1350 0 0 {name=l209 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1380 1380 0 1 {name=l210 sig_type=std_logic lab=awake}
 C {devices/lab_pin.sym} 1380 1350 0 1 {name=l211 sig_type=std_logic lab=vdd}
-T {inverter: awake is low in standby} 1320 1400 0 0 0.2 0.2 {}
+T {inverter on pd: awake is low in standby} 1320 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1350 0 0 {name=MH3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1320 0 1 {name=l212 sig_type=std_logic lab=awake}
-C {devices/lab_pin.sym} 1760 1350 0 0 {name=l213 sig_type=std_logic lab=sleep}
+C {devices/lab_pin.sym} 1760 1350 0 0 {name=l213 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1800 1380 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 1350 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {inverter: awake is low in standby} 1740 1400 0 0 0.2 0.2 {}
+T {inverter on pd: awake is low in standby} 1740 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1670 0 0 {name=MH4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1640 0 1 {name=l216 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 80 1670 0 0 {name=l217 sig_type=std_logic lab=awake}

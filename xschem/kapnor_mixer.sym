@@ -40,9 +40,9 @@ T {cmg} -125 134 0 0 0.2 0.2 {}
 B 5 -152.5 157.5 -147.5 162.5 {name=ib_mix dir=inout}
 L 7 -150 160 -130 160 {}
 T {ib_mix} -125 154 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=ib_cmfb dir=inout}
+B 5 -152.5 177.5 -147.5 182.5 {name=pd dir=inout}
 L 7 -150 180 -130 180 {}
-T {ib_cmfb} -125 174 0 0 0.2 0.2 {}
+T {pd} -125 174 0 0 0.2 0.2 {}
 B 5 -152.5 197.5 -147.5 202.5 {name=vdd dir=inout}
 L 7 -150 200 -130 200 {}
 T {vdd} -125 194 0 0 0.2 0.2 {}

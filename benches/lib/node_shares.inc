@@ -32,8 +32,8 @@ cshwrp shrfp 0 12f
 cshwrn shrfn 0 12f
 rshlop lo1 shlop 50
 rshlon lo2 shlon 50
-xshmix shrfp shrfn shlop shlon shmixp shmixn shcmfb shcmfb shib_mix shib_cmfb vdd 0 kapnor_mixer
+xshmix shrfp shrfn shlop shlon shmixp shmixn shcmfb shcmfb shib_mix pd vdd 0 kapnor_mixer
 xshlpf shmixp shmixn shifp shifn shib_lpf vdd 0 kapnor_lpf
 cshifp shifp 0 1p
 cshifn shifn 0 1p
-xshbias shib_lna shib_cas shib_gain shib_mix shib_cmfb shib_lpf shib_trim pd vdd 0 kapnor_bias
+xshbias shib_lna shib_cas shib_gain shib_mix shib_lpf shib_trim pd vdd 0 kapnor_bias
