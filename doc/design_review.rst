@@ -29,12 +29,12 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - PMOS loads take 1.3 to 1.45 V of Vsg at ss, -40 C and leave the input device nothing
      - high
      - lvt PMOS loads carrying half the current, poly bleed resistors, Rcf to the load gates
-     - headroom: margin_mv 96.3 mV worst (ss_hot, gain-stage tail), 139.5 mV worst of 10 mismatch samples at tt; 100.2 mV at the crossing x1_hot after the LNA loads were widened to 36 um (it read -5.1 mV there with 24 um, doc/crossings.md)
+     - headroom: margin_mv 96.3 mV worst (ss_hot, gain-stage tail), 122.4 mV worst of 10 mismatch samples at tt; 100.2 mV at the crossing x1_hot after the LNA loads were widened to 36 um (it read -5.1 mV there with 24 um, doc/crossings.md)
    * - R3
      - the LNA's CM loop has about 50 degrees with its gate pole under crossover
      - medium
      - short lvt loads behind Rcf, gate pole well above crossover
-     - lna_cmfb: pm_deg 102.1 worst (ss_cold, extracted core)
+     - lna_cmfb: pm_deg 101.9 worst (ss_cold, extracted core)
    * - R4
      - the mixer folds the image band's noise; the LNA budget sat on its 3 nV/rtHz limit hot
      - medium
@@ -117,7 +117,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - LNA benches cannot reach a drawn core
      - medium
      - cms and cmg are ports of the drawn kapnor_core; lna_noise and headroom read the extracted devices by name, held to their nets by tests/test_core_probes.py
-     - extracted core: lna_cmfb_pm 102.1 deg worst (ss_cold), lna_noise 2.55 nV/rtHz worst (ff_hot); input_noise in signoff/kapnor_core.toml (README)
+     - extracted core: lna_cmfb_pm 101.9 deg worst (ss_cold), lna_noise 2.55 nV/rtHz worst (ff_hot); input_noise in signoff/kapnor_core.toml (README)
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
      - medium
@@ -160,7 +160,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - every target that simulates the receiver (chain, burst, burst-standby, wake, sag, devices, ifcorner, crossings,
        plots, records) builds the drawn core first, and records the model too; the main job runs the chain at tt with
        ``--samples 0``
-     - ``make chain`` on a fresh clone with nothing run before: CHAIN_FRESH
+     - ``make chain`` on a fresh clone with nothing run before (2026-12-23): netlists, layout and the chain at tt in about 1 min of wall time, 48.5 dB
    * - R22
      - core_noise (the drawn core's locked row) and lna_cmfb loaded the gain stage with 1 pF, 50 fF and 100 kohm a side
        labelled a bench model
@@ -171,7 +171,8 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - schematic core, before and after the load alone (``signoff sim`` of both decks at the four corners): core_noise
        2.056 / 1.558 / 2.448 / 2.639 nV/rtHz both (tt / ss_cold / ss_hot / ff_hot); lna_cmfb_pm 116.78 / 115.36 /
        113.18 / 128.35 deg before and 116.78 / 115.37 / 113.19 / 128.36 after. Extracted core in the run above:
-       core_noise CORE_NOISE_AFTER nV/rtHz, lna_cmfb_pm LNA_CMFB_AFTER deg
+       core_noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz (``signoff run signoff/kapnor_core.toml``), lna_cmfb_pm 104.7 / 101.9 /
+       102.4 / 118.1 deg with its crossover at 221 / 237 / 204 / 165 MHz, after XCC moved onto the cascodes' own gate net (R24)
    * - R23
      - the IF path's corner moves from 9.5 to 17 MHz over the corners and is stated nowhere; the low-pass is specified at
        12 MHz
@@ -180,18 +181,19 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
        into the mixer's outputs, ac sweep to ifp/ifn with the IF load) prints the corner and the droop at 5 MHz, both
        taken against the pass band's peak, because the followers' AC coupling puts a lower corner at 259 to 410 kHz
        and a 1 MHz reference sits on its skirt
-     - ``make ifcorner`` (extracted core): f3db_mhz 11.77 / 9.55 / 9.28 / 15.27 MHz, droop_5mhz_db 0.56 / 0.91 / 0.98 /
-       0.28 dB (tt / ss_cold / ss_hot / ff_hot); the datasheet states both
+     - ``make ifcorner`` (extracted core): f3db_mhz 11.79 / 9.55 / 9.29 / 15.34 MHz, droop_5mhz_db 0.56 / 0.91 / 0.97 /
+       0.27 dB (tt / ss_cold / ss_hot / ff_hot); the datasheet states both
    * - R24
      - standby with ib_cas pulled to vss starves the LNA's replica: ib_lna and the node rise toward the rail, the
        blanking switch loses its drive, and the node needs about 94 us to come back
      - high
      - the main cascodes XM2P/XM2N have a gate net of their own, cas, with XCC on it as their AC ground: a pfet_01v8_lvt
        pass switch from ib_cas while pd is low and an nfet_01v8 pull-down while pd is high, drawn in kapnor_core; the
-       replica and the cascode diode keep ib_cas; kapnor_bias cuts and holds down the gain, mixer, CMFB and follower
-       outputs. A planted fault puts the pull-down on ib_cas in schematic and layout
-     - project rows at every corner in the run above: standby_node_dc NODE_DC_WORST; standby_current STANDBY_WORST;
-       standby_wake WAKE_WORST. The planted fault reads 725 to 1276 mV of node shift and is caught. ``make
+       replica and the cascode diode keep ib_cas; kapnor_bias cuts and holds down the gain, mixer and follower outputs,
+       and the mixer holds its output common mode at its reference while pd is high, so the IF common mode stays in
+       its room on wake. A planted fault puts the pull-down on ib_cas in schematic and layout
+     - project rows at every corner in the run above: standby_node_dc 0.009 mV worst (ss_hot); standby_current 86.4 uA
+       worst (ff_hot); standby_wake 1.0 us worst (ss_cold). The planted fault reads 725 to 1276 mV of node shift and is caught. ``make
        burst-standby`` at ss_cold (pd high): node peak 112.9 mV against 112.0 mV awake (doc/modes.md)
    * - R25
      - a drawn tank's capacitance-only extraction holds only the loss typed into it: one unmarked 10 x 20 um met3 jumper
@@ -202,7 +204,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
        extracts as a perfect wire) and its resistance extraction fails on a cell with no MOS. The trim bank and the
        blanking switch stay schematic too, because their thousands of 5 um fingers, each kept as a device by the
        extraction, would slow every transient bench tens of times
-     - none beyond the alpha bench's Cfix share, g_cfix_us CFIX_SSHOT uS at ss_hot
+     - none beyond the alpha bench's Cfix share, g_cfix_us 8.63 uS at ss_hot
    * - R26
      - composed in-place parameters still reproduce the RF chain almost by identity, and the mixer and low-pass enter the
        locked comparison only as a load: a v_switch fit doubled at ff_hot would move every IF record by 2.4 dB and no row

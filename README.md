@@ -24,30 +24,33 @@ Every figure in this table is from one run of `signoff run signoff/kapnor.toml` 
 | nf | at most 1.5 dB | 0.70 dB | ss_hot |
 | nf_stretch (stretch) | at most 0.9 dB at tt | 0.42 dB | tt |
 | alpha | at least 140 | 149.8 | ss_hot |
-| core_gain | at least 32 dB | 36.0 dB | tt, sample 8 of 10 |
-| core_gain_corners (project) | at least 32 dB | 35.9 dB | ss_hot |
-| gain_window | at most 3 dB | 1.38 dB | ff_hot |
-| conv_gain | at least 34 dB | 47.5 dB | tt, sample 8 of 8 |
-| conv_gain_corners (project) | at least 34 dB | 46.5 dB | ss_hot |
-| function_tt | at least 34 dB | 48.5 dB | tt |
-| supply_current | at most 5 mA | 2.47 mA | tt |
+| core_gain | at least 32 dB | 35.7 dB | tt, sample 9 of 10 |
+| core_gain_corners | at least 32 dB | 35.9 dB | ss_hot |
+| gain_window | at most 3 dB | 1.39 dB | ff_hot |
+| conv_gain | at least 34 dB | 47.7 dB | tt, sample 7 of 8 |
+| conv_gain_corners | at least 34 dB | 46.5 dB | ss_hot |
+| function_tt | at least 34 dB | 48.4 dB | tt |
+| supply_current | at most 5 mA | 2.46 mA | tt |
 | node_loss | at least 40 kohm | 81.5 kohm | ss_hot |
 | lna_noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot |
 | trim_tau | at most 1 ps | 0.54 ps | ss_cold |
 | trim_bank | at least 200 kohm | 272.5 kohm | ff_hot |
-| lna_cmfb_pm | at least 60 deg | 102.1 deg | ss_cold |
-| mixer_cmfb_pm | at least 60 deg | 151.8 deg | ff_hot |
+| lna_cmfb_pm | at least 60 deg | 101.9 deg | ss_cold |
+| mixer_cmfb_pm | at least 60 deg | 152.7 deg | ff_hot |
 | bias_startup | at most 10 us | 0 us after the ramp's end | every corner |
 | headroom (project) | at least 50 mV | 96.3 mV | ss_hot |
-| headroom_mismatch (project) | at least 50 mV | 139.5 mV | tt, sample 1 of 10 |
+| headroom_mismatch (project) | at least 50 mV | 122.4 mV | tt, sample 3 of 10 |
 | if_cm (project) | room at least 0 V | 0.19 V | ss_hot |
 | core_input_lossy (project) | at least 0 uS | 0.91 uS | ss_hot |
 | alpha_sag (project) | at least 140 | 148.9 | ss_hot |
 | blank_peak (project) | at most 200 mV | 112 mV | ss_cold |
 | blank_recovery (project) | at most 5 us | 0.16 us | tt |
+| standby_current (project) | at most 100 uA | 86.4 uA | ff_hot |
+| standby_node_dc (project) | at most 10 mV | 0.009 mV | ss_hot |
+| standby_wake (project) | at most 5 us | 1.0 us | ss_cold |
 | model_agreement | within 0.5 dB | 0.014 dB | ss_hot |
 
-The locked core_gain and conv_gain rows take their mismatch samples at typical alone, so the project's rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Both configurations' planted faults are caught.
+The core_gain and conv_gain rows take their mismatch samples at typical alone, so the rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Both configurations' planted faults are caught (four in the receiver's, one in the core's). The standby rows are the project's, beyond the specification (section Standby below). The locked limits also hold rows for a drawn mixer, low-pass and bias (signoff/kapnor_mixer.limits.toml, kapnor_lpf.limits.toml and kapnor_bias.limits.toml); those cells are not drawn yet, so no configuration includes those files and their rows are not run.
 
 ### Node loss by block
 
@@ -64,13 +67,13 @@ The trim bank's share moves a little between the two runs because the extracted 
 
 ## Drawn core
 
-The LNA and gain stage are drawn as one cell, kapnor_core, by one Magic script, layout/kapnor_core.tcl, with the kit's device generators: the input pair as one diffusion of 80 two-finger units (A B B A ...) with a dummy finger at each end, contacted over the middle 40% of each finger's width; the cascodes beside it; the PMOS loads interdigitated in one n-well (4 fingers of 9 um a side); the gate-bias line as 8 separate res_high_po_0p35 bars a side (L 60 um each); the bleed, Rcf and gain-stage resistors; the AC-coupling, decoupling and neutralisation MIMs. The gain-stage outputs leave at the right edge, about 180 um from inp and inn at the left, and the extraction shows no capacitance between them.
+The LNA and gain stage are drawn as one cell, kapnor_core, by one Magic script, layout/kapnor_core.tcl, with the kit's device generators: the input pair as one diffusion of 80 two-finger units (A B B A ...) with a dummy finger at each end, contacted over the middle 40% of each finger's width; the cascodes beside it; the PMOS loads interdigitated in one n-well (4 fingers of 9 um a side); the gate-bias line as 8 separate res_high_po_0p35 bars a side (L 60 um each); the bleed, Rcf and gain-stage resistors; the AC-coupling, decoupling and neutralisation MIMs; and the two standby switches on the main cascodes' gate net (section Standby). The gain-stage outputs leave at the right edge, about 180 um from inp and inn at the left, and the extraction shows no capacitance between them.
 
 ![kapnor_core layout](doc/kapnor_core_layout.png)
 
 The picture is generated by scripts/layout_png.py from the GDS that `make layout` writes.
 
-`signoff run signoff/kapnor_core.toml` ends in SIGNOFF PASS: drc (the kit's KLayout deck and Magic's full rules) with no violation, lvs matched, pex, the planted layout fault caught by lvs, and the input noise of the drawn core alone with the mixer's input as its load:
+`signoff run signoff/kapnor_core.toml` ends in SIGNOFF PASS: drc (the kit's KLayout deck and Magic's full rules) with no violation, lvs matched, pex, the planted layout fault caught by lvs, and the input noise of the drawn core alone, loaded as in the receiver by the mixer's own netlist with the low-pass, followers and IF load behind it (design review R22):
 
 | corner | input_noise, extracted (at most 3 nV/rtHz) | the same bench on the schematic |
 |---|---|---|
@@ -79,7 +82,22 @@ The picture is generated by scripts/layout_png.py from the GDS that `make layout
 | ss_hot | 2.50 | 2.45 |
 | ff_hot | 2.58 | 2.64 |
 
-The extracted figures are from `signoff run signoff/kapnor_core.toml` of 2026-12-23 (46 devices and 11 ports matched, 642 fF of wiring, 17,126 um2); the schematic's from `signoff sim signoff/kapnor_core.toml core_noise --corner tt,ss_cold,ss_hot,ff_hot --schematic` of the same day.
+The extracted figures are from `signoff run signoff/kapnor_core.toml` of 2026-12-23 (48 devices and 12 ports matched, 655 fF of wiring, 17,263 um2); the schematic's from `signoff sim signoff/kapnor_core.toml core_noise --corner tt,ss_cold,ss_hot,ff_hot --schematic` of the same day. The load's change from the earlier R and C stand-in moved neither set by more than 0.001 nV/rtHz.
+
+## Standby
+
+A tracking sequence listens for a few milliseconds in each repetition, and the receiver sleeps between those windows, so that the optical link carries the average power rather than the peak. The pin pd (0 or VDD, high for standby) puts it to sleep. The bias cell keeps its constant-gm core and start-up, ib_lna and ib_cas with the LNA's replica, and ib_trim, so the LNA gate level, the node's DC and the trim bank's off level hold. It cuts the currents of the gain stage, the mixer and the followers with a series switch in each output and holds their mirrors at vss. Inside kapnor_core the main cascodes' gates sit on a net of their own, with the 0.8 pF XCC on it: a PMOS passes ib_cas to it while pd is low and an NMOS pulls it to vss while pd is high, while the replica keeps ib_cas (design review R24). The mixer holds its output common mode at its own reference while asleep, so that on wake the IF common mode does not fall out of its room.
+
+From the run above (extracted core, every other block from its schematic), with the rows standby_current, standby_node_dc and standby_wake:
+
+| corner | current asleep | current awake (LO off) | average at a 10% duty cycle | node DC, asleep less awake | wake | IF common mode on wake: lowest, settled within 20 mV |
+|---|---|---|---|---|---|---|
+| tt | 59.2 uA | 2.44 mA | 297 uA | 0.006 mV | 0.63 us | 1.009 V, 0.72 us |
+| ss_cold | 37.0 uA | 1.56 mA | 189 uA | 0.007 mV | 1.0 us | 0.569 V, 0.86 us |
+| ss_hot | 50.5 uA | 2.18 mA | 264 uA | 0.009 mV | 0.8 us | 0.589 V, 0.77 us |
+| ff_hot | 86.4 uA | 3.33 mA | 410 uA | 0.001 mV | 0.4 us | 1.010 V, 0.59 us |
+
+The currents come from transients, never from an operating point alone: the standby bench takes the worse of a transient from the standby operating point and the state that a transient from the active state reaches 200 us after pd rises. The average is 0.1 times the current awake plus 0.9 times the current asleep. The wake runs from pd falling until the conversion gain (IF over node) stays within 1 dB of its settled value, on the whole receiver started asleep with the coil's 1 uV emf and the LO running throughout; it is good to about 0.1 us. At ss_cold it is set by the mixer's bias charging its gate couplings from 0 V. The blanking switch works as before in standby: `make burst-standby` at ss_cold reads a blanked node peak of 112.9 mV with pd high against 112.0 mV awake (doc/modes.md). A planted fault, the cascodes' pull-down put on ib_cas in schematic and layout, lifts the node by 0.7 to 1.3 V in standby and fails standby_node_dc.
 
 ## Mode changes and crossings
 
@@ -101,7 +119,7 @@ doc/model_records.md records `make records` of 2026-12-23: the long records run 
 
 ## Commands
 
-The main job, the whole receiver at typical with its conversion gain printed:
+The main job, the whole receiver at typical with its conversion gain printed. On a fresh clone it first writes the netlists and draws the core, then runs the chain bench once at tt, without the conversion-gain row's mismatch samples; it took 1 min 0 s of wall time on a fresh clone on 2026-12-23 (48.5 dB, 2.47 mA):
 
     make chain
 
@@ -114,6 +132,11 @@ The mode changes at every corner (rail from 0 V in 1 us and 100 us; a sag from 1
     make wake
     make sag
     make crossings
+
+The same burst with pd high (standby) beside pd low at ss_cold, where the blanking switch is weakest, recorded in doc/modes.md; and the IF path's -3 dB corner and droop at 5 MHz at every corner (design review R23), recorded in doc/datasheet.md:
+
+    make burst-standby
+    make ifcorner
 
 The datasheet's curves (doc/alpha.png, doc/nf.png, doc/core_gain_supply.png and doc/if_waveform.png), drawn by scripts/datasheet_plots.py from the runs of the benches in benches/datasheet.toml, two at a time, with the extracted core:
 

@@ -24,7 +24,7 @@ The coil is resonated on chip. A 51.5 pF MIM capacitor with a trim bank tunes th
 | LNA and gain stage | kapnor_core | pseudo-differential common-source LNA with cascodes, PMOS and poly loads, resistive common-mode feedback and cross-coupled neutralisation; resistively loaded differential pair. Drawn as one cell |
 | mixer | kapnor_mixer | Gilbert cell with an AC-coupled RF pair, lvt LO quad, PMOS loads and its own common-mode feedback |
 | low-pass and buffer | kapnor_lpf | series poly R and MIM shunt C, AC-coupled into lvt source followers |
-| bias | kapnor_bias | constant-gm (beta multiplier with a poly resistor) with a start-up device |
+| bias | kapnor_bias | constant-gm (beta multiplier with a poly resistor) with a start-up device; its outputs for the gain stage, mixer and followers are cut in standby |
 
 ## Ports
 
@@ -37,6 +37,7 @@ The top cell is kapnor_rx (netlist/kapnor_rx.spice).
 | ifp, ifn | analog out | buffered IF, differential, for the LED driver. Characterised into 1 pF a side |
 | trim0 to trim6 | digital in | tank trim code, binary, 0 V or VDD. Bit 6 (8.2 pF) re-centres the capacitor corners, bits 0 to 5 are the 0.25% steps |
 | tx_blank | digital in | high during the scanner's transmit pulse. Shorts the tank while the node keeps its DC level |
+| pd | digital in | high for standby, 0 V or VDD. The node, the LNA's gates and the trim bank's off level keep their DC, and the rest of the receiver is off (section Standby) |
 | vdd, vss | supply | 1.4 to 1.8 V |
 
 The trim code is found once per part by maximising the response at 123 MHz. In simulation the code that does so lands near 52 at tt, 8 to 12 at ss with high capacitors and 105 at ff with low capacitors. The code is held from pins and needs no refresh when the rail sags (the alpha_sag row below).
@@ -63,28 +64,31 @@ Every figure in this table comes from one run of `signoff run signoff/kapnor.tom
 | noise figure against the coil at 123 MHz | at most 1.5 dB | 0.70 dB | ss_hot | extracted core |
 | noise figure at typical (stretch) | at most 0.9 dB | 0.42 dB | tt | extracted core |
 | alpha at 123 MHz | at least 140 | 149.8 | ss_hot | extracted core |
-| core gain, node to gain-stage output, 123 MHz | at least 32 dB | 36.0 dB | tt, sample 8 of 10 | extracted core |
-| core gain at every corner (project) | at least 32 dB | 35.9 dB | ss_hot | extracted core |
-| core gain window over supply and temperature | at most 3 dB | 1.38 dB | ff_hot | extracted core |
-| conversion gain, node to IF, 2 us transient | at least 34 dB | 47.5 dB | tt, sample 8 of 8 | whole receiver, extracted core |
-| conversion gain at every corner (project) | at least 34 dB | 46.5 dB | ss_hot | whole receiver, extracted core |
-| the whole circuit downconverts at typical | at least 34 dB | 48.5 dB | tt | whole receiver, extracted core |
-| supply current at typical | at most 5 mA | 2.47 mA | tt | whole receiver, extracted core |
+| core gain, node to gain-stage output, 123 MHz | at least 32 dB | 35.7 dB | tt, sample 9 of 10 | extracted core |
+| core gain at every corner | at least 32 dB | 35.9 dB | ss_hot | extracted core |
+| core gain window over supply and temperature | at most 3 dB | 1.39 dB | ff_hot | extracted core |
+| conversion gain, node to IF, 2 us transient | at least 34 dB | 47.7 dB | tt, sample 7 of 8 | whole receiver, extracted core |
+| conversion gain at every corner | at least 34 dB | 46.5 dB | ss_hot | whole receiver, extracted core |
+| the whole circuit downconverts at typical | at least 34 dB | 48.4 dB | tt | whole receiver, extracted core |
+| supply current at typical | at most 5 mA | 2.46 mA | tt | whole receiver, extracted core |
 | node loss Rx | at least 40 kohm | 81.5 kohm | ss_hot | extracted core |
 | LNA input noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot | extracted core |
 | trim switch R_on C, 1.4 V, cold, slow | at most 1 ps | 0.54 ps | ss_cold | schematic trim bank |
 | trim bank at the trimmed code | at least 200 kohm | 272.5 kohm | ff_hot | schematic trim bank |
-| LNA common-mode loop phase margin | at least 60 deg | 102.1 deg | ss_cold | extracted core |
-| mixer common-mode loop phase margin | at least 60 deg | 151.8 deg | ff_hot | schematic mixer |
+| LNA common-mode loop phase margin | at least 60 deg | 101.9 deg | ss_cold | extracted core |
+| mixer common-mode loop phase margin | at least 60 deg | 152.7 deg | ff_hot | schematic mixer |
 | bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | schematic bias |
 | model chain gain less the transistors' | within 0.5 dB | 0.014 dB | ss_hot | model against extracted core |
 | headroom, least Vds - Vdsat (project) | at least 50 mV | 96.3 mV | ss_hot | extracted core |
-| headroom over mismatch (project) | at least 50 mV | 139.5 mV | tt, sample 1 of 10 | extracted core |
+| headroom over mismatch (project) | at least 50 mV | 122.4 mV | tt, sample 3 of 10 | extracted core |
 | IF common mode room inside 0.4 V to VDD - 0.4 V (project) | at least 0 V | 0.19 V | ss_hot | schematic followers |
 | core input stays lossy, 1 MHz to 10 GHz (project) | at least 0 uS | 0.91 uS | ss_hot | extracted core |
 | alpha with the code held through a sag (project) | at least 140 | 148.9 | ss_hot | extracted core |
 | node peak while blanked, 54 mV emf (project) | at most 200 mV | 112 mV | ss_cold | extracted core |
 | recovery after tx_blank falls (project) | at most 5 us | 0.16 us | tt | extracted core |
+| supply current in standby (project) | at most 100 uA | 86.4 uA | ff_hot | whole receiver, extracted core |
+| node DC in standby less awake (project) | at most 10 mV | 0.009 mV | ss_hot | whole receiver, extracted core |
+| wake from standby to the conversion gain within 1 dB (project) | at most 5 us | 1.0 us | ss_cold | whole receiver, extracted core |
 
 The same run at each corner:
 
@@ -95,13 +99,55 @@ The same run at each corner:
 | alpha | 152.3 | 151.0 | 149.8 | 152.9 |
 | node loss Rx (kohm) | 105.8 | 103.1 | 81.5 | 108.1 |
 | core gain (dB) | 37.0 | 36.2 | 35.9 | 36.0 |
-| conversion gain, node to IF (dB) | 48.5 | 46.5 | 46.5 | 47.2 |
-| supply current (mA) | 2.47 | 1.58 | 2.22 | 3.37 |
+| conversion gain, node to IF (dB) | 48.4 | 46.5 | 46.5 | 47.2 |
+| supply current (mA) | 2.46 | 1.58 | 2.21 | 3.35 |
+| supply current in standby (uA) | 59.2 | 37.0 | 50.5 | 86.4 |
+| wake from standby (us) | 0.63 | 1.0 | 0.8 | 0.4 |
 | LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
-| headroom (mV) | 156.4 | 103.0 | 96.3 | 207.5 |
+| headroom (mV) | 156.4 | 103.0 | 96.3 | 207.4 |
 | model chain gain less the transistors' (dB) | -0.003 | 0.001 | 0.014 | 0.009 |
 
-The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.82 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 46 devices and 11 ports, 642 fF of extracted wiring in 17,126 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot).
+The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it.
+
+## IF response
+
+The IF path from the mixer's output current to ifp/ifn is a band-pass: the low-pass's RC with the mixer's output resistance sets its upper corner, and the followers' AC coupling a lower one at 259 to 410 kHz. The bench if_corner (`make ifcorner`, 2026-12-23, extracted core) steers the LO with a floating 0.8 V across the quad's gates, drives an AC current into the mixer's outputs and sweeps to ifp/ifn with the IF load. Both figures are taken against the pass band's peak (at 1.5 to 2.5 MHz), because a 1 MHz reference would sit on the coupling's skirt.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| upper -3 dB corner (MHz) | 11.79 | 9.55 | 9.29 | 15.34 |
+| droop at 5 MHz (dB) | 0.56 | 0.91 | 0.97 | 0.27 |
+| lower -3 dB corner (kHz) | 330 | 274 | 259 | 410 |
+
+The corner follows the poly resistors and MIMs of the low-pass and the mixer's output resistance across the corners, so it is lowest at ss with high resistors and capacitors. The in-band droop is at most 1 dB at 5 MHz at every corner.
+
+## Standby
+
+A tracking sequence listens for a few milliseconds in each repetition. Between those windows pd is taken high and the receiver sleeps, so that the optical link carries the average current and not the peak.
+
+| in standby | stays on | turned off |
+|---|---|---|
+| bias | constant-gm core and start-up; ib_lna and ib_cas with the LNA's replica; ib_trim | the outputs for the gain stage, the mixer and the followers, each cut by a series switch and held at vss |
+| LNA | gate bias, replica and its cascode | the main cascodes' gates, pulled to vss on a net of their own |
+| gain stage, mixer, followers | the mixer's output common mode, held at its reference | tails and mirrors |
+| blanking | works from vdd as awake, with the node at its usual DC | |
+
+Figures from the sign-off run of 2026-12-23 (extracted core, every other block from its schematic):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| supply current asleep (uA) | 59.2 | 37.0 | 50.5 | 86.4 |
+| supply current awake, LO off (mA) | 2.44 | 1.56 | 2.18 | 3.33 |
+| average at a 10% duty cycle (uA) | 297 | 189 | 264 | 410 |
+| node DC asleep less awake (mV) | 0.006 | 0.007 | 0.009 | 0.001 |
+| wake, pd falling to the conversion gain within 1 dB (us) | 0.63 | 1.0 | 0.8 | 0.4 |
+| conversion gain once awake (dB) | 48.6 | 46.7 | 46.7 | 47.4 |
+| IF common mode on wake, lowest (V) | 1.009 | 0.569 | 0.589 | 1.010 |
+| IF common mode within 20 mV of its level after (us) | 0.72 | 0.86 | 0.77 | 0.59 |
+
+The currents come from transients. The standby figure is the worse of a transient from the standby operating point and the state that a transient from the active state reaches 200 us after pd rises. The average at a 10% duty cycle is 0.1 times the current awake plus 0.9 times the current asleep. The wake is measured on the whole receiver started asleep, with 1 uV of coil emf and the LO running throughout, in windows of one IF period, so it is good to about 0.1 us. For the first 16 to 30 ns after pd falls the IF common mode still sits at the followers' own standby level, above VDD - 0.4 V, until their sinks turn on.
+
+The blanking switch works in standby as awake: `make burst-standby` (2026-12-23, ss_cold, extracted core) reads a blanked node peak of 112.9 mV with pd high against 112.0 mV awake, under the 200 mV of the blank_peak row. The core's recovery figure means nothing asleep, since the core carries no current.
 
 ## Curves
 

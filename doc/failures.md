@@ -106,7 +106,7 @@ Met while checking the standby switches in kapnor_bias and writing the standby b
 |---|---|---|
 | The first-cut output switches (pfet_01v8_lvt 2/0.35, body on vdd) dropped 55 to 153 mV with pd low (153 mV on ib_cmfb at ss_cold) and took up to 0.92% off an output current (ib_gain at ss_hot) | each switch's source sits 0.65 to 1.0 V above vss, so it has 0.4 to 0.75 V of back bias and little overdrive; 10 uA through its 6 to 24 kohm | 16/0.35 with its body on its source (own n-well): drop at most 20 mV, current within 0.08% |
 | With the 16/0.35 switches the standby current at ff_hot rose from 87.2 to 92.3 uA, and the cut outputs sat 1.9 mV above vss | an lvt PMOS at L 0.35 and Vgs = 0 leaks about 1.8 uA at 85 C on the ff models, into each output's pull-down | 24/0.5, body on its source: 86.1 uA at ff_hot, outputs within 0.31 mV of vss, drop at most 34 mV (ib_cmfb at ss_cold) and every output current within 0.12% at every corner; 40/0.75 and 48/1 leak a little less (85.3 and 85.1 uA) but drop 38 and 43 mV |
-| On wake the IF output ifp dips from its level to 0.23 V at ss_cold (level 0.60 V) 0.54 us after pd falls, and is still 19 mV short 3.5 us after (level 1.03 V, 9 mV short at ff_hot), in a scratch copy of the standby_wake deck that saved the inner nodes; the conversion gain is unaffected (standby_wake flat within 0.005 dB over its last microsecond) | in standby the followers' level vlev and their gates sit at vdd and the mixer outputs at the rail; on wake the mixer outputs fall by about 0.6 V and kick the followers' gates down through the 1.9 pF couplings, which come back through 230 um of poly over several microseconds | open: no row holds the IF common mode during a wake; keeping ib_lpf on in standby would cost its four 1:1 branches, about 40 uA at tt and 59 uA at ff_hot, more than the standby budget leaves there |
+| On wake the IF output ifp dips from its level to 0.23 V at ss_cold (level 0.60 V) 0.54 us after pd falls, and is still 19 mV short 3.5 us after (level 1.03 V, 9 mV short at ff_hot), in a scratch copy of the standby_wake deck that saved the inner nodes; the conversion gain is unaffected (standby_wake flat within 0.005 dB over its last microsecond) | in standby the followers' level vlev and their gates sit at vdd and the mixer outputs at the rail; on wake the mixer outputs fall by about 0.6 V and kick the followers' gates down through the 1.9 pF couplings, which come back through 230 um of poly over several microseconds | keeping ib_lpf on in standby would cost its four 1:1 branches, about 40 uA at tt and 59 uA at ff_hot, more than the standby budget leaves there, so the mixer holds its output common mode at its reference in standby instead (section "IF common mode on wake from standby" below) |
 | The planted standby slip (tests/faults/standby_pulldown_on_ib_cas.patch) went uncaught in the first `signoff run signoff/kapnor.toml` of the standby benches: the standby post stopped with "the entry ends at 6430 uA, not at the standby record's 9327 uA" (tt) and "entry: vcm not steady" (ss_cold), so the row had no value, and a bench that stops is no catch | with the slip, MCP is off and MCS pulls ib_cas, so cas floats on XCC: the standby operating point and a transient from the active state find different states, and the node still creeps 2 mV in 10 us at 200 us (ss_cold) | the standby figures take the worse of the operating point's standby and the state the entry has reached after 200 us (mean over its last 20 us, its drift printed), rather than stopping when the two differ; the slip then reads 4.3 to 10 mA and 725 to 1276 mV of node shift at the four corners, while the design reads as before (tt: 59.2 uA, 0.006 mV; `signoff sim signoff/kapnor.toml standby`, extracted core) |
 
 

@@ -1,4 +1,4 @@
-# Mode changes: wake and sag
+# Mode changes: wake, sag and standby
 
 The wake-up after the rail returns and a sag of the rail, as the design review asks (R8). Both benches are listed in
 signoff/kapnor.toml with no row, so `signoff run` (and CI) leaves them out; they run at every corner from make:
@@ -256,73 +256,85 @@ could be both fast and lossless; that needs a pin on kapnor_trim and a change at
 
 ## Standby (pd high)
 
-With pd high, kapnor_bias cuts the outputs for the gain stage, the mixer, its CMFB and the followers (a
-pfet_01v8_lvt 24/0.5 switch in series with each, its body on its source, and an nfet_01v8 1/0.15 pull-down)
-and kapnor_core pulls the LNA's main cascode gates to vss, while the constant-gm core, ib_lna, ib_cas with the
-LNA's replica, and ib_trim stay on (design review R24). Every figure in this section is on the schematic of
-every block, the core included: its drawn layout is being redrawn and did not match the schematic when these
-runs were made, so the extracted figures are still to be run.
+With pd high, kapnor_bias cuts the outputs for the gain stage, the mixer and the followers (a pfet_01v8_lvt
+24/0.5 switch in series with each, its body on its source, and an nfet_01v8 1/0.15 pull-down), kapnor_core pulls
+the LNA's main cascode gates to vss, and the mixer holds its output common mode at its reference, while the
+constant-gm core, ib_lna, ib_cas with the LNA's replica, and ib_trim stay on (design review R24). The figures in
+this section are on the extracted core, with every other block from its schematic.
+
+### Standby and wake rows
+
+From the sign-off run of 2026-12-23 (`signoff run signoff/kapnor.toml`; the benches standby and standby_wake):
+
+| corner (code) | idd asleep (standby_current: at most 100 uA) | idd awake, LO off | average at 10% duty | node DC | node DC shift (standby_node_dc: at most 10 mV) | wake (standby_wake: at most 5 us) | settled conversion gain | IF common mode on wake: lowest, back within 20 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt (52) | 59.17 uA | 2.438 mA | 297.1 uA | 0.5978 V | 0.006 mV | 0.625 us | 48.62 dB | 1.009 V, 0.72 us |
+| ss_cold (12) | 37.04 uA | 1.555 mA | 188.8 uA | 0.6745 V | 0.007 mV | 1.0 us | 46.68 dB | 0.569 V, 0.86 us |
+| ss_hot (8) | 50.46 uA | 2.185 mA | 263.9 uA | 0.5971 V | 0.009 mV | 0.8 us | 46.71 dB | 0.589 V, 0.77 us |
+| ff_hot (105) | 86.43 uA | 3.325 mA | 410.3 uA | 0.5235 V | 0.001 mV | 0.4 us | 47.38 dB | 1.010 V, 0.59 us |
+
+- standby (benches/standby.sp, scripts/standby.py): no RF and the LO off, so the steps are long. Awake and
+  asleep each from their operating point, 4 us of transient, means over the last 2 us (the post fails if the two
+  halves of that span differ by 0.5% of the current or 0.1 mV of the node). A third transient starts awake and
+  raises pd at 2 us; the state it reaches after 200 us (mean over its last 20 us) is the second standby state, and
+  every figure takes the worse of the two, so a false standby operating point, or a node left floating, cannot
+  read better than the receiver sleeps. In this run the two states agree within 0.01 uA, and the node drifts by
+  under 1 uV over the entry's last 20 us. The active current is with the LO off (2.463 mA at tt in the chain
+  bench, LO running). The cut outputs sit within 0.31 mV of vss (ff_hot), and ib_lna, ib_cas and ib_trim move by
+  at most 0.7 uV between the states.
+- standby_wake (benches/standby_wake.sp, scripts/standby_wake.py): the coil's 1 uV emf and the LO run
+  throughout; the receiver starts at its standby operating point and pd falls at 0.5 us in 5 ns; 4 us at 0.1 ns
+  steps. The conversion gain is taken in windows of one IF period (200 ns) for the IF and 25 RF periods for the
+  node, centred on it, every 25 ns; the settled value from the last microsecond, which holds whole periods of the
+  IF, the LO and the RF. The wake runs from pd's fall through half its level to the centre of the first window
+  after which every window is within 1 dB. While the IF grows, a one-period window reads part of its image as
+  well, so the gain rises in steps every 100 ns and the wake figures are good to about 0.1 us. The post fails if
+  a window of the last microsecond departs by more than 0.1 dB from the settled value (0.006 dB at most in this
+  run), if the spurs that it measures there (LO, RF and their sums on the IF; the IF, the LO and the image on the
+  node) could move a short window's gain by more than 0.1 dB (0.004 dB at most), or if the gain in the window
+  before pd falls is not 20 dB below the settled value. It also prints the IF common mode's lowest level after pd
+  falls and the time until it stays within 20 mV of its level over the last microsecond; no row takes them.
+
+What sets the wake (a scratch copy of the same deck that also saved the inner nodes, run at ss_cold and ff_hot on
+the schematic core before the mixer's hold was added): the LNA's outputs come down from the rail within 0.1 us,
+and their step kicks the gain stage's AC-coupled gates to -0.54 V (ss_cold; -0.51 V at ff_hot) and ib_gain
+through the gate resistors to -0.37 V, under a junction's turn-on; they are back at their level about 1 us later
+at ss_cold and 0.5 us later at ff_hot. The cascode gate net takes its charge from ib_cas, and the node's DC moves
+by about 1 mV at most. The slowest is the mixer: ib_mix charges the couplings of the mixer's RF and LO gates from
+0 V with the bias current alone, which is the 1.0 us at ss_cold.
+
+Before the mixer held its output common mode in standby, its outputs sat at the rail asleep, came down on wake
+and kicked the followers' gates down through their coupling MIMs: the IF common mode fell to 0.218 V at ss_cold
+and 0.328 V at ss_hot, out of the 0.4 V to VDD - 0.4 V room, and took 1.7 to 2.4 us to come within 20 mV
+(`signoff sim signoff/kapnor.toml standby_wake` on that design, extracted core). The hold alone then let the
+mixer's outputs bump up on wake, because the CMFB's tails came up in 20 ns while the mixer's own tail waited
+about 0.5 us on ib_mix; the CMFB's tails therefore copy the mixer's RF reference. For the first 16 to 30 ns after
+pd falls the IF common mode still sits at the followers' own standby level, above VDD - 0.4 V, until their sinks
+turn on (doc/failures.md).
 
 ### Burst in standby (make burst-standby)
 
 The burst bench (benches/burst.sp, scripts/burst.py: 54 mV of coil emf from 0.2 to 1.2 us with tx_blank high
 until 1.5 us, 7 us in all) takes a parameter standby, 0 by default and in the rows. With standby = 1 the trim
 search still runs with pd low, since the code is the receiver's own, and pd is then held high through the
-transient. `make burst-standby` runs both at ss_cold, where the blanking switch is weakest; the figures below
-are from one run of `make burst-standby BURST_STANDBY_OPTS=--schematic` (80 s of wall time):
+transient. `make burst-standby` runs both at ss_cold, where the blanking switch is weakest. One run on
+2026-12-23 (extracted core, 3 min 24 s of wall time):
 
-| ss_cold, code 13 | node peak (blank_peak: at most 200 mV) | recovery (blank_recovery: at most 5 us) | core gain after | alpha after release |
+| ss_cold, code 12 | node peak (blank_peak: at most 200 mV) | recovery (blank_recovery: at most 5 us) | core gain after | alpha after release |
 |---|---|---|---|---|
-| pd low (standby = 0) | 111.5 mV, met | 0.16 us, met | 36.42 dB | 147.0 |
-| pd high (standby = 1) | 112.3 mV, met | 0 us, met in form only | -138.2 dB | 145.0 |
+| pd low (standby = 0) | 112.0 mV, met | 0.16 us, met | 35.57 dB | 153.2 |
+| pd high (standby = 1) | 112.9 mV, met | 0.08 us, met in form only | -110 dB | 152.8 |
 
-The blanking switch works in standby as it does awake: the node sits at its usual DC (0.6746 V at ss_cold in
-both states, standby bench) and the switch's gate swings from vdd, so the blanked peak moves by 0.8 mV. The
-recovery figure says nothing in standby: the cascodes and the gain stage are off, so the core output is the
-feedthrough of a core that carries no current, 138 dB below the node from the first window on, and "within 1
-dB of its last value" holds at once. Alpha after release is 2.0 lower in standby, as the detuning that the
-architecture expects from the LNA's input pair at zero drain voltage (more gate capacitance on the node) would
-make it; that cause was not isolated in a run. A burst in standby followed by a wake has not been run.
+The blanking switch works in standby as it does awake: the node sits at its usual DC (0.6745 V at ss_cold in both
+states) and the switch's gate swings from vdd, so the blanked peak moves by 0.9 mV. The recovery figure says
+nothing in standby: the cascodes and the gain stage are off, so the core's output is the feedthrough of a core
+that carries no current, 110 dB below the node, and "within 1 dB of its last value" holds almost at once. Alpha
+after release is 0.4 lower in standby, as the extra gate capacitance of the LNA's input pair at zero drain voltage
+would make it; that cause was not isolated in a run. A burst in standby followed by a wake has not been run.
 
-### Standby and wake rows
+### The rail's wake and sag with standby built
 
-One run of `signoff sim signoff/kapnor.toml standby standby_wake --corner tt,ss_cold,ss_hot,ff_hot
---schematic -j 2` (about 100 s of wall time):
-
-| corner (code) | idd standby (standby_current: at most 100 uA) | idd active | average at 10% duty | node DC, both states | node DC shift (standby_node_dc: at most 10 mV) | wake (standby_wake: at most 5 us) | settled conversion gain |
-|---|---|---|---|---|---|---|---|
-| tt (52) | 59.16 uA | 2.447 mA | 297.9 uA | 0.5979 V | 2e-6 mV | 0.60 us | 48.85 dB |
-| ss_cold (13) | 37.04 uA | 1.625 mA | 195.8 uA | 0.6746 V | 3e-7 mV | 1.00 us | 47.46 dB |
-| ss_hot (9) | 50.44 uA | 2.253 mA | 270.6 uA | 0.5972 V | 4e-5 mV | 0.80 us | 47.31 dB |
-| ff_hot (106) | 86.05 uA | 3.264 mA | 403.8 uA | 0.5237 V | 4e-5 mV | 0.40 us | 47.25 dB |
-
-- standby (benches/standby.sp, scripts/standby.py): no RF and the LO off, so the steps are long. Active and
-  standby each from their operating point, 4 us of transient, means over the last 2 us (the post fails if the
-  two halves of that span differ by 0.5% of the current or 0.1 mV of the node). A third transient starts awake
-  and raises pd at 2 us; after 200 us it must end within 2% and 1 mV of the standby record, so a false standby
-  operating point fails the run. The active current is with the LO off (2.472 mA at tt in the chain bench, LO
-  running, on the same netlists). The cut outputs sit within 0.31 mV of vss (ff_hot), and ib_lna, ib_cas and
-  ib_trim move by at most 0.5 uV between the states.
-- standby_wake (benches/standby_wake.sp, scripts/standby_wake.py): the coil's 1 uV emf and the LO run
-  throughout; the receiver starts at its standby operating point and pd falls at 0.5 us in 5 ns; 4 us at 0.1
-  ns steps. The conversion gain is taken in windows of one IF period (200 ns) for the IF and 25 RF periods for
-  the node, centred on it, every 25 ns; the settled value from the last microsecond, which holds whole periods
-  of the IF, the LO and the RF. The wake runs from pd's fall through half its level to the centre of the first
-  window after which every window is within 1 dB. While the IF grows, a one-period window reads part of its
-  image as well, so the gain rises in steps every 100 ns and the wake figures are good to about 0.1 us. The
-  post fails if a window of the last microsecond departs by more than 0.1 dB from the settled value (0.005 dB
-  at most in this run), if the spurs that it measures there (LO, RF and their sums on the IF; the IF, the LO
-  and the image on the node) could move a short window's gain by more than 0.1 dB (0.004 dB at most), or if
-  the gain in the window before pd falls is not 20 dB below the settled value (it is about 200 dB below: 1 to
-  2.5 pV of IF).
-
-What sets the wake (a scratch copy of the same deck that also saved the inner nodes, one run at ss_cold and
-ff_hot on the same netlists): the LNA's outputs come down from the rail within 0.1 us, and their step kicks
-the gain stage's AC-coupled gates to -0.54 V (ss_cold; -0.51 V at ff_hot) and ib_gain through the gate
-resistors to -0.37 V; they are back at their level about 1 us later at ss_cold and 0.5 us later at ff_hot. The
-cascode gate net takes its charge from ib_cas, which dips from 0.87 to 0.78 V for about 0.1 us, and the
-replica's ib_lna rises by 12 mV meanwhile; the node's DC moves by 1.3 mV at most. The slowest is the mixer:
-ib_mix charges the couplings of the mixer's RF and LO gates from 0 V with the bias current alone (0.81 V of
-0.92 V after 0.5 us at ss_cold), and only then does the mixer's CMFB pull its outputs from the rail, which is
-the 1.0 us at ss_cold. The followers' gates take several microseconds to come back to their level, which moves
-the IF common mode (doc/failures.md) but not the conversion gain.
+`make wake` and `make sag` were rerun on 2026-12-23 with standby built (pd low throughout). The wake's figures
+equal those of the current run above to the digits shown. The sag's: core gain dip 1.54 / 1.66 / 1.29 / 2.08 dB
+(tt / ss_cold / ss_hot / ff_hot) against 1.53 / 1.65 / 1.28 / 2.07 dB, back within 1 dB at once, and the LNA
+current back within 1% after 0.04 / 6.6 / 0 / 0.14 us.
