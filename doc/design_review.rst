@@ -82,7 +82,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - back-to-back PMOS pseudo-resistors leave the LNA gates at 1.5 mV; the core is off
      - high
      - 8-segment res_high_po line a side (8 x L 60 um, 0.35 um wide) from the replica to each gate
-     - chain: function_tt 48.5 dB at tt; conv_gain_corners 46.5 dB worst (ss_hot); headroom prints lna_gate_error_mv, gates within 1.05 mV of the replica (ss_hot)
+     - chain: function_tt 48.4 dB at tt; conv_gain_corners 46.5 dB worst (ss_hot); headroom prints lna_gate_error_mv, gates within 1.05 mV of the replica (ss_hot)
    * - R11
      - node loss at ss_hot sits on its 40 kohm limit
      - high

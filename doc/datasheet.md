@@ -151,7 +151,7 @@ The blanking switch works in standby as awake: `make burst-standby` (2026-12-23,
 
 ## Curves
 
-The curves are drawn by scripts/datasheet_plots.py from the runs of `make plots` on 2026-12-23 (benches/datasheet.toml), with the extracted core and every other block from its schematic.
+The curves are drawn by scripts/datasheet_plots.py from the runs of `make plots` on 2026-12-23, rerun after standby was built, (benches/datasheet.toml), with the extracted core and every other block from its schematic.
 
 ![alpha and node phase against frequency](alpha.png)
 
@@ -163,11 +163,11 @@ The noise figure against the coil's resistance is lowest at the trimmed frequenc
 
 ![core gain across supply and temperature](core_gain_supply.png)
 
-The core gain, trimmed again at every point, spreads by 1.30 dB (tt), 1.33 dB (ss) and 1.38 dB (ff) over 1.4 to 1.8 V and -40 to 85 C. It is lowest at 1.4 V. The locked gain_window row holds the code found at each corner instead and reads the same windows.
+The core gain, trimmed again at every point, spreads by 1.30 dB (tt), 1.33 dB (ss) and 1.39 dB (ff) over 1.4 to 1.8 V and -40 to 85 C. It is lowest at 1.4 V. The locked gain_window row holds the code found at each corner instead and reads the same windows.
 
 ![IF output](if_waveform.png)
 
-The whole receiver at tt with 1 uV of coil emf gives 38.5 mV peak of differential IF at 5 MHz, once the tank has rung up (2Q/omega0 is about 0.4 us), a conversion gain of 48.5 dB from the node.
+The whole receiver at tt with 1 uV of coil emf gives 38.4 mV peak of differential IF at 5 MHz, once the tank has rung up (2Q/omega0 is about 0.4 us), a conversion gain of 48.4 dB from the node.
 
 ![kapnor_core layout](kapnor_core_layout.png)
 
@@ -231,7 +231,7 @@ Kapnor follows the front end of "The Design Aspects of an Optically Powered CMOS
 | gm/Id and noise of the short input device | gm/Id of at least 12.6 /V (gm1 6.3 mS in a 1 mA budget, section 3.3.2); gamma taken as 1 (sections 3.3.1 and 3.3.2) | gm/Id 21.2 /V at 1.53 uA/um (moderate inversion) at tt, 18.0 to 26.5 /V over the corners; gamma 1.43 at tt, 1.34 to 1.53 | with gamma 1.43 and the image band that the mixer folds in, the LNA runs 13.0 mS a side, 400 um of L 0.15 um per side at 0.61 mA, for 2.05 to 2.58 nV/rtHz at the drawn core's input |
 | gate capacitance | the LNA's input is 1345 - j4445 ohm at 123 MHz (section 3.3.2) | 1.13 fF/um, 451 fF a side for the input device at tt | the pair's capacitance is part of the 51.5 pF that resonates the coil. Its Cgd with the cascode's swing put 9.3 uS of loss on the node at ss_hot until cross-coupled 80 fF MIMs neutralised it |
 | MIM capacitance | not given | 2.00 fF/um2 at tt, +12.9% and -12.2% for the trim unit between the cap corners | the specification's 6-bit bank (8% each way) cannot re-centre that spread, so the bank has a seventh bit. The bank's 254 units alone take about 56,100 um2, over three times the drawn core's area |
-| supply current | 1.65 mA for the whole front end at 1.2 V, 1.98 mW (section 3.5) | 2.47 mA at tt, 4.45 mW at 1.8 V (1.58 to 3.37 mA over the corners) | within the specification's 5 mA. The LNA and gain stage take about 1.6 mA for twice the published gm; the mixer, followers and bias take the other 0.86 mA |
+| supply current | 1.65 mA for the whole front end at 1.2 V, 1.98 mW (section 3.5) | 2.46 mA at tt, 4.43 mW at 1.8 V (1.58 to 3.35 mA over the corners) | within the specification's 5 mA. The LNA and gain stage take about 1.6 mA for twice the published gm; the mixer, followers and bias take the other 0.86 mA |
 
 ## What was run and what was not
 

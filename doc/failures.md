@@ -119,3 +119,4 @@ Met while holding the IF common mode, (ifp + ifn) / 2, through a wake from stand
 | Before any change the IF common mode fell to 0.606, 0.218, 0.328 and 0.698 V (tt, ss_cold, ss_hot, ff_hot) 0.30 to 0.70 us after pd fell, below 0.4 V for about 650 ns at ss_cold and ss_hot, and stayed within 20 mV of its level only 1.67 to 2.37 us after pd fell | asleep, the mixer's outputs sit at the rail; on wake they fall 0.56 to 0.72 V to 0.6 vdd and kick the followers' gates down through the 1.9 pF couplings, while vlev falls only 0.15 V; the gates come back through 250 kohm (about 0.5 us) | attempt 1: a PMOS switch (MH4) from the CMFB's sense cms to its reference vref, on in standby, driven by a detector on ib_cmfb (MH0 to MH3), so the outputs sleep at vref and not at the rail |
 | Attempt 1 kept the low side in its room (lowest 0.933, 0.513, 0.507 and 0.923 V; within 20 mV at 1.54, 1.99, 1.91 and 1.30 us), but the common mode now spent 188, 216 and 134 ns above VDD - 0.4 V at tt, ss_hot and ff_hot (up to 1.56 V at ff_hot), where before the change only the first 16 to 30 ns after pd fell were above it | the CMFB's tails come up with ib_cmfb within about 20 ns, the mixer's tail only as ib_mix charges the RF and LO couplings, about 0.5 us at ss_cold; meanwhile the loop runs out of range (its 17 k degeneration steers fully at about 0.3 V), so the loads outrun the tail and the outputs rise 0.3 V at ss_cold and 0.5 V at ff_hot before coming back, which the couplings pass on | attempt 2: the CMFB's split tails XMC1, XMC2 copy the RF reference vbrf (2.2/0.3 beside XMB1's 2/0.3; W 2.2 for their lower Vds) instead of ib_cmfb, so the loop's range grows with the tail it balances; ib_cmfb keeps only its diode and the detector |
 | Attempt 2: lowest 1.009, 0.569, 0.589 and 1.009 V, within 20 mV at 0.71, 0.85, 0.77 and 0.62 us; above VDD - 0.4 V only in the first 16 to 30 ns after pd falls, as before any change | that is the followers' standby level (1.18 V at ss_cold, 1.80 V at ff_hot, sinks off) falling as the sinks turn on; holding it inside the room asleep would take a sink current in standby | kept; standby current 86.74 uA at ff_hot (86.06 before), wake_us unchanged, conversion gain 0.003 to 0.042 dB lower, the CMFB's error 5 to 23 mV in magnitude (8 to 25 before); the tails keep 147 to 154 mV of Vds - Vdsat at ss_cold (148 to 155 before) |
+| After the hold, ib_cmfb fed only its own diode and the standby detector (XMH0 with a long PMOS pull-up and an inverter), so the bias spent 10 uA awake, and the pull-up 0.3 to 1.6 uA, to tell the mixer that it slept | the hold was switched from a bias output because the mixer had no pd pin | the mixer takes pd, its inverter drives the hold, and kapnor_bias loses the ib_cmfb output; the current awake falls by 6.6 to 16.2 uA and no row moves (`signoff sim signoff/kapnor.toml standby standby_wake chain mixer_cmfb headroom bias_startup lna_cmfb`, four corners, extracted core) |
