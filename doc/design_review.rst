@@ -160,7 +160,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - every target that simulates the receiver (chain, burst, burst-standby, wake, sag, devices, ifcorner, crossings,
        plots, records) builds the drawn core first, and records the model too; the main job runs the chain at tt with
        ``--samples 0``
-     - ``make chain`` on a fresh clone with nothing run before (2026-12-23): netlists, layout and the chain at tt in about 1 min of wall time, 48.5 dB
+     - ``make chain`` on a fresh clone with nothing run before (2026-12-23): netlists, layout and the chain at tt in 64 s of wall time, 48.4 dB
    * - R22
      - core_noise (the drawn core's locked row) and lna_cmfb loaded the gain stage with 1 pF, 50 fF and 100 kohm a side
        labelled a bench model

@@ -119,7 +119,7 @@ doc/model_records.md records `make records` of 2026-12-23: the long records run 
 
 ## Commands
 
-The main job, the whole receiver at typical with its conversion gain printed. On a fresh clone it first writes the netlists and draws the core, then runs the chain bench once at tt, without the conversion-gain row's mismatch samples; it took 1 min 0 s of wall time on a fresh clone on 2026-12-23 (48.5 dB, 2.47 mA):
+The main job, the whole receiver at typical with its conversion gain printed. On a fresh clone it first writes the netlists and draws the core, then runs the chain bench once at tt, without the conversion-gain row's mismatch samples; it took 64 s of wall time on a fresh clone on 2026-12-23 (48.4 dB, 2.46 mA):
 
     make chain
 
