@@ -235,4 +235,4 @@ Kapnor follows the front end of "The Design Aspects of an Optically Powered CMOS
 
 ## What was run and what was not
 
-The performance table comes from the whole sign-off run named above, the curves from `make plots`, the long records from `make records` and the device figures from `make devices`, all of 2026-12-23. The mode changes (`make wake`, `make sag`) and the crossing corners (`make crossings`) are recorded in doc/modes.md and doc/crossings.md. Not run: mismatch samples at the crossing corners, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no LO feedthrough and no limiting after the gain stage.
+The performance, standby and IF tables come from the sign-off run named above and from `make ifcorner` and `make burst-standby`, the curves from `make plots`, all of 2026-12-23 with standby built. The long records (`make records`), the device figures (`make devices`) and the crossing corners (`make crossings`, doc/crossings.md) were run on the same day before standby was built and were not rerun after it; the mode changes (`make wake`, `make sag`) were rerun with standby built and are recorded in doc/modes.md. Not run: mismatch samples at the crossing corners, the standby rows at the crossing corners, a burst in standby followed by a wake, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no standby, no LO feedthrough and no limiting after the gain stage.
