@@ -36,20 +36,26 @@ def span_mean(time, value, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
+def span_drift(time, value, start, stop):
+    """Mean over the second half of [start, stop] less the mean over its first half."""
+    middle = (start + stop) / 2
+    return span_mean(time, value, middle, stop) - span_mean(time, value, start, middle)
+
+
 def steady_levels(time, signals, name, span=MEASURE_S):
     """Means over the last span; the two halves of that span must agree in current and node DC."""
     stop = time[-1]
     start = stop - span
     if start < time[0]:
         raise ValueError(f"{name}: the record is shorter than {span * 1e6:g} us")
-    middle = (start + stop) / 2
+    levels = {key: span_mean(time, value, start, stop) for key, value in signals.items()}
     for key, limit, relative in (("idd", STEADY_CURRENT, True), ("vcm", STEADY_NODE_V, False)):
-        first = span_mean(time, signals[key], start, middle)
-        last = span_mean(time, signals[key], middle, stop)
-        scale = abs(last) if relative else 1.0
-        if abs(last - first) > limit * scale:
-            raise ValueError(f"{name}: {key} not steady over the last {span * 1e6:g} us ({first:g} then {last:g})")
-    return {key: span_mean(time, value, start, stop) for key, value in signals.items()}
+        drift = span_drift(time, signals[key], start, stop)
+        scale = abs(levels[key] + drift / 2) if relative else 1.0
+        if abs(drift) > limit * scale:
+            raise ValueError(f"{name}: {key} not steady over the last {span * 1e6:g} us "
+                             f"({levels[key] - drift / 2:g} then {levels[key] + drift / 2:g})")
+    return levels
 
 
 def standby(active, asleep, entry):
@@ -61,8 +67,7 @@ def standby(active, asleep, entry):
     signals = entry[1]
     tail = time[-1] - ENTRY_TAIL_S
     reached = {key: span_mean(time, value, tail, time[-1]) for key, value in signals.items()}
-    drift = span_mean(time, signals["vcm"], (tail + time[-1]) / 2, time[-1]) - \
-        span_mean(time, signals["vcm"], tail, (tail + time[-1]) / 2)
+    drift = span_drift(time, signals["vcm"], tail, time[-1])
     states = [steady_levels(*asleep, "standby"), reached]
     currents = [state["idd"] for state in states]
     if on["idd"] <= 0 or min(currents) <= 0:

@@ -26,7 +26,7 @@ import os
 import numpy as np
 
 from fourier import read_wrdata, run_post, tone_amplitude
-from standby import span_mean
+from standby import span_drift, span_mean
 
 F_RF = 123e6
 F_LO = 118e6
@@ -149,11 +149,10 @@ def common_mode(time, cm, pd):
     after = np.nonzero(time >= fall)[0]
     lowest = after[np.argmin(cm[after])]
     level = span_mean(time, cm, start, stop)
-    middle = (start + stop) / 2
     figures = {
         "ifcm_min_v": float(cm[lowest]),
         "ifcm_min_us": (time[lowest] - fall) * 1e6,
-        "ifcm_drift_mv": (span_mean(time, cm, middle, stop) - span_mean(time, cm, start, middle)) * 1e3,
+        "ifcm_drift_mv": span_drift(time, cm, start, stop) * 1e3,
         "ifcm_last_low_v": float(np.min(cm[time >= start])),
         "ifcm_last_high_v": float(np.max(cm[time >= start])),
         "ifcm_settled_v": None,
