@@ -6,6 +6,9 @@ ntank inp inn tank
 nblank inp inn tx_blank blank
 nlna inp inn lnap lnan lna
 ngain lnap lnan rfp rfn gain
+* kapnor_rx's wire estimate from the core to the mixer, about 100 um a side
+cwrp rfp 0 12f
+cwrn rfn 0 12f
 nmix rfp rfn lop lon mixp mixn mixer
 nlpf mixp mixn ifp ifn lpf
 .ends kapnor_model

@@ -1,7 +1,8 @@
-"""Model bench: block runs on the transistors give the Verilog-A model's parameters,
-then the model chain and the transistor chain are compared at 123 MHz."""
+"""Model bench: decks of each block alone on the transistors give the Verilog-A model's
+parameters (short-circuit transconductance, input, reverse and output admittances,
+current limits, the mixer's switching); then the model chain is held against the
+transistor receiver at 123 MHz and at the IF."""
 
-import cmath
 import math
 import os
 import re
@@ -10,12 +11,14 @@ import sys
 from pathlib import Path
 
 F_RF = 123e6
+F_LO = 118e6
 F_IF = 5e6
-LO_FULL = 0.8
-LO_SMALL = 0.03
-AMP_SMALL = "1m"
-AMP_GAIN = "8m"
-AMP_LNA = "48m"
+W_RF = 2 * math.pi * F_RF
+
+# drive amplitudes (differential peak) of the stages' large-signal runs: the first is
+# the small-signal reference, the second fits the current limit, the third checks it
+LNA_AMPS = ("1m", "48m", "150m")
+GAIN_AMPS = ("10m", "100m", "400m")
 
 BLOCK_LINE = re.compile(r"^block (\S+) (\S+) (\S+)\s*$")
 
@@ -27,6 +30,19 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
+
+# each deck of benches/model/ and the results it prints
+RX_NAMES = ["code", "node_dc", "chain_123e6", "node_123e6"] + [
+    f"{part}_{amp}" for amp in ("1m", "8m", "48m") for part in ("node", "lna", "gain")]
+TANK_NAMES = ["tank_z", "tank_zblank"]
+CORE_NAMES = ["lna_y11", "lna_y21", "lna_y12", "mid_y", "mid_y_gates", "gate_y",
+              "gain_y21", "gain_y22", "gain_y12"] + [
+    f"lna_{part}_{amp}" for amp in LNA_AMPS for part in ("in", "isc")] + [
+    f"gain_{part}_{amp}" for amp in GAIN_AMPS for part in ("in", "isc")]
+MIXER_NAMES = ["mix_y11", "mix_y21", "mix_y22", "mix_ylo", "conv_rf", "conv_lo", "conv_if"]
+LPF_NAMES = ["lpf_z_series", "lpf_y_shunt", "lpf_buf", "lpf_y22"]
+BLOCK_DECKS = {"tank_block": TANK_NAMES, "core_block": CORE_NAMES,
+               "mixer_block": MIXER_NAMES, "lpf_block": LPF_NAMES}
 
 
 class ModelError(Exception):
@@ -58,14 +74,29 @@ def parse_blocks(text, names):
     return found
 
 
-def stage(gain, z_diff, freq):
-    """A stage's gm, load r and c, each side, from its gain and differential output
-    impedance in place: each side sees y = 2 / z_diff, and gain = -gm / y."""
-    y_side = 2 / z_diff
-    if y_side.real <= 0:
-        raise ModelError(f"output impedance {z_diff} has no positive real part")
-    gm = abs(gain * y_side)
-    return gm, 1 / y_side.real, y_side.imag / (2 * math.pi * freq)
+
+# The block decks print differential quantities: a port current I_d = (I_p - I_n) / 2
+# over the differential voltage V_d. A shunt of Y on each side reads Y / 2 that way, so
+# each side's admittance, and each module's parameter, is twice the printed value.
+
+def side(y_diff):
+    return 2 * y_diff
+
+
+def shunt(y_side, freq, what):
+    """Conductance and capacitance of a port's admittance on each side; a port that gives
+    power or has a negative capacitance is refused."""
+    if y_side.real < 0 or y_side.imag < 0:
+        raise ModelError(f"{what} admittance {y_side} is not a lossy capacitance")
+    return y_side.real, y_side.imag / (2 * math.pi * freq)
+
+
+def transcapacitance(y12_side, freq, what):
+    """The reverse transadmittance as the capacitance of a drain-gate coupling, y12 = -jwC."""
+    c_rev = -y12_side.imag / (2 * math.pi * freq)
+    if c_rev < 0:
+        raise ModelError(f"{what} reverse admittance {y12_side} is not a capacitive coupling")
+    return c_rev
 
 
 def tanh_gain(x, points=2048):
@@ -96,87 +127,137 @@ def tanh_drive(ratio):
     return math.sqrt(low * high)
 
 
-def switch_voltage(ratio, v_small=LO_SMALL, v_full=LO_FULL):
-    """v_switch of tanh(v / v_switch) from the gain with the LO held at v_small
-    against v_full."""
-    if not 0 < ratio < 1:
-        raise ModelError(f"switch gain ratio {ratio} is outside (0, 1)")
-    low, high = 1e-4, 10.0
-    for _ in range(200):
+
+def tanh_switch(x, points=2048):
+    """Fundamental of tanh(x sin t): rises from 0 to 4 / pi, a hard switch's."""
+    return x * tanh_gain(x, points)
+
+
+def switch_drive(b1):
+    """The drive x at which tanh(x sin t) has the fundamental b1; a switch no softer than the
+    search resolves gives its upper bound."""
+    if not 0 < b1 < 4 / math.pi:
+        raise ModelError(f"switch fundamental {b1} is outside (0, 4/pi)")
+    low, high = 1e-3, 1e3
+    if tanh_switch(high) <= b1:
+        return high
+    for _ in range(100):
         mid = math.sqrt(low * high)
-        value = math.tanh(v_small / mid) / math.tanh(v_full / mid)
-        if value > ratio:
+        if tanh_switch(mid) < b1:
             low = mid
         else:
             high = mid
     return math.sqrt(low * high)
 
 
-def lowpass(h_low, f_low, h_high, f_high):
-    """Gain and corner of a / (1 + j f / f_pole) from its magnitude at two frequencies."""
-    squared = (abs(h_low) / abs(h_high)) ** 2
-    denominator = f_high ** 2 - squared * f_low ** 2
-    if squared <= 1 or denominator <= 0:
-        raise ModelError(f"low-pass magnitudes {abs(h_low)} at {f_low} and {abs(h_high)} at {f_high} give no pole")
-    inverse = (squared - 1) / denominator
-    f_pole = 1 / math.sqrt(inverse)
-    return abs(h_low) * math.sqrt(1 + (f_low / f_pole) ** 2), f_pole
+def compression(blocks, stage, amps):
+    """Short-circuit current gain at each amplitude against that at the first."""
+    def gain(amp):
+        drive = abs(blocks[f"{stage}_in_{amp}"])
+        if drive == 0:
+            raise ModelError(f"{stage} was not driven at {amp}")
+        return abs(blocks[f"{stage}_isc_{amp}"]) / drive
+    small = gain(amps[0])
+    if small == 0:
+        raise ModelError(f"{stage} gives no short-circuit current")
+    return {amp: gain(amp) / small for amp in amps}
 
 
-CORE_NAMES = [
-    "code", "chain_123e6", "a1_123e6", "a2_123e6", "z1_123e6", "z2_123e6", "znode", "zblank",
-] + [f"{part}_{amp}" for amp in (AMP_SMALL, AMP_GAIN, AMP_LNA) for part in ("node", "lna", "gain")]
+def current_limit(gm, amplitude, ratio):
+    """The limit of i = limit tanh(gm v / limit) whose fundamental falls to ratio at the
+    amplitude; a stage with no measurable compression gives a bound, flagged."""
+    bound = ratio >= 1.0
+    return gm * amplitude / tanh_drive(min(ratio, 1.0)), bound
 
-IF_NAMES = ["mix_0.8", "mix_0.03", "zmix_123e6", "zmix_5e6", "lpf_5e6", "lpf_12e6", "zif"]
+
+def amplitude_value(label):
+    return float(label[:-1]) * 1e-3
 
 
-def parameters(core, if_blocks, vdd):
-    """The model cards' parameters from the block runs."""
-    omega = 2 * math.pi * F_RF
+def two_port(y11, y12, y21, y22, what):
+    """A stage's module parameters from its standard y-parameters on each side at 123 MHz."""
+    g_in, c_in = shunt(y11, F_RF, f"{what} input")
+    g_out, c_load = shunt(y22, F_RF, f"{what} output")
+    if g_out <= 0:
+        raise ModelError(f"{what} output has no conductance")
+    return {"g_in": g_in, "c_in": c_in, "c_rev": transcapacitance(y12, F_RF, what),
+            "gm": abs(y21), "r_load": 1 / g_out, "c_load": c_load}
+
+
+def parameters(tank, core, mixer, lpf, vdd):
+    """The model cards' parameters from the decks of each block alone."""
     params = {}
+    flags = {}
 
-    y_node = 1 / core["znode"]
-    params["tank"] = {"c_node": y_node.imag / omega, "g_node": y_node.real}
-    if y_node.real <= 0 or y_node.imag <= 0:
-        raise ModelError(f"node admittance {y_node} is not a lossy capacitance")
-    g_blank = (1 / core["zblank"]).real - y_node.real
+    # node's own parts: tank and bank at the code, the blanking switch off and on
+    y_node = 1 / tank["tank_z"]
+    g_node, c_node = shunt(y_node, F_RF, "tank")
+    if g_node <= 0 or c_node <= 0:
+        raise ModelError(f"tank admittance {y_node} is not a lossy capacitance")
+    params["tank"] = {"c_node": c_node, "g_node": g_node}
+    g_blank = (1 / tank["tank_zblank"]).real - g_node
     if g_blank <= 0:
         raise ModelError("blanking adds no conductance to the node")
     # the driver's two inverters make the switch digital in tx_blank: half rail, steep
     params["blank"] = {"g_on": g_blank, "v_on": vdd / 2, "v_slope": vdd / 40}
 
-    gm1, r1, c1 = stage(core["a1_123e6"], core["z1_123e6"], F_RF)
-    gm2, r2, c2 = stage(core["a2_123e6"], core["z2_123e6"], F_RF)
+    # LNA: its output node's admittance less what flows on into the gain pair's gates
+    # (printed y21 and y12 are currents into the shorts, the negative of the standard)
+    lna_y22 = core["mid_y_gates"] - core["gate_y"]
+    lna = two_port(side(core["lna_y11"]), side(-core["lna_y12"]), side(-core["lna_y21"]),
+                   side(lna_y22), "LNA")
+    gain = two_port(side(core["mid_y"] - lna_y22), side(-core["gain_y12"]),
+                    side(-core["gain_y21"]), side(core["gain_y22"]), "gain stage")
 
-    def amplitude(name):
-        return abs(core[name])
+    lna_ratio = compression(core, "lna", LNA_AMPS)
+    gain_ratio = compression(core, "gain", GAIN_AMPS)
+    lna["i_sat"], flags["lna_limit_bound"] = current_limit(
+        lna["gm"], amplitude_value(LNA_AMPS[1]), lna_ratio[LNA_AMPS[1]])
+    gain["i_limit"], flags["gain_limit_bound"] = current_limit(
+        gain["gm"], amplitude_value(GAIN_AMPS[1]), gain_ratio[GAIN_AMPS[1]])
+    params["lna"], params["gain"] = lna, gain
 
-    small_lna = amplitude(f"lna_{AMP_SMALL}") / amplitude(f"node_{AMP_SMALL}")
-    small_gain = amplitude(f"gain_{AMP_SMALL}") / amplitude(f"lna_{AMP_SMALL}")
-    ratio_lna = amplitude(f"lna_{AMP_LNA}") / amplitude(f"node_{AMP_LNA}") / small_lna
-    ratio_gain = amplitude(f"gain_{AMP_GAIN}") / amplitude(f"lna_{AMP_GAIN}") / small_gain
-    x_lna = tanh_drive(min(ratio_lna, 1.0))
-    x_gain = tanh_drive(min(ratio_gain, 1.0))
-    params["lna"] = {"gm": gm1, "r_load": r1, "c_load": max(c1, 0.0),
-                     "i_sat": gm1 * amplitude(f"node_{AMP_LNA}") / x_lna}
-    params["gain"] = {"gm": gm2, "r_load": r2, "c_load": max(c2, 0.0),
-                      "i_limit": gm2 * amplitude(f"lna_{AMP_GAIN}") / x_gain}
+    # mixer: admittances with the quad steered, the switch from the conversion with the LO
+    g_rf, c_rf = shunt(side(mixer["mix_y11"]), F_RF, "mixer RF")
+    g_lo, c_lo = shunt(side(mixer["mix_ylo"]), F_LO, "mixer LO")
+    g_if, c_if = shunt(side(mixer["mix_y22"]), F_IF, "mixer output")
+    if g_if <= 0:
+        raise ModelError("mixer output has no conductance")
+    gm_mix = abs(side(-mixer["mix_y21"]))
+    rf, lo = abs(mixer["conv_rf"]), abs(mixer["conv_lo"])
+    if rf == 0 or lo == 0:
+        raise ModelError("the mixer's conversion run has no RF or no LO at its pins")
+    # i_d = gm v_rf tanh(v_lo / v_switch) / 2: its IF line is gm a_rf b1 / 4
+    # A conversion a little above a hard switch's 4/pi (within 1 %) reads as the hardest
+    # switch the search resolves, flagged; more than that, the module cannot give it.
+    b1 = 4 * abs(mixer["conv_if"]) / (gm_mix * rf)
+    if b1 > 4 / math.pi * 1.01:
+        raise ModelError(f"the mixer converts {b1:.4f} of its steered gm, above a hard switch's 4/pi")
+    flags["switch_bound"] = b1 >= 4 / math.pi * (1 - 1e-9)
+    x = switch_drive(min(b1, 4 / math.pi * (1 - 1e-9)))
+    params["mixer"] = {"g_rf": g_rf, "c_rf": c_rf, "g_lo": g_lo, "c_lo": c_lo, "gm": gm_mix,
+                       "r_load": 1 / g_if, "c_load": c_if, "v_switch": lo / x}
 
-    switch = abs(if_blocks["mix_0.03"]) / abs(if_blocks["mix_0.8"])
-    v_switch = switch_voltage(switch)
-    gm_mix = abs(if_blocks["mix_0.8"] * 2 / if_blocks["zmix_123e6"]) / math.tanh(LO_FULL / v_switch)
-    y_if = 2 / if_blocks["zmix_5e6"]
-    if y_if.real <= 0:
-        raise ModelError(f"mixer output impedance {if_blocks['zmix_5e6']} has no positive real part")
-    params["mixer"] = {"gm": gm_mix, "r_load": 1 / y_if.real,
-                       "c_load": max(y_if.imag / (2 * math.pi * F_IF), 0.0), "v_switch": v_switch}
+    # low-pass: the series poly from the input to the pole node carries 2 r of the
+    # differential drop, the shunt and the followers at the pole node
+    r_series = lpf["lpf_z_series"].real / 2
+    if r_series <= 0:
+        raise ModelError(f"low-pass series impedance {lpf['lpf_z_series']} has no resistance")
+    g_shunt, c_shunt = shunt(side(lpf["lpf_y_shunt"]), F_IF, "low-pass shunt")
+    # a follower's output is slightly inductive: its conductance alone is kept
+    g_buf = side(lpf["lpf_y22"]).real
+    if g_buf <= 0 or abs(lpf["lpf_buf"]) == 0:
+        raise ModelError("the buffer passes nothing")
+    params["lpf"] = {"r_series": r_series, "g_shunt": g_shunt, "c_shunt": c_shunt,
+                     "a_buf": abs(lpf["lpf_buf"]), "r_out": 1 / g_buf}
 
-    a_buf, f_pole = lowpass(if_blocks["lpf_5e6"], 5e6, if_blocks["lpf_12e6"], 12e6)
-    y_out = 2 / if_blocks["zif"]
-    if y_out.real <= 0:
-        raise ModelError(f"buffer output impedance {if_blocks['zif']} has no positive real part")
-    params["lpf"] = {"f_pole": f_pole, "a_buf": a_buf, "r_out": 1 / y_out.real}
-    params["flags"] = {"lna_limit_bound": ratio_lna >= 1.0, "gain_limit_bound": ratio_gain >= 1.0}
+    params["flags"] = flags
+    params["checks"] = {
+        "lna_ratio_check": lna_ratio[LNA_AMPS[2]],
+        "lna_model_check": tanh_gain(lna["gm"] * amplitude_value(LNA_AMPS[2]) / lna["i_sat"]),
+        "gain_ratio_check": gain_ratio[GAIN_AMPS[2]],
+        "gain_model_check": tanh_gain(gain["gm"] * amplitude_value(GAIN_AMPS[2]) / gain["i_limit"]),
+    }
     return params
 
 
@@ -221,6 +302,23 @@ def run_deck(text, name, folder):
     return output
 
 
+
+def block_replacements(name, includes, code, node_dc):
+    """The tokens of a block deck: the node's parts take the receiver's code and level."""
+    if name != "tank_block":
+        return includes
+    return {**includes, "TRIM_CODE": str(code), "NODE_DC": f"{node_dc:.9g}"}
+
+
+def read_block_logs(folder):
+    """The block decks' results from a model bench's run folder."""
+    folder = Path(folder)
+    rx = parse_blocks((folder / "rx_chain.log").read_text(), RX_NAMES)
+    blocks = {name: parse_blocks((folder / f"{name}.log").read_text(), names)
+              for name, names in BLOCK_DECKS.items()}
+    return rx, blocks
+
+
 def main():
     root = Path.cwd()
     try:
@@ -243,43 +341,63 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
         includes = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist}
-        core = parse_blocks(run_deck(deck("benches/model/core_blocks.sp", includes), "core_blocks", folder),
-                            CORE_NAMES)
-        if_blocks = parse_blocks(run_deck(deck("benches/model/if_blocks.sp", includes), "if_blocks", folder),
-                                 IF_NAMES)
-        params = parameters(core, if_blocks, vdd)
+
+        # the transistor receiver: the code, the node's level, the chain at 123 MHz
+        rx = parse_blocks(run_deck(deck("benches/model/rx_chain.sp", includes), "rx_chain", folder),
+                          RX_NAMES)
+        code = int(round(rx["code"].real))
+
+        # each block alone
+        blocks = {}
+        for name, names in BLOCK_DECKS.items():
+            tokens = block_replacements(name, includes, code, rx["node_dc"].real)
+            blocks[name] = parse_blocks(run_deck(deck(f"benches/model/{name}.sp", tokens), name, folder),
+                                        names)
+        params = parameters(blocks["tank_block"], blocks["core_block"], blocks["mixer_block"],
+                            blocks["lpf_block"], vdd)
         cards = folder / "model_cards.spice"
         cards.write_text(model_cards(params, corner))
+
         model = parse_blocks(run_deck(deck("benches/model/chain.sp",
                                            {"MODEL_CARDS": str(cards), "MODEL_OSDI": str(osdi)}),
-                                      "model_chain", folder), ["model_chain"])
-        error = gain_error_db(model["model_chain"], core["chain_123e6"])
+                                      "model_chain", folder), ["model_chain", "model_node"])
+        error = gain_error_db(model["model_chain"], rx["chain_123e6"])
     except (ModelError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
-    print(f"code = {int(core['code'].real)}")
-    print(f"transistor_gain_db = {20 * math.log10(abs(core['chain_123e6'])):.3f}")
+    print(f"code = {code}")
+    print(f"transistor_gain_db = {20 * math.log10(abs(rx['chain_123e6'])):.3f}")
     print(f"model_gain_db = {20 * math.log10(abs(model['model_chain'])):.3f}")
     print(f"gain_error_db = {error:.3f}")
-    print(f"node_c_pf = {params['tank']['c_node'] * 1e12:.3f}")
-    print(f"node_g_us = {params['tank']['g_node'] * 1e6:.3f}")
-    print(f"lna_gm_ms = {params['lna']['gm'] * 1e3:.3f}")
-    print(f"lna_r_kohm = {params['lna']['r_load'] / 1e3:.4f}")
-    print(f"lna_c_ff = {params['lna']['c_load'] * 1e15:.1f}")
-    print(f"lna_isat_ma = {params['lna']['i_sat'] * 1e3:.3f}")
-    print(f"gain_gm_ms = {params['gain']['gm'] * 1e3:.3f}")
-    print(f"gain_r_kohm = {params['gain']['r_load'] / 1e3:.4f}")
-    print(f"gain_c_ff = {params['gain']['c_load'] * 1e15:.1f}")
-    print(f"gain_ilimit_ma = {params['gain']['i_limit'] * 1e3:.3f}")
-    print(f"mixer_gm_ms = {params['mixer']['gm'] * 1e3:.3f}")
-    print(f"mixer_r_kohm = {params['mixer']['r_load'] / 1e3:.4f}")
-    print(f"mixer_vswitch_mv = {params['mixer']['v_switch'] * 1e3:.1f}")
-    print(f"lpf_pole_mhz = {params['lpf']['f_pole'] / 1e6:.2f}")
-    print(f"lpf_abuf = {params['lpf']['a_buf']:.4f}")
+    print(f"transistor_alpha = {abs(rx['node_123e6']):.2f}")
+    print(f"model_alpha = {abs(model['model_node']):.2f}")
+    for card, names in PRINTED.items():
+        for name, (scale, unit, digits) in names.items():
+            print(f"{card}_{name}{unit} = {params[card][name] * scale:.{digits}f}")
     for flag, bound in params["flags"].items():
         print(f"{flag} = {int(bound)}")
+    for check, value in params["checks"].items():
+        print(f"{check} = {value:.4f}")
     return 0
+
+
+# the cards' parameters the bench prints, with their scale, unit suffix and digits
+PRINTED = {
+    "tank": {"c_node": (1e12, "_pf", 3), "g_node": (1e6, "_us", 3)},
+    "blank": {"g_on": (1e3, "_ms", 2)},
+    "lna": {"g_in": (1e6, "_us", 3), "c_in": (1e15, "_ff", 1), "c_rev": (1e15, "_ff", 3),
+            "gm": (1e3, "_ms", 3), "r_load": (1e-3, "_kohm", 4), "c_load": (1e15, "_ff", 1),
+            "i_sat": (1e3, "_ma", 3)},
+    "gain": {"g_in": (1e6, "_us", 3), "c_in": (1e15, "_ff", 1), "c_rev": (1e15, "_ff", 3),
+             "gm": (1e3, "_ms", 3), "r_load": (1e-3, "_kohm", 4), "c_load": (1e15, "_ff", 1),
+             "i_limit": (1e3, "_ma", 3)},
+    "mixer": {"g_rf": (1e6, "_us", 2), "c_rf": (1e15, "_ff", 1), "g_lo": (1e6, "_us", 2),
+              "c_lo": (1e15, "_ff", 1), "gm": (1e3, "_ms", 3), "r_load": (1e-3, "_kohm", 4),
+              "c_load": (1e15, "_ff", 1), "v_switch": (1e3, "_mv", 1)},
+    "lpf": {"r_series": (1e-3, "_kohm", 4), "g_shunt": (1e6, "_us", 3), "c_shunt": (1e12, "_pf", 3),
+            "a_buf": (1, "", 4), "r_out": (1, "_ohm", 1)},
+}
 
 
 if __name__ == "__main__":

@@ -196,17 +196,16 @@ class Cards:
             raise RecordError(f"{label}: the block run wrote no cards ({self.relative()}/model_cards.spice)")
         self.vdd, self.temp = read_header(self.folder / "header.spice")
         try:
-            core_text = (self.folder / "core_blocks.log").read_text()
-            if_text = (self.folder / "if_blocks.log").read_text()
-            self.core = model.parse_blocks(core_text, model.CORE_NAMES)
-            if_blocks = model.parse_blocks(if_text, model.IF_NAMES)
-            self.flags = model.parameters(self.core, if_blocks, self.vdd)["flags"]
+            self.rx, blocks = model.read_block_logs(self.folder)
+            params = model.parameters(blocks["tank_block"], blocks["core_block"], blocks["mixer_block"],
+                                      blocks["lpf_block"], self.vdd)
+            self.flags = params["flags"]
         except (OSError, model.ModelError) as error:
             raise RecordError(f"{label}: {error}") from None
 
     @property
     def code(self):
-        return int(self.core["code"].real)
+        return int(round(self.rx["code"].real))
 
     def relative(self):
         return self.folder.relative_to(ROOT) if self.folder.is_relative_to(ROOT) else self.folder
@@ -282,8 +281,8 @@ def measure_compression(cards):
     # the transistors at the block run's three node amplitudes, against its 1 mV run
     transistor = {}
     for amp in TRANSISTOR_AMPLITUDES:
-        node = abs(cards.core[f"node_{amp}"])
-        transistor[amp] = (node, db(abs(cards.core[f"gain_{amp}"]) / node))
+        node = abs(cards.rx[f"node_{amp}"])
+        transistor[amp] = (node, db(abs(cards.rx[f"gain_{amp}"]) / node))
     reference_node, reference_db = transistor["1m"]
     model_reference = gain_at(amplitudes, gains, reference_node)
     result["transistor_1m_db"] = reference_db
@@ -399,12 +398,12 @@ def measure_gain(cards):
     except (OSError, ValueError) as error:
         raise RecordError(str(error)) from None
     start, stop = whole_window(time, F_IF)
-    core = cards.core
+    rx = cards.rx
     return {
         "code": cards.code,
-        "transistor_chain_db": db(abs(core["chain_123e6"])),
+        "transistor_chain_db": db(abs(rx["chain_123e6"])),
         "model_chain_db": db(abs(blocks["out"])),
-        "transistor_core_db": db(abs(core["a1_123e6"] * core["a2_123e6"])),
+        "transistor_core_db": db(abs(rx["chain_123e6"] / rx["node_123e6"])),
         "model_core_db": db(abs(blocks["out"] / blocks["node"])),
         "model_if_db": db(tone(time, intermediate, F_IF, start, stop) / tone(time, emf, F_RF, start, stop)),
     }

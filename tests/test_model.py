@@ -11,41 +11,56 @@ import model  # noqa: E402
 W_RF = 2 * math.pi * model.F_RF
 
 
-def side_admittance(r, c, freq):
-    return 1 / r + 1j * 2 * math.pi * freq * c
+def shunt_side(g, c, freq):
+    return g + 1j * 2 * math.pi * freq * c
 
 
 def known_blocks():
-    """Block results of a made-up receiver with known parameters."""
-    core = {"code": complex(52, 0), "chain_123e6": complex(5000, 9000)}
-    y_node = 10e-6 + 1j * W_RF * 51.5e-12
-    core["znode"] = 1 / y_node
-    core["zblank"] = 1 / (y_node + 0.5)
-    y1 = side_admittance(1600, 200e-15, model.F_RF)
-    y2 = side_admittance(1100, 250e-15, model.F_RF)
-    core["a1_123e6"] = -12e-3 / y1
-    core["z1_123e6"] = 2 / y1
-    core["a2_123e6"] = -3.4e-3 / y2
-    core["z2_123e6"] = 2 / y2
-    # large signal: LNA compressed to 0.99, gain stage to 0.87 of small signal
-    gain1, gain2 = abs(core["a1_123e6"]), abs(core["a2_123e6"])
-    for amp, k1, k2 in (("1m", 1.0, 1.0), ("8m", 1.0, 0.87), ("48m", 0.99, 0.5)):
-        node = float(amp[:-1]) * 1e-3
-        core[f"node_{amp}"] = complex(0, node)
-        core[f"lna_{amp}"] = complex(node * gain1 * k1, 0)
-        core[f"gain_{amp}"] = complex(0, node * gain1 * k1 * gain2 * k2)
-    y_rf = side_admittance(1600, 300e-15, model.F_RF)
-    y_if = side_admittance(2300, 4e-12, model.F_IF)
-    v_switch = 0.23
-    full = 3e-3 * math.tanh(model.LO_FULL / v_switch)
-    small = 3e-3 * math.tanh(model.LO_SMALL / v_switch)
-    if_blocks = {
-        "mix_0.8": -full / y_rf, "mix_0.03": -small / y_rf,
-        "zmix_123e6": 2 / y_rf, "zmix_5e6": 2 / y_if,
-        "lpf_5e6": 0.92 / (1 + 1j * 5e6 / 35e6), "lpf_12e6": 0.92 / (1 + 1j * 12e6 / 35e6),
-        "zif": 2 / side_admittance(380, 1e-12, 5e6),
+    """Block results of a made-up receiver with known parameters, printed as the block decks
+    print them: differential currents (I_p - I_n) / 2, so half of each side's admittance, and
+    the currents into the shorts, the negative of the standard y21 and y12."""
+    w = W_RF
+    tank = {"tank_z": 1 / (7e-6 + 1j * w * 51.2e-12)}
+    tank["tank_zblank"] = 1 / (1 / tank["tank_z"] + 0.5)
+    lna_y22 = shunt_side(1 / 1700, 90e-15, model.F_RF)
+    gain_y11 = shunt_side(20e-6, 70e-15, model.F_RF)
+    gate_y = 1j * w * 0.9e-12
+    core = {
+        "lna_y11": shunt_side(4e-6, 650e-15, model.F_RF) / 2,
+        "lna_y21": -12e-3 / 2,
+        "lna_y12": 1j * w * 0.2e-15 / 2,
+        "mid_y": (lna_y22 + gain_y11) / 2,
+        "mid_y_gates": lna_y22 / 2 + gate_y / 2,
+        "gate_y": gate_y / 2,
+        "gain_y21": -3.4e-3 / 2,
+        "gain_y22": shunt_side(1 / 1200, 40e-15, model.F_RF) / 2,
+        "gain_y12": 1j * w * 9e-15 / 2,
     }
-    return core, if_blocks
+    # large signal: each stage's short-circuit current at its three amplitudes; the LNA
+    # compressed to 0.99 at 48 mV, the gain stage to 0.87 at 100 mV
+    for stage, gm, amps, ratios in (("lna", 12e-3, model.LNA_AMPS, (1.0, 0.99, 0.9)),
+                                    ("gain", 3.4e-3, model.GAIN_AMPS, (1.0, 0.87, 0.4))):
+        for amp, ratio in zip(amps, ratios):
+            drive = model.amplitude_value(amp)
+            core[f"{stage}_in_{amp}"] = complex(0, drive)
+            core[f"{stage}_isc_{amp}"] = complex(-gm * drive * ratio / 2, 0)
+    # mixer: v_switch 0.2 V at an LO of 0.8 V, x = 4
+    mixer = {
+        "mix_y11": shunt_side(40e-6, 105e-15, model.F_RF) / 2,
+        "mix_y21": -3e-3 / 2,
+        "mix_y22": shunt_side(1 / 2460, 96e-15, model.F_IF) / 2,
+        "mix_ylo": shunt_side(47e-6, 28e-15, model.F_LO) / 2,
+        "conv_rf": complex(0, 1e-3),
+        "conv_lo": complex(0.8, 0),
+        "conv_if": complex(3e-3 * 1e-3 * model.tanh_switch(4.0) / 4, 0),
+    }
+    lpf = {
+        "lpf_z_series": complex(2 * 1200, -0.05),
+        "lpf_y_shunt": shunt_side(4.3e-6, 3.9e-12, model.F_IF) / 2,
+        "lpf_buf": 0.92 * cmath.exp(0.07j),
+        "lpf_y22": complex(1 / 378 / 2, -5e-7),
+    }
+    return tank, core, mixer, lpf
 
 
 def test_parse_blocks_reads_complex_values():
@@ -67,19 +82,6 @@ def test_parse_blocks_refuses_garbled_or_missing(text):
         model.parse_blocks(text, ["a1_123e6"])
 
 
-def test_stage_recovers_gm_load_and_capacitance():
-    y = side_admittance(1600, 200e-15, model.F_RF)
-    gm, r, c = model.stage(-12e-3 / y, 2 / y, model.F_RF)
-    assert gm == pytest.approx(12e-3, rel=1e-9)
-    assert r == pytest.approx(1600, rel=1e-9)
-    assert c == pytest.approx(200e-15, rel=1e-9)
-
-
-def test_stage_refuses_an_active_output():
-    with pytest.raises(model.ModelError):
-        model.stage(-10, -2000 + 0j, model.F_RF)
-
-
 def test_tanh_gain_ends():
     assert model.tanh_gain(1e-3) == pytest.approx(1, abs=1e-6)
     # hard limiting: a square wave's fundamental, 4 / pi of the limit
@@ -99,26 +101,6 @@ def test_tanh_drive_bounds_and_refusals():
             model.tanh_drive(ratio)
 
 
-def test_switch_voltage_known_answer():
-    for v in (0.05, 0.23, 0.6):
-        ratio = math.tanh(model.LO_SMALL / v) / math.tanh(model.LO_FULL / v)
-        assert model.switch_voltage(ratio) == pytest.approx(v, rel=1e-6)
-    for ratio in (0.0, 1.0, 1.5):
-        with pytest.raises(model.ModelError):
-            model.switch_voltage(ratio)
-
-
-def test_lowpass_known_answer_and_order():
-    def h(f):
-        return 0.92 / (1 + 1j * f / 35e6)
-    gain, pole = model.lowpass(h(5e6), 5e6, h(12e6), 12e6)
-    assert gain == pytest.approx(0.92, rel=1e-9)
-    assert pole == pytest.approx(35e6, rel=1e-9)
-    # the frequencies given the other way round are refused, not read as a pole
-    with pytest.raises(model.ModelError):
-        model.lowpass(h(12e6), 12e6, h(5e6), 5e6)
-
-
 def test_gain_error_sign_and_size():
     assert model.gain_error_db(2 + 0j, 1j) == pytest.approx(6.0206, abs=1e-4)
     assert model.gain_error_db(1j, 2 + 0j) == pytest.approx(-6.0206, abs=1e-4)
@@ -126,42 +108,97 @@ def test_gain_error_sign_and_size():
         model.gain_error_db(0j, 1 + 0j)
 
 
+def test_shunt_and_its_refusals():
+    g, c = model.shunt(shunt_side(5e-6, 1e-12, model.F_RF), model.F_RF, "test")
+    assert g == pytest.approx(5e-6, rel=1e-9)
+    assert c == pytest.approx(1e-12, rel=1e-9)
+    for y in (complex(-1e-6, 1e-3), complex(1e-6, -1e-3)):
+        with pytest.raises(model.ModelError):
+            model.shunt(y, model.F_RF, "test")
+
+
+def test_transcapacitance_sign():
+    assert model.transcapacitance(-1j * W_RF * 2e-15, model.F_RF, "test") == pytest.approx(2e-15, rel=1e-9)
+    # a coupling of the other sign is no drain-gate capacitance
+    with pytest.raises(model.ModelError):
+        model.transcapacitance(1j * W_RF * 2e-15, model.F_RF, "test")
+
+
+def test_tanh_switch_ends():
+    assert model.tanh_switch(1e-3) == pytest.approx(1e-3, rel=1e-4)
+    assert model.tanh_switch(300) == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_switch_drive_inverts_tanh_switch_and_refuses():
+    for x in (0.5, 2.0, 6.0):
+        assert model.switch_drive(model.tanh_switch(x)) == pytest.approx(x, rel=1e-4)
+    for b1 in (0.0, -0.1, 4 / math.pi, 1.5):
+        with pytest.raises(model.ModelError):
+            model.switch_drive(b1)
+
+
+def test_current_limit_bound_flag():
+    limit, bound = model.current_limit(12e-3, 0.048, 1.02)
+    assert bound
+    assert model.tanh_gain(12e-3 * 0.048 / limit) == pytest.approx(1, abs=1e-5)
+    limit, bound = model.current_limit(12e-3, 0.048, 0.8)
+    assert not bound
+    assert model.tanh_gain(12e-3 * 0.048 / limit) == pytest.approx(0.8, rel=1e-4)
+
+
 def test_parameters_from_known_blocks():
-    core, if_blocks = known_blocks()
-    params = model.parameters(core, if_blocks, 1.8)
-    assert params["tank"]["g_node"] == pytest.approx(10e-6, rel=1e-6)
-    assert params["tank"]["c_node"] == pytest.approx(51.5e-12, rel=1e-6)
-    assert params["blank"]["g_on"] == pytest.approx(0.5, rel=1e-6)
-    assert params["lna"]["gm"] == pytest.approx(12e-3, rel=1e-6)
-    assert params["lna"]["r_load"] == pytest.approx(1600, rel=1e-6)
-    assert params["gain"]["r_load"] == pytest.approx(1100, rel=1e-6)
-    assert params["gain"]["c_load"] == pytest.approx(250e-15, rel=1e-6)
-    # the fitted limits give back the compression they came from
-    x_gain = params["gain"]["gm"] * abs(core["lna_8m"]) / params["gain"]["i_limit"]
-    assert model.tanh_gain(x_gain) == pytest.approx(0.87, rel=1e-4)
-    x_lna = params["lna"]["gm"] * abs(core["node_48m"]) / params["lna"]["i_sat"]
+    params = model.parameters(*known_blocks(), 1.8)
+    expect = {
+        ("tank", "g_node"): 7e-6, ("tank", "c_node"): 51.2e-12, ("blank", "g_on"): 0.5,
+        ("lna", "g_in"): 4e-6, ("lna", "c_in"): 650e-15, ("lna", "c_rev"): 0.2e-15,
+        ("lna", "gm"): 12e-3, ("lna", "r_load"): 1700, ("lna", "c_load"): 90e-15,
+        ("gain", "g_in"): 20e-6, ("gain", "c_in"): 70e-15, ("gain", "c_rev"): 9e-15,
+        ("gain", "gm"): 3.4e-3, ("gain", "r_load"): 1200, ("gain", "c_load"): 40e-15,
+        ("mixer", "g_rf"): 40e-6, ("mixer", "c_rf"): 105e-15, ("mixer", "g_lo"): 47e-6,
+        ("mixer", "c_lo"): 28e-15, ("mixer", "gm"): 3e-3, ("mixer", "r_load"): 2460,
+        ("mixer", "c_load"): 96e-15, ("mixer", "v_switch"): 0.2,
+        ("lpf", "r_series"): 1200, ("lpf", "g_shunt"): 4.3e-6, ("lpf", "c_shunt"): 3.9e-12,
+        ("lpf", "a_buf"): 0.92, ("lpf", "r_out"): 378,
+    }
+    for (card, name), value in expect.items():
+        assert params[card][name] == pytest.approx(value, rel=1e-4), (card, name)
+    # the limits give back the compression they came from, and the third point checks them
+    x_lna = params["lna"]["gm"] * 0.048 / params["lna"]["i_sat"]
     assert model.tanh_gain(x_lna) == pytest.approx(0.99, rel=1e-4)
-    assert params["mixer"]["v_switch"] == pytest.approx(0.23, rel=1e-6)
-    assert params["mixer"]["gm"] == pytest.approx(3e-3, rel=1e-6)
-    assert params["mixer"]["r_load"] == pytest.approx(2300, rel=1e-6)
-    assert params["lpf"]["f_pole"] == pytest.approx(35e6, rel=1e-6)
-    assert params["lpf"]["r_out"] == pytest.approx(380, rel=1e-6)
+    x_gain = params["gain"]["gm"] * 0.1 / params["gain"]["i_limit"]
+    assert model.tanh_gain(x_gain) == pytest.approx(0.87, rel=1e-4)
+    assert params["checks"]["gain_ratio_check"] == pytest.approx(0.4, rel=1e-9)
     assert not any(params["flags"].values())
 
 
-def test_parameters_refuse_a_gainless_blank():
-    core, if_blocks = known_blocks()
-    core["zblank"] = core["znode"]
+@pytest.mark.parametrize("block, name, value", [
+    (0, "tank_zblank", None),                       # blanking adds nothing
+    (2, "conv_rf", 0j),                             # no RF at the mixer's pins
+    (2, "conv_if", complex(3e-3 * 1e-3 / math.pi * 1.1, 0)),   # above a hard switch's 4/pi
+    (3, "lpf_y22", complex(-1e-3, 0)),              # a buffer that gives power
+    (1, "lna_y12", -1j * W_RF * 0.2e-15 / 2),       # reverse coupling of the wrong sign
+    (1, "gate_y", 0j),                              # the gates' current left in the LNA's load
+])
+def test_parameters_refuse_impossible_blocks(block, name, value):
+    blocks = list(known_blocks())
+    blocks[block][name] = blocks[0]["tank_z"] if value is None else value
     with pytest.raises(model.ModelError):
-        model.parameters(core, if_blocks, 1.8)
+        model.parameters(*blocks, 1.8)
+
+
+def test_a_switch_just_above_hard_is_a_flagged_bound():
+    tank, core, mixer, lpf = known_blocks()
+    mixer["conv_if"] = complex(3e-3 * 1e-3 / math.pi * 1.005, 0)
+    params = model.parameters(tank, core, mixer, lpf, 1.8)
+    assert params["flags"]["switch_bound"]
+    assert params["mixer"]["v_switch"] == pytest.approx(0.8 / 1e3, rel=1e-3)
 
 
 def test_model_cards_name_every_module():
-    core, if_blocks = known_blocks()
-    cards = model.model_cards(model.parameters(core, if_blocks, 1.8), "tt")
+    cards = model.model_cards(model.parameters(*known_blocks(), 1.8), "tt")
     for card, module in model.MODULES.items():
         assert f".model {card} {module} " in cards
-    assert "flags" not in cards
+    assert "flags" not in cards and "checks" not in cards
 
 
 def test_main_needs_signoff_environment(monkeypatch):

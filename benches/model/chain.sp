@@ -22,5 +22,9 @@ let chain = v(xm.rfp, xm.rfn)
 let re = real(chain)
 let im = imag(chain)
 echo "block model_chain $&re $&im"
+let node = v(inp, inn)
+let re = real(node)
+let im = imag(node)
+echo "block model_node $&re $&im"
 .endc
 .end
