@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import ifgain
+
 F_RF = 123e6
 F_LO = 118e6
 F_IF = 5e6
@@ -319,7 +321,17 @@ def read_block_logs(folder):
     return rx, blocks
 
 
-def main():
+USAGE = "usage: model.py [--no-if]"
+
+
+def main(argv=None):
+    """The model bench; --no-if leaves out the IF comparison's transients, for the records'
+    cards over supply and temperature (bench model_blocks, which no row takes)."""
+    args = sys.argv[1:] if argv is None else argv
+    if any(arg != "--no-if" for arg in args):
+        print(f"model: {USAGE}", file=sys.stderr)
+        return 1
+    if_rows = "--no-if" not in args
     root = Path.cwd()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -362,6 +374,21 @@ def main():
                                            {"MODEL_CARDS": str(cards), "MODEL_OSDI": str(osdi)}),
                                       "model_chain", folder), ["model_chain", "model_node"])
         error = gain_error_db(model["model_chain"], rx["chain_123e6"])
+
+        # the IF, held where no parameter was fitted: the whole receiver's transients
+        # against the model chain's, the same emf, LO, step and windows
+        if if_rows:
+            rx_if = parse_blocks(run_deck(deck("benches/model/rx_if.sp", includes), "rx_if", folder),
+                                 ["code"])
+            if int(round(rx_if["code"].real)) != code:
+                raise ModelError(f"the IF deck found code {rx_if['code'].real:g}, the chain deck {code}")
+            run_deck(deck("benches/model/model_if.sp", {"MODEL_CARDS": str(cards), "MODEL_OSDI": str(osdi)}),
+                     "model_if", folder)
+            theirs = ifgain.figures(*ifgain.records(folder, "rx_if"))
+            ours = ifgain.figures(*ifgain.records(folder, "model_if"))
+    except ifgain.IfGainError as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
     except (ModelError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -372,6 +399,13 @@ def main():
     print(f"gain_error_db = {error:.3f}")
     print(f"transistor_alpha = {abs(rx['node_123e6']):.2f}")
     print(f"model_alpha = {abs(model['model_node']):.2f}")
+    if if_rows:
+        print(f"transistor_if_gain_db = {theirs['gain_db']:.3f}")
+        print(f"model_if_gain_db = {ours['gain_db']:.3f}")
+        print(f"if_gain_error_db = {ours['gain_db'] - theirs['gain_db']:.3f}")
+        print(f"transistor_image_db = {theirs['image_db']:.3f}")
+        print(f"model_image_db = {ours['image_db']:.3f}")
+        print(f"image_error_db = {ours['image_db'] - theirs['image_db']:.3f}")
     for card, names in PRINTED.items():
         for name, (scale, unit, digits) in names.items():
             print(f"{card}_{name}{unit} = {params[card][name] * scale:.{digits}f}")

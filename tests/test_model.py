@@ -204,9 +204,14 @@ def test_model_cards_name_every_module():
 def test_main_needs_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert model.main() == 1
+    assert model.main([]) == 1
 
 
 def test_a_failing_deck_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_deck("broken deck\nr1 a 0\n.end\n", "broken", tmp_path)
+
+
+def test_main_refuses_an_unknown_argument(capsys):
+    assert model.main(["--no-fi"]) == 1
+    assert "usage" in capsys.readouterr().err
