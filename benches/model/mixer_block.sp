@@ -1,4 +1,4 @@
-Kapnor model parameters: the mixer alone, y-parameters with the LO steered and its conversion with the LO running
+Kapnor model parameters: the mixer alone; its RF and LO admittances and gm with the quad steered, its conversion and output admittance with the LO running
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
@@ -14,8 +14,8 @@ vrfp rfp 0 dc 0 ac 0 sin(0 0 123e6)
 vrfn rfn 0 dc 0 ac 0 sin(0 0 123e6)
 
 * IF outputs: a source behind 10 nF a side, an AC short while its AC is 0
-voutp soutp 0 dc 0 ac 0
-voutn soutn 0 dc 0 ac 0
+voutp soutp 0 dc 0 ac 0 sin(0 0 5e6)
+voutn soutn 0 dc 0 ac 0 sin(0 0 5e6)
 coutp soutp outp 10n
 coutn soutn outn 10n
 
@@ -50,18 +50,6 @@ let im = imag(y)
 echo "block mix_y21 $&re $&im"
 alter vrfp acmag = 0
 alter vrfn acmag = 0
-
-* the IF driven at 5 MHz, the RF pins grounded, the quad steered: the output admittance
-alter voutp acmag = 0.5
-alter voutn acmag = -0.5
-ac lin 1 5e6 5e6
-let vd = v(outp) - v(outn)
-let y = -(i(voutp) - i(voutn)) / 2 / vd
-let re = real(y)
-let im = imag(y)
-echo "block mix_y22 $&re $&im"
-alter voutp acmag = 0
-alter voutn acmag = 0
 
 * the LO pins' admittance at 118 MHz, the gates free
 alter rsw 1e15
@@ -99,5 +87,27 @@ let x = (i(voutp) - i(voutn)) / 2
 let re = 2 * mean(x * cos(wt))
 let im = 2 * mean(x * sin(wt))
 echo "block conv_if $&re $&im"
+
+* the output admittance at 5 MHz with the LO running and the RF grounded: while the LO
+* crosses, both halves of the quad join the outputs, so the steered quad's admittance
+* is not the IF's
+alter @vrfp[sin] = [ 0 0 123e6 ]
+alter @vrfn[sin] = [ 0 0 123e6 ]
+alter @voutp[sin] = [ 0 0.5m 5e6 ]
+alter @voutn[sin] = [ 0 -0.5m 5e6 ]
+tran 0.05n 1.5u 0.5u
+linearize v(outp) v(outn) i(voutp) i(voutn)
+let wt = 2 * pi * 5e6 * time
+let x = v(outp) - v(outn)
+let vc = 2 * mean(x * cos(wt))
+let vs = 2 * mean(x * sin(wt))
+let x = -(i(voutp) - i(voutn)) / 2
+let ic = 2 * mean(x * cos(wt))
+let is = 2 * mean(x * sin(wt))
+let vif = vc - j(vs)
+let y = (ic - j(is)) / vif
+let re = real(y)
+let im = imag(y)
+echo "block mix_y22 $&re $&im"
 .endc
 .end

@@ -120,3 +120,15 @@ Met while holding the IF common mode, (ifp + ifn) / 2, through a wake from stand
 | Attempt 1 kept the low side in its room (lowest 0.933, 0.513, 0.507 and 0.923 V; within 20 mV at 1.54, 1.99, 1.91 and 1.30 us), but the common mode now spent 188, 216 and 134 ns above VDD - 0.4 V at tt, ss_hot and ff_hot (up to 1.56 V at ff_hot), where before the change only the first 16 to 30 ns after pd fell were above it | the CMFB's tails come up with ib_cmfb within about 20 ns, the mixer's tail only as ib_mix charges the RF and LO couplings, about 0.5 us at ss_cold; meanwhile the loop runs out of range (its 17 k degeneration steers fully at about 0.3 V), so the loads outrun the tail and the outputs rise 0.3 V at ss_cold and 0.5 V at ff_hot before coming back, which the couplings pass on | attempt 2: the CMFB's split tails XMC1, XMC2 copy the RF reference vbrf (2.2/0.3 beside XMB1's 2/0.3; W 2.2 for their lower Vds) instead of ib_cmfb, so the loop's range grows with the tail it balances; ib_cmfb keeps only its diode and the detector |
 | Attempt 2: lowest 1.009, 0.569, 0.589 and 1.009 V, within 20 mV at 0.71, 0.85, 0.77 and 0.62 us; above VDD - 0.4 V only in the first 16 to 30 ns after pd falls, as before any change | that is the followers' standby level (1.18 V at ss_cold, 1.80 V at ff_hot, sinks off) falling as the sinks turn on; holding it inside the room asleep would take a sink current in standby | kept; standby current 86.74 uA at ff_hot (86.06 before), wake_us unchanged, conversion gain 0.003 to 0.042 dB lower, the CMFB's error 5 to 23 mV in magnitude (8 to 25 before); the tails keep 147 to 154 mV of Vds - Vdsat at ss_cold (148 to 155 before) |
 | After the hold, ib_cmfb fed only its own diode and the standby detector (XMH0 with a long PMOS pull-up and an inverter), so the bias spent 10 uA awake, and the pull-up 0.3 to 1.6 uA, to tell the mixer that it slept | the hold was switched from a bias output because the mixer had no pd pin | the mixer takes pd, its inverter drives the hold, and kapnor_bias loses the ib_cmfb output; the current awake falls by 6.6 to 16.2 uA and no row moves (`signoff sim signoff/kapnor.toml standby standby_wake chain mixer_cmfb headroom bias_startup lna_cmfb`, four corners, extracted core) |
+
+## Model from each block alone
+
+Met while moving the model's parameters from stage gains read in place to decks of each block alone (benches/model/*_block.sp). Figures from `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4` (extracted core, every other block schematic) and, where named, from scratch copies of the block decks run by hand on the same run folder's header and netlist.
+
+| symptom | cause | fix |
+|---|---|---|
+| The first transients of the core deck stopped at once with "Timestep too small ... trouble with node vinp#branch" | each port was a source behind 1 F, and the charge of a 1 F capacitor makes the transient's error control take steps of 1e-22 s | 10 nF behind each port source (0.13 ohm at 123 MHz), in AC and transient alike; the port voltages are read at the ports, not at the sources |
+| The deck of the node's parts alone gave the blanking switch no conductance (node impedance 25.38 ohm with tx_blank low and high alike) | without the core's replica, kapnor_bias's ib_lna output rises to VDD, so the node, fed from ib_lna, sat at 1.8 V and the blanking NMOS had no gate drive | the node's DC comes from the receiver's operating point (0.598 V at tt, printed by the receiver deck) through 1 H a side, and the bank's pre-charge takes the same level |
+| Composed from y11, y21 and y22 alone, the model chain read 0.125 dB above the transistors at tt, and the node's loss came out 4 % low (9.05 against 9.45 uS) | the LNA's reverse coupling (0.22 fF, drain to gate through the cascode) times its gain adds to the node's loss, and the gain stage's Miller coupling (8.7 fF) adds about 45 fF at the LNA's output; a port measured with the far side shorted has neither | each stage's module carries its y12 as a transcapacitance from output to input: the chain within 0.002 dB at tt and 0.1 dB at ss_hot, alpha within 0.02 |
+| The buffer's output admittance was refused as "not a lossy capacitance" | a source follower's output is slightly inductive (-1 uS against 2.6 mS at 5 MHz) | the buffer keeps its output conductance alone |
+| With the mixer's output admittance taken with the quad steered by a DC LO, the model's conversion gain to the IF read 0.26 dB (tt) to 0.64 dB (ff_hot) above the transistors'; stage by stage (a scratch copy of both IF decks at ff_hot that saved the gain-stage and mixer outputs) the core was within 0.07 dB and the low-pass within 0.01 dB, and the mixer's conversion 0.56 dB high | while the LO crosses, both halves of the quad join the two outputs, so with the LO running the outputs' differential conductance is 12 % higher at ff_hot (271 against 241 uS) | the mixer deck takes the output admittance from a transient with the LO running and the RF grounded: the model's IF gain within -0.04 to -0.30 dB of the transistors' (ff_hot the worst) |
