@@ -13,7 +13,8 @@ save v(ifp) v(ifn) v(inn) v(e1)
 
 * 1 uV emf at 123 MHz, the chain bench's step. A transient is causal, so its
 * first 2 us are the chain bench's 2 us run: the conversion gain is read over
-* 1 to 2 us, as that bench reads it; the image over 2 to 3 us
+* 1 to 2 us, as that bench reads it (at tt its IF samples up to 2 us were the
+* chain bench's, point for point); the image over 2 to 3 us
 tran 0.1n 3u 0 0.1n
 let vif = v(ifp) - v(ifn)
 let vemf = v(inn) - v(e1)
