@@ -175,38 +175,45 @@ The drawn core, from the GDS that `make layout` writes (scripts/layout_png.py). 
 
 ## Behavioural model
 
-model/kapnor.va holds one Verilog-A module per block, compiled by OpenVAF (`make model`, into build/model/). Each reads like its block's equations. The signals are small-signal voltages about 0 V, since the bias points stay in the transistor netlists.
+model/kapnor.va holds one Verilog-A module per block, compiled by OpenVAF (`make model`, into build/model/). Each reads like its block's equations. The signals are small-signal voltages about 0 V, since the bias points stay in the transistor netlists. Each stage is a two-port on each side: its input admittance, a reverse transcapacitance from its output to its input, its transconductance and its output admittance, so the chain composes each stage's loading by the next itself. A differential admittance Y sits on each side as 2 Y to ground; the model holds the differential mode only.
 
 | module | equation | parameters |
 |---|---|---|
-| kapnor_tank | node admittance g + jωc across inp and inn | c_node, g_node |
+| kapnor_tank | the node's own parts (fixed capacitor, trim bank at the code): g + jωc across inp and inn | c_node, g_node |
 | kapnor_blank | g_on (1 + tanh((v_ctl - v_on) / v_slope)) / 2 across the node | g_on, v_on, v_slope |
-| kapnor_lna | i = i_sat tanh(gm v_in / i_sat), half into each side's r_load and c_load | gm, r_load, c_load, i_sat |
-| kapnor_gain | the same, with the difference current's limit i_limit | gm, r_load, c_load, i_limit |
-| kapnor_mixer | i = gm v_rf tanh(v_lo / v_switch) into r_load and c_load, so 2/pi gm r_load with a hard LO | gm, r_load, c_load, v_switch |
-| kapnor_lpf | a_buf / (1 + j f / f_pole), then the follower's r_out | f_pole, a_buf, r_out |
+| kapnor_lna | input g_in + jω c_in, reverse -jω c_rev; i = i_sat tanh(gm v_in / i_sat), half into each side's r_load and c_load | g_in, c_in, c_rev, gm, r_load, c_load, i_sat |
+| kapnor_gain | the same, with the difference current's limit i_limit | g_in, c_in, c_rev, gm, r_load, c_load, i_limit |
+| kapnor_mixer | RF input g_rf + jω c_rf, LO input g_lo + jω c_lo; i = gm v_rf tanh(v_lo / v_switch) into r_load and c_load, so 2/pi gm r_load with a hard LO | g_rf, c_rf, g_lo, c_lo, gm, r_load, c_load, v_switch |
+| kapnor_lpf | series r_series into the pole node's g_shunt + jω c_shunt, then the follower's a_buf behind r_out | r_series, g_shunt, c_shunt, a_buf, r_out |
 
-OpenVAF takes no module instances, so the chain above the modules is the SPICE subcircuit model/kapnor_chain.spice. The modules compile only continuous-time constructs.
+OpenVAF takes no module instances, so the chain above the modules is the SPICE subcircuit model/kapnor_chain.spice, with kapnor_rx's 12 fF wire estimate from the core to the mixer. The modules compile only continuous-time constructs.
 
-The model bench (`model`, scripts/model.py) finds the trim code on the transistors at the corner it is given, then runs block decks there (benches/model/core_blocks.sp and if_blocks.sp). Each stage is read in place at the frequency it works at. The node's admittance comes from a test current with the coil removed, and each stage's output admittance from a test current between its outputs, with the next stage as its load. Its gm is the magnitude of its gain times that admittance. The LNA's and gain stage's limits are fitted to their compression with the node driven at 1, 8 and 48 mV. The mixer's gm and v_switch come from AC runs with the LO difference held at 0.8 V and at 30 mV, and the low-pass corner from its gain at 5 and 12 MHz. The model chain then runs with those cards, and the transistor chain beside it, both from the coil emf to the gain-stage output at 123 MHz.
+The model bench (`model`, scripts/model.py) first runs the transistor receiver at the corner it is given (benches/model/rx_chain.sp): it finds the trim code, reads the node's DC level, and gives the chain gain from the coil emf to the gain-stage output at 123 MHz. Every parameter then comes from a deck of one block alone, biased by kapnor_bias, each port driven or shorted through 10 nF (benches/model/*_block.sp):
 
-| parameter (model bench, 2026-12-23) | tt | ss_cold | ss_hot | ff_hot |
+- the node's own parts (tank, trim bank at the code, blanking switch), held at the receiver's node level: the node admittance with a test current, tx_blank low and high;
+- the core (its extraction): with the LNA's input driven and its output and the gain stage's output shorted, the LNA's input admittance and transconductance; with the LNA's output node driven, that node's admittance, the gain stage's transconductance and the LNA's reverse coupling; the same with the gain pair's gates shorted, where what flows into the gates is the gain stage's input and the rest the LNA's load; with the gain stage's output driven, its output admittance and reverse coupling. Each stage's current limit comes from its short-circuit current at a larger drive (LNA 48 mV, gain stage 100 mV) and is checked at a third (150 and 400 mV);
+- the mixer: with the quad steered by a floating 0.8 V at its gates, its RF input admittance and the RF pair's transconductance; its LO pins' admittance at 118 MHz; with the bench LO running, the IF current into a short per RF volt (1.5 us transient), which gives v_switch, and the output admittance at 5 MHz with the RF grounded;
+- the low-pass and followers: the series poly, the shunt at the pole node, the followers' gain and output conductance at 5 MHz.
+
+The model chain runs with those cards beside the transistors: at 123 MHz by AC (row model_agreement), and at the IF, where no parameter was fitted, by a 3 us transient of each whole chain with the same emf, LO and 0.1 ns step (benches/model/rx_if.sp and model_if.sp, read by scripts/ifgain.py): the conversion gain from the coil emf to the IF over 1 to 2 us, the chain bench's window, and the image response (113 MHz in against 123 MHz, over 2 to 3 us, once the tank's own ringing, which also falls on the IF, has decayed). The image is a ratio through the same IF path, so it holds the tank and the RF stages; the conversion gain holds the mixer and the low-pass.
+
+| model bench, 2026-12-23 (`signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4`, extracted core) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| node c (pF) | 51.55 | 51.46 | 51.47 | 51.49 |
-| node g (uS) | 9.45 | 9.70 | 12.27 | 9.25 |
-| LNA gm (mS) | 11.89 | 9.80 | 9.32 | 12.52 |
-| LNA r_load (kohm) | 1.633 | 1.871 | 1.875 | 1.406 |
-| gain-stage gm (mS) | 3.40 | 2.87 | 2.83 | 3.95 |
-| gain-stage r_load (kohm) | 1.125 | 1.300 | 1.350 | 0.940 |
-| mixer gm (mS) | 3.03 | 2.41 | 2.53 | 3.73 |
-| mixer v_switch (mV) | 231 | 156 | 246 | 358 |
-| low-pass f_pole (MHz) | 34.8 | 27.9 | 26.4 | 45.8 |
-| chain gain, transistors (dB) | 80.66 | 79.75 | 79.42 | 79.70 |
-| chain gain, model (dB) | 80.66 | 79.75 | 79.44 | 79.71 |
+| node's own c (pF) / g (uS) | 51.22 / 6.93 | 51.13 / 7.40 | 51.14 / 10.17 | 51.16 / 6.42 |
+| LNA input c (fF) / g (uS), each side | 652 / 4.23 | 655 / 4.25 | 644 / 4.03 | 654 / 4.23 |
+| LNA gm (mS) / r_load (kohm) / c_rev (fF) | 11.89 / 1.698 / 0.22 | 9.84 / 1.953 / 0.09 | 9.47 / 1.949 / 0.05 | 12.65 / 1.451 / 0.49 |
+| gain stage input c (fF) / gm (mS) / r_load (kohm) / c_rev (fF) | 68.6 / 3.36 / 1.185 / 8.7 | 69.1 / 2.82 / 1.381 / 8.7 | 68.6 / 2.78 / 1.433 / 8.8 | 68.6 / 3.92 / 0.983 / 8.8 |
+| gain stage i_limit (mA) | 0.416 | 0.279 | 0.390 | 0.591 |
+| mixer gm (mS) / v_switch (mV) / r_load (kohm) | 3.03 / 186 / 2.326 | 2.40 / 177 / 2.672 | 2.52 / 205 / 2.635 | 3.64 / 207 / 1.844 |
+| low-pass r_series (kohm) / c_shunt (pF) / a_buf | 1.199 / 3.92 / 0.925 | 1.320 / 4.39 / 0.940 | 1.389 / 4.38 / 0.938 | 1.063 / 3.48 / 0.890 |
+| chain gain at 123 MHz, transistors / model (dB) | 80.66 / 80.66 | 79.74 / 79.76 | 79.42 / 79.52 | 79.69 / 79.76 |
+| alpha, transistors / model | 152.25 / 152.26 | 151.01 / 151.03 | 149.82 / 149.84 | 152.86 / 152.87 |
+| emf to IF, transistors / model (dB) | 91.70 / 91.53 | 89.94 / 89.86 | 89.84 / 89.80 | 90.63 / 90.33 |
+| image response, transistors / model (dB) | -27.13 / -27.14 | -27.49 / -27.49 | -27.39 / -27.40 | -27.48 / -27.50 |
 
-The low-pass's own RC corner is 26 to 46 MHz. The mixer's output resistance with the RC's input forms the rest of the IF pole, so the mixer's r_load and c_load, read at 5 MHz, carry it. With the model's cards, the emf-to-IF gain at tt reads 92.2 dB (doc/model_records.md), against 48.5 dB of conversion gain from the node plus 43.6 dB of alpha, 92.1 dB, on the transistors.
+The LNA's short-circuit current does not compress: it rises by 9.7 to 14.9 % at 150 mV, since the pseudo-differential pair has no tail. So its limit is only a bound and the model's LNA is linear. In the transistor chain the LNA compresses through its output swing, which the model does not have (doc/model_records.md). The low-pass's own RC corner is 26 to 43 MHz; with the mixer's output resistance in series it forms the IF pole. The 1 to 2 us window is still on the tank's ring-up, so both chains read their IF gain about 0.16 dB below their settled value (0.1 ns step, tt). The 0.1 ns step also detunes the tank by about 60 kHz: at 0.05 ns both read about 0.15 dB higher at tt.
 
-The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0`, 2026-12-23), the model's gain-stage r_load falls from 1.125 to 0.610 kohm at tt and from 1.350 to 0.718 kohm at ss_hot, and the model chain gain from 80.66 to 75.45 dB at tt and from 79.44 to 74.11 dB at ss_hot, while the model still agrees with the transistors within 0.014 dB. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
+The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0 -j 4`, 2026-12-23, the model from blocks alone), the gain stage's r_load from its deck alone falls from 1.185 to 0.627 kohm at tt and from 1.433 to 0.741 kohm at ss_hot, and the model chain gain at 123 MHz from 80.66 to 75.46 dB at tt and from 79.52 to 74.19 dB at ss_hot. The model still follows the transistors: model_agreement 0.010 and 0.107 dB, the IF gain -0.13 and -0.00 dB, the image -0.01 dB at both, against 0.002 and 0.100, -0.16 and -0.04, and -0.01 dB without the fault. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
 
 ## Long records on the model
 
