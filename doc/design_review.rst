@@ -149,10 +149,18 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
        them, so the model agrees with the transistors (0.003 to 0.014 dB) whatever its equations say, while its
        compression and blanked peak are off by up to a factor of 3
      - high
-     - open: each block's parameters are to come from a deck of that block alone (short-circuit transconductance,
-       output admittance with the input grounded, input admittance carried by each module), which is the next piece of
-       work on the model
-     - model_agreement (met by construction today: 0.014 dB worst, ss_hot); the rows of R26 once built
+     - closed: every parameter comes from a deck of its block alone, biased by kapnor_bias at the corner, with its
+       ports driven or shorted through 10 nF (benches/model/tank_block.sp, core_block.sp on the core's extraction,
+       mixer_block.sp, lpf_block.sp): each stage's short-circuit transconductance, its output admittance with its input
+       grounded, its input admittance and its reverse coupling, each carried by its module in model/kapnor.va, so the
+       model chain composes the loading itself; the LNA's load is split from the gain stage's input by shorting the gain
+       pair's gates; the current limits come from each stage's short-circuit current, the mixer's switch from its
+       conversion with the bench LO and its output admittance with the LO running. Without the reverse couplings the
+       composed chain read 0.125 dB high at tt; with the steered quad's output admittance the IF read 0.64 dB high at
+       ff_hot (doc/failures.md). The receiver deck gives only the trim code and the node's DC level
+     - model_agreement: gain_error_db 0.002, 0.015, 0.100, 0.064 dB (tt, ss_cold, ss_hot, ff_hot), alpha within 0.02;
+       the rows of R26; the planted gain-load fault moves the model's r_load from 1.185 to 0.627 kohm at tt (datasheet,
+       section Behavioural model)
    * - R21
      - ``make chain`` on a fresh clone stopped at once (no drawn core built), and after ``make layout`` it ran 4 min 41 s
        because it also ran the conversion gain's 8 mismatch samples; burst, wake, sag and devices stopped the same way
@@ -209,10 +217,16 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - composed in-place parameters still reproduce the RF chain almost by identity, and the mixer and low-pass enter the
        locked comparison only as a load: a v_switch fit doubled at ff_hot would move every IF record by 2.4 dB and no row
      - high
-     - open: two project rows at every corner on figures that no fit touches, the model's conversion gain from the coil
-       emf to the IF against the transistors' transient and its image response at the IF (113 MHz in) against the
-       transistors', each within 1 dB, which come with the model's parameters from blocks alone (R20)
-     - not built; until then doc/model_records.md says where the model and the transistors differ
+     - closed: project rows model_if_gain and model_image, each within 1 dB at every corner, run by the model bench from
+       its own transient of each whole chain (benches/model/rx_if.sp on the transistors, model_if.sp on the model; the
+       same emf, LO and 0.1 ns step; scripts/ifgain.py); no parameter is fitted to either. The image is a ratio through
+       the same IF path, so it holds the tank and the RF stages, and the conversion gain holds the mixer and low-pass:
+       with v_switch doubled by hand in the model bench's cards of 2026-12-23 (a scratch run of model_if.sp against the
+       same transistor records), the IF gain error moves to -0.92, -0.77, -0.98 and -1.26 dB and the image error by
+       under 0.01 dB, so the row fails that slip at ff_hot alone
+     - model_if_gain: if_gain_error_db -0.164, -0.081, -0.037, -0.300 dB (emf to IF 91.70, 89.94, 89.84, 90.63 dB on
+       the transistors); model_image: image_error_db -0.010, -0.004, -0.010, -0.019 dB (image -27.13 to -27.49 dB);
+       doc/model_records.md says where the long records still differ
    * - R27
      - a planted circuit fault stops reaching the simulation once its cell is drawn: the low-pass fault patches only its
        schematic and builds with ``make netlist``

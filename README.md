@@ -48,7 +48,9 @@ Every figure in this table is from one run of `signoff run signoff/kapnor.toml` 
 | standby_current (project) | at most 100 uA | 86.4 uA | ff_hot |
 | standby_node_dc (project) | at most 10 mV | 0.009 mV | ss_hot |
 | standby_wake (project) | at most 5 us | 1.0 us | ss_cold |
-| model_agreement | within 0.5 dB | 0.014 dB | ss_hot |
+| model_agreement | within 0.5 dB | 0.100 dB | ss_hot |
+| model_if_gain (project) | within 1 dB | -0.30 dB | ff_hot |
+| model_image (project) | within 1 dB | -0.019 dB | ff_hot |
 
 The core_gain and conv_gain rows take their mismatch samples at typical alone, so the rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Both configurations' planted faults are caught (four in the receiver's, one in the core's). The standby rows are the project's, beyond the specification (section Standby below). The locked limits also hold rows for a drawn mixer, low-pass and bias (signoff/kapnor_mixer.limits.toml, kapnor_lpf.limits.toml and kapnor_bias.limits.toml); those cells are not drawn yet, so no configuration includes those files and their rows are not run.
 
@@ -107,7 +109,7 @@ doc/crossings.md records every bench at five corners where process, passives, su
 
 ## Model
 
-model/kapnor.va holds one Verilog-A module per block (tank, blanking switch, LNA, gain stage, mixer, low-pass with buffer), each written as its equations, and model/kapnor_chain.spice wires them as the receiver, because OpenVAF takes no module instances. `make model` compiles it into build/model/kapnor.osdi. The model bench (scripts/model.py, a command bench of signoff/kapnor.toml) runs block decks on the transistors at each corner, with the extracted core, to give the model its parameters, then runs the model chain and the transistor chain from the coil emf to the gain-stage output at 123 MHz. In the run above the two agree within 0.014 dB at every corner (row model_agreement). The planted fault tests/faults/gain_load_short.patch types the gain stage's loads at a third of their length: the core gain row fails, and the model's load resistance falls from 1.125 to 0.610 kohm at tt with it (doc/datasheet.md).
+model/kapnor.va holds one Verilog-A module per block (tank, blanking switch, LNA, gain stage, mixer, low-pass with buffer), each written as its equations, and model/kapnor_chain.spice wires them as the receiver, because OpenVAF takes no module instances. `make model` compiles it into build/model/kapnor.osdi. The model bench (scripts/model.py, a command bench of signoff/kapnor.toml) takes every parameter from a deck of one block alone at the corner it is given, biased by kapnor_bias, the core from its extraction: each stage's short-circuit transconductance, input, reverse and output admittances and current limit, the mixer's switch from its conversion with the bench LO, the low-pass's poly, shunt and followers. Each module carries its input admittance, so the model chain composes the loading itself. The model chain is then held against the transistor receiver three ways: at 123 MHz from the coil emf to the gain-stage output (row model_agreement, 0.002 to 0.100 dB in the run above), and at the IF, where no parameter was fitted, by a 3 us transient of each whole chain: the conversion gain from the coil emf to the IF (row model_if_gain, -0.04 to -0.30 dB) and the image response, 113 MHz in against 123 MHz (row model_image, -0.004 to -0.019 dB). The planted fault tests/faults/gain_load_short.patch types the gain stage's loads at a third of their length: the core gain row fails, and the model's load resistance from the stage's deck alone falls from 1.185 to 0.627 kohm at tt with it (doc/datasheet.md, section Behavioural model).
 
 ## Devices
 
@@ -150,10 +152,11 @@ The long records on the model (compression, image rejection, IF spectrum, the bl
 
     make records
 
-The behavioural model compiled by OpenVAF, and the model bench at one corner, printing the model's parameters and its chain gain beside the transistors':
+The behavioural model compiled by OpenVAF, and the model bench at one corner, printing the model's parameters, its chain gain at 123 MHz and its IF gain and image response beside the transistors' (about 4 minutes a corner, most of it the transistor receiver's two 3 us transients); bench model_blocks gives the same cards without the IF transients in about a minute:
 
     make model
     signoff sim signoff/kapnor.toml model --corner tt
+    signoff sim signoff/kapnor.toml model_blocks --corner tt
 
 The drawn core's GDS (build/layout/kapnor_core.gds; needs Magic) and its flat extraction (build/extracted/kapnor_core.spice), whose device names the headroom and LNA-noise benches read:
 

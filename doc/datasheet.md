@@ -57,7 +57,7 @@ The corners below are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.4
 
 ## Performance
 
-Every figure in this table comes from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS. In every bench of that run the LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout and every other block from its schematic. So "extracted core" below means that netlist, and "schematic" marks a figure that belongs to a block that is not drawn. model_agreement compares the Verilog-A model with that same netlist. Rows with mismatch samples take them at tt with fixed seeds. The rows marked "project" are the project's own, added by its design review; the others are the specification's.
+Every figure in this table comes from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS. In every bench of that run the LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout and every other block from its schematic. So "extracted core" below means that netlist, and "schematic" marks a figure that belongs to a block that is not drawn. model_agreement, model_if_gain and model_image compare the Verilog-A model with that same netlist. Rows with mismatch samples take them at tt with fixed seeds. The rows marked "project" are the project's own, added by its design review; the others are the specification's.
 
 | row | limit | worst | corner | netlist |
 |---|---|---|---|---|
@@ -78,7 +78,9 @@ Every figure in this table comes from one run of `signoff run signoff/kapnor.tom
 | LNA common-mode loop phase margin | at least 60 deg | 101.9 deg | ss_cold | extracted core |
 | mixer common-mode loop phase margin | at least 60 deg | 152.7 deg | ff_hot | schematic mixer |
 | bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | schematic bias |
-| model chain gain less the transistors' | within 0.5 dB | 0.014 dB | ss_hot | model against extracted core |
+| model chain gain less the transistors' | within 0.5 dB | 0.100 dB | ss_hot | model against extracted core |
+| model conversion gain, coil emf to IF, less the transistors' (project) | within 1 dB | -0.30 dB | ff_hot | model against extracted core |
+| model image response at the IF less the transistors' (project) | within 1 dB | -0.019 dB | ff_hot | model against extracted core |
 | headroom, least Vds - Vdsat (project) | at least 50 mV | 96.3 mV | ss_hot | extracted core |
 | headroom over mismatch (project) | at least 50 mV | 122.4 mV | tt, sample 3 of 10 | extracted core |
 | IF common mode room inside 0.4 V to VDD - 0.4 V (project) | at least 0 V | 0.19 V | ss_hot | schematic followers |
@@ -105,7 +107,9 @@ The same run at each corner:
 | wake from standby (us) | 0.63 | 1.0 | 0.8 | 0.4 |
 | LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
 | headroom (mV) | 156.4 | 103.0 | 96.3 | 207.4 |
-| model chain gain less the transistors' (dB) | -0.003 | 0.001 | 0.014 | 0.009 |
+| model chain gain less the transistors' (dB) | 0.002 | 0.015 | 0.100 | 0.064 |
+| model IF gain less the transistors' (dB) | -0.164 | -0.081 | -0.037 | -0.300 |
+| model image response less the transistors' (dB) | -0.010 | -0.004 | -0.010 | -0.019 |
 
 The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it.
 
