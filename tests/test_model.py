@@ -215,3 +215,37 @@ def test_a_failing_deck_fails(tmp_path):
 def test_main_refuses_an_unknown_argument(capsys):
     assert model.main(["--no-fi"]) == 1
     assert "usage" in capsys.readouterr().err
+
+
+def block_log(values):
+    return "".join(f"block {name} {complex(value).real!r} {complex(value).imag!r}\n"
+                   for name, value in values.items())
+
+
+def write_block_logs(folder):
+    tank, core, mixer, lpf = known_blocks()
+    rx = {name: 1.0 for name in model.RX_NAMES}
+    for name, values in (("rx_chain", rx), ("tank_block", tank), ("core_block", core),
+                         ("mixer_block", mixer), ("lpf_block", lpf)):
+        (folder / f"{name}.log").write_text("ngspice chatter\n" + block_log(values))
+
+
+def test_read_block_logs_gives_back_the_parameters(tmp_path):
+    write_block_logs(tmp_path)
+    rx, blocks = model.read_block_logs(tmp_path)
+    params = model.parameters(blocks["tank_block"], blocks["core_block"], blocks["mixer_block"],
+                              blocks["lpf_block"], 1.8)
+    assert params["mixer"]["v_switch"] == pytest.approx(0.2, rel=1e-4)
+    assert rx["code"] == 1.0
+
+
+def test_read_block_logs_refuses_a_missing_or_garbled_log(tmp_path):
+    write_block_logs(tmp_path)
+    (tmp_path / "mixer_block.log").unlink()
+    with pytest.raises(OSError):
+        model.read_block_logs(tmp_path)
+    write_block_logs(tmp_path)
+    text = (tmp_path / "lpf_block.log").read_text().replace("block lpf_buf ", "block lpf_buf x")
+    (tmp_path / "lpf_block.log").write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_block_logs(tmp_path)
