@@ -8,8 +8,8 @@ vpd pd 0 0
 xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd 0 kapnor_bias
 xcore inp inn outp outn lcm lcm ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 
-* ports: a source behind 1 F on each side, an AC short while its AC is 0; the DC stays
-* the core's own. Each source's current is the port's current.
+* ports: a source behind 10 nF on each side (0.13 ohm at 123 MHz), an AC short while its
+* AC is 0; the DC stays the core's own. Each source's current is the port's current.
 vinp sinp 0 dc 0 ac 0 sin(0 0 123e6)
 vinn sinn 0 dc 0 ac 0 sin(0 0 123e6)
 cinp sinp inp 10n
@@ -24,7 +24,8 @@ coutp soutp outp 10n
 coutn soutn outn 10n
 
 * the gain pair's gates, shorted only to split the LNA's load from the gain stage's
-* input: opened by a 1e15 ohm resistor
+* input: opened by a 1e15 ohm resistor. xgain_gp and xgain_gn are their names in the
+* core's extraction; on the core's schematic (--schematic) they do not exist and the deck fails
 vgp sgp 0 0
 vgn sgn 0 0
 rgp sgp sgp1 1e15
