@@ -5,7 +5,7 @@ export PDK_ROOT
 
 CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
-RECORDS := compression image spectrum burst gain
+RECORDS := compression image if spectrum burst gain
 
 .PHONY: all netlist layout extract model chain check test signoff burst burst-standby wake sag devices \
   crossings ifcorner plots records $(RECORDS:%=records-%) clean
@@ -125,8 +125,9 @@ plots: netlist layout
 	python3 scripts/datasheet_plots.py build/plots doc
 
 # long records on the model, outside CI (doc/model_records.md): the model bench's block runs
-# give the cards at each corner, then benches/records/ runs on them, two jobs at a time.
-# 'make records' runs all five (about 15 minutes); each records-NAME runs one into build/records
+# give the cards at each corner (bench model, with its IF rows) and over supply and temperature
+# (bench model_blocks), then benches/records/ runs on them, two jobs at a time. 'make records'
+# runs all six (about 35 minutes); each records-NAME runs one into build/records
 records: netlist layout model
 	python3 scripts/records.py
 

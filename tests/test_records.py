@@ -194,3 +194,76 @@ def test_spectrum_lines_are_the_mixing_products():
     every = [freq for group in rows.values() for freq in group]
     assert max(every) <= 1e9
     assert all(abs(freq - 5e6) > 1 for freq in every)
+
+
+# the model bench's printed figures (command.log of a corner run)
+
+CASES = Path(__file__).resolve().parent / "cases"
+COMMAND_LOG = CASES / "model_command.log"
+IF_FIGURES = {"transistor_if_gain_db": 91.695, "model_if_gain_db": 91.956, "if_gain_error_db": 0.261,
+              "transistor_image_db": -27.129, "model_image_db": -27.139, "image_error_db": -0.009}
+
+
+def test_read_printed_gives_the_bench_figures():
+    found = records.read_printed(COMMAND_LOG, records.IF_NAMES)
+    assert found == pytest.approx(IF_FIGURES, abs=1e-9)
+    # a name asked for alone, and one that is a prefix of longer names, read only their own line
+    assert records.read_printed(COMMAND_LOG, ("gain_error_db",)) == {"gain_error_db": pytest.approx(0.002)}
+    assert records.read_printed(COMMAND_LOG, ("lna_gm_ms",)) == {"lna_gm_ms": pytest.approx(11.893)}
+
+
+def test_measure_if_reads_the_corner_log(tmp_path):
+    (tmp_path / "command.log").write_text(COMMAND_LOG.read_text())
+
+    class Corner:
+        folder = tmp_path
+    found = records.measure_if(Corner)
+    assert found["image_error_db"] == pytest.approx(-0.009)
+    assert found["if_gain_error_db"] == pytest.approx(0.261)
+    assert found["gain_error_db"] == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("model_if_gain_db = 91.956\n", ""),                             # missing
+    ("model_if_gain_db = 91.956", "model_if_gain_db = 9l.956"),       # not a number
+    ("model_if_gain_db = 91.956", "model_if_gain_db: 91.956"),        # no '='
+    ("model_if_gain_db = 91.956", "model_if_gain_db = 91.956 dB"),    # trailing text
+    ("model_if_gain_db = 91.956", "model_if_gain_db ="),              # no value
+    ("model_if_gain_db = 91.956", "model_if_gain_db = nan"),          # not finite
+    ("image_error_db = -0.009", "image_error_db = -0.009\nimage_error_db = 0.5"),   # twice
+])
+def test_read_printed_refuses_a_missing_or_garbled_figure(tmp_path, old, new):
+    text = COMMAND_LOG.read_text()
+    assert old in text
+    log = tmp_path / "command.log"
+    log.write_text(text.replace(old, new))
+    with pytest.raises(records.RecordError):
+        records.read_printed(log, records.IF_NAMES)
+
+
+def test_read_printed_refuses_a_missing_log(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.read_printed(tmp_path / "command.log", records.IF_NAMES)
+
+
+def test_section_if_reads_failed_where_a_corner_has_no_figures():
+    text = records.section_if({"tt": dict(IF_FIGURES, gain_error_db=0.002)}, "test")
+    rows = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert "| 91.695 | 91.956 | 0.261 | -27.129 | -27.139 | -0.009 | 0.002 |" in rows["tt"]
+    assert rows["ss_cold"].count("failed") == 7
+
+
+# least and greatest over corners
+
+@pytest.mark.parametrize("pairs", [[(-0.3, "tt"), (0.8, "ff_hot")], [(0.8, "ff_hot"), (-0.3, "tt")]])
+def test_span_and_largest_in_either_order(pairs):
+    assert records.span(pairs, 2) == "-0.30 (tt) to 0.80 (ff_hot)"
+    assert records.span(pairs, 1, signed=True) == "-0.3 (tt) to +0.8 (ff_hot)"
+    assert records.largest(pairs, 2) == "+0.80 (ff_hot)"
+    flipped = [(-value, where) for value, where in pairs]
+    assert records.largest(flipped, 2) == "-0.80 (ff_hot)"
+
+
+def test_span_of_nothing_says_so():
+    assert records.span([], 2) == "no figure"
+    assert records.largest([], 2) == "no figure"

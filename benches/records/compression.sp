@@ -1,4 +1,4 @@
-Kapnor model record: compression from the node to the gain-stage output at 123 MHz
+Kapnor model record: compression from the node to the LNA output and the gain-stage output at 123 MHz
 .include MODEL_CARDS
 .include benches/records/bench.inc
 
@@ -21,10 +21,11 @@ echo "block small_signal $&re $&im"
 foreach emf 3.3u 6.7u 13u 20u 27u 33u 40u 47u 53u 67u 80u 100u 133u 200u 267u 333u
   alter @vemf[sin] = [ 0 $emf 123e6 ]
   tran 0.05n 4u 3u 0.05n
-  linearize v(inp) v(inn) v(xm.rfp) v(xm.rfn)
+  linearize v(inp) v(inn) v(xm.lnap) v(xm.lnan) v(xm.rfp) v(xm.rfn)
   let vnode = v(inp) - v(inn)
+  let vlna = v(xm.lnap) - v(xm.lnan)
   let vout = v(xm.rfp) - v(xm.rfn)
-  wrdata compression_{$emf}.txt vnode vout
+  wrdata compression_{$emf}.txt vnode vlna vout
   echo "record compression_{$emf}.txt"
 end
 .endc
