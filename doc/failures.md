@@ -120,3 +120,11 @@ Met while holding the IF common mode, (ifp + ifn) / 2, through a wake from stand
 | Attempt 1 kept the low side in its room (lowest 0.933, 0.513, 0.507 and 0.923 V; within 20 mV at 1.54, 1.99, 1.91 and 1.30 us), but the common mode now spent 188, 216 and 134 ns above VDD - 0.4 V at tt, ss_hot and ff_hot (up to 1.56 V at ff_hot), where before the change only the first 16 to 30 ns after pd fell were above it | the CMFB's tails come up with ib_cmfb within about 20 ns, the mixer's tail only as ib_mix charges the RF and LO couplings, about 0.5 us at ss_cold; meanwhile the loop runs out of range (its 17 k degeneration steers fully at about 0.3 V), so the loads outrun the tail and the outputs rise 0.3 V at ss_cold and 0.5 V at ff_hot before coming back, which the couplings pass on | attempt 2: the CMFB's split tails XMC1, XMC2 copy the RF reference vbrf (2.2/0.3 beside XMB1's 2/0.3; W 2.2 for their lower Vds) instead of ib_cmfb, so the loop's range grows with the tail it balances; ib_cmfb keeps only its diode and the detector |
 | Attempt 2: lowest 1.009, 0.569, 0.589 and 1.009 V, within 20 mV at 0.71, 0.85, 0.77 and 0.62 us; above VDD - 0.4 V only in the first 16 to 30 ns after pd falls, as before any change | that is the followers' standby level (1.18 V at ss_cold, 1.80 V at ff_hot, sinks off) falling as the sinks turn on; holding it inside the room asleep would take a sink current in standby | kept; standby current 86.74 uA at ff_hot (86.06 before), wake_us unchanged, conversion gain 0.003 to 0.042 dB lower, the CMFB's error 5 to 23 mV in magnitude (8 to 25 before); the tails keep 147 to 154 mV of Vds - Vdsat at ss_cold (148 to 155 before) |
 | After the hold, ib_cmfb fed only its own diode and the standby detector (XMH0 with a long PMOS pull-up and an inverter), so the bias spent 10 uA awake, and the pull-up 0.3 to 1.6 uA, to tell the mixer that it slept | the hold was switched from a bias output because the mixer had no pd pin | the mixer takes pd, its inverter drives the hold, and kapnor_bias loses the ib_cmfb output; the current awake falls by 6.6 to 16.2 uA and no row moves (`signoff sim signoff/kapnor.toml standby standby_wake chain mixer_cmfb headroom bias_startup lna_cmfb`, four corners, extracted core) |
+
+## Model records on the block-alone cards
+
+Met while bringing scripts/records.py to the model whose cards come from each block alone. Figures from scratch runs of benches/records/spectrum.sp and compression.sp on the cards of `signoff sim signoff/kapnor.toml model --corner tt` (extracted core), with the transient step changed by hand and read by the records' own functions.
+
+| symptom | cause | fix |
+|---|---|---|
+| On the new cards the IF spectrum at 1 uV read the 15 MHz line (3 RF - 3 LO) at -72.4 dB and the largest unlisted bin at -83.6 dB below the IF line, where the old cards' record read -109.6 and -111.2 dB; from 1 to 10 uV the 15 MHz line rose by 5.9 dB, not the 40 dB of a product of the RF's third harmonic | the record's fixed 0.05 ns step: the 1 uV line read -84.4 dB at 0.025 ns and -103.1 dB at 0.0125 ns, and no line above the floor moved by more than 0.1 dB from there to 0.00625 ns; why the new cards show the step's error more than the old did was not tested | the spectrum record runs at 0.0125 ns (about 30 s a corner); the compression record stays at 0.05 ns, where halving the step moved the 1 dB point by 0.003 mV |
