@@ -454,13 +454,15 @@ def measure_burst(cards):
     runs = {}
     for level in BURST_LEVELS:
         try:
-            time, (node, intermediate) = read_wrdata(folder / f"burst_{level}.txt", 2)
+            time, (node, intermediate, out) = read_wrdata(folder / f"burst_{level}.txt", 3)
             peak = blanked_peak(time, node, RELEASE)
+            # the core gain, node to gain-stage output, as the transistor bench's post reads it
+            core_settled = recovery(time, node, out, RELEASE)[0]
         except (OSError, ValueError) as error:
             raise RecordError(str(error)) from None
         settled, final = envelope_recovery(time, intermediate, F_IF, RELEASE, IF_WINDOW, ENVELOPE_STEP)
         runs[level] = {"peak_mv": peak * 1e3, "after_mv": float(np.max(np.abs(node[time > RELEASE]))) * 1e3,
-                       "recovery_us": settled * 1e6, "if_mv": final * 1e3}
+                       "recovery_us": settled * 1e6, "if_mv": final * 1e3, "core_recovery_us": core_settled * 1e6}
     result = dict(runs[BURST_LEVELS[0]])
     result["quiet_recovery_us"] = runs["0"]["recovery_us"]
     result["quiet_if_mv"] = runs["0"]["if_mv"]
@@ -568,6 +570,14 @@ def span(pairs, digits, signed=False):
     return f"{form.format(low[0])} ({low[1]}) to {form.format(high[0])} ({high[1]})"
 
 
+def listing(items, none="none"):
+    """'a', 'a and b', 'a, b and c'."""
+    items = list(items)
+    if not items:
+        return none
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def largest(pairs, digits):
     """The pair of greatest magnitude, as 'value (where)'."""
     if not pairs:
@@ -616,30 +626,29 @@ def section_compression(results, made):
     outside = [f"{corner} ({results[corner]['p1db_mv']:.2f} mV against {results[corner]['bracket']} mV)"
                for corner in ran if not inside(results[corner])]
     linear = [corner for corner in ran if results[corner]["flags"]["lna_limit_bound"]]
-    lna_compressed = [corner for corner in ran if results[corner]["transistor_lna_48m_db"] <= -0.5]
+    share = values(results, lambda r: 100 * r["transistor_lna_48m_db"] / r["transistor_48m_db"]
+                   if r["transistor_48m_db"] < 0 else None)
 
     if ran:
-        if lna_compressed:
-            lna_text = (f"At {', '.join(lna_compressed)} the LNA compresses in place by at least 0.5 dB while its "
-                        "shorted current does not: both runs drive its input with the same node amplitude and the "
-                        "shorted one holds its output still, so there its compression comes with its output's "
-                        "swing or its load, which the model's LNA (a limited current into a linear load) does not "
-                        "have.")
-            if len(lna_compressed) < len(ran):
-                lna_text += (" At " + ", ".join(c for c in ran if c not in lna_compressed)
-                             + " it keeps its gain in place within 0.5 dB up to 48 mV.")
+        most = max((value for value, _ in share), default=None)
+        if most is None:
+            lna_text = ""
+        elif most > 0:
+            lna_text = (f"That is at most {most:.0f}% of the transistors' compression at 48 mV, the rest being the "
+                        "gain stage's. Both runs drive the LNA's input with the same node amplitude and the shorted "
+                        "one holds its output still, so the loss it shows in place comes with its output's swing or "
+                        "its load, which the model's LNA (a limited current into a linear load) does not have.")
         else:
-            lna_text = ("So in this run the transistors' LNA keeps its gain in place within 0.5 dB up to 48 mV at "
-                        "every corner, and the transistors' compression up to 48 mV is nearly all the gain stage's.")
+            lna_text = ("So the transistors' LNA loses no gain in place up to 48 mV, and their compression is the "
+                        "gain stage's.")
         differ = " ".join([
             "Where the model and the transistors differ: the model's 1 dB point falls inside the transistors' "
-            "bracket at " + (", ".join(within) if within else "no corner")
-            + (" and outside it at " + "; ".join(outside) if outside else "") + ".",
+            "bracket at " + listing(within, "no corner")
+            + (", and outside it at " + listing(outside) if outside else "") + ".",
             f"Model less transistors, each against its own gain at 1 mV: {less('8m')} dB at 8 mV and "
             f"{less('48m')} dB at 48 mV. Split at the LNA's output (second table), the LNA carries "
             f"{less('8m', 'lna_')} dB of that at 8 mV and {less('48m', 'lna_')} dB at 48 mV, the gain stage "
-            f"{less('8m', 'stage_')} dB "
-            f"and {less('48m', 'stage_')} dB.",
+            f"{less('8m', 'stage_')} dB and {less('48m', 'stage_')} dB.",
             "In place at 48 mV the transistors' LNA is "
             f"{figure(lambda r: r['transistor_lna_48m_db'], 2)} dB off its 1 mV gain, with "
             f"{figure(lambda r: r['lna_out_48m_mv'], 0, False)} mV at its output; alone with its output shorted "
@@ -681,7 +690,7 @@ def section_compression(results, made):
         "the gain stage's from its short-circuit current at 100 mV of differential drive at its input against "
         "that at 10 mV, checked at 400 mV; the LNA's from 48 mV of node amplitude against 1 mV, checked at 150 mV. "
         "Where the LNA's short-circuit current does not fall at 48 mV its limit is only a bound and the model's "
-        "LNA is linear (marked; " + (", ".join(linear) if linear else "no corner") + " in this run). So the "
+        "LNA is linear (marked; " + listing(linear, "no corner") + " in this run). So the "
         "8 mV columns no longer agree by construction: both amplitude columns compare the model with the "
         "transistors where no parameter was fitted.",
         "",
@@ -766,11 +775,11 @@ def section_if(results, made):
                   f"its image response {span(image_error, 3, True)} dB (largest {largest(image_error, 3)}). The "
                   f"same bench's chain from the coil emf to the gain-stage output, by AC at 123 MHz (row "
                   f"model_agreement, last column), is {span(rf_error, 3, True)} dB off at the same corners.")
-        paired = {where: value for value, where in rf_error}
-        if all(where in paired and abs(paired[where]) <= 0.1 * abs(value) for value, where in gain_error):
-            differ += (" At every corner that is under a tenth of the IF's difference, so nearly all of the "
-                       "latter arises after the gain-stage output (in the mixer, the low-pass and the followers) "
-                       "or between an AC run and a transient; the records did not split it further.")
+        rest = values(results, lambda r: r["if_gain_error_db"] - r["gain_error_db"])
+        differ += (f" The IF's difference less that one is {span(rest, 3, True)} dB: it would be the stretch from "
+                   "the gain-stage output to the IF (mixer, low-pass and followers) if the AC run's and the "
+                   "transient's differences added, which the records did not test; no deck runs that stretch alone "
+                   "on both.")
     else:
         differ = "No corner's figures were read, so nothing is compared."
     return "\n".join([
@@ -817,7 +826,7 @@ def section_spectrum(results, made):
     ran = [corner for corner in CORNERS if results.get(corner)]
     linear = [corner for corner in ran if results[corner]["lna_bound"]]
     rises = "; ".join(
-        f"{label} {span(values(results, lambda r, label=label: r['10u'][label] - r['1u'][label]), 1, True)} dB"
+        f"{label}: {span(values(results, lambda r, label=label: r['10u'][label] - r['1u'][label]), 1, True)} dB"
         for label in ("3 RF - 3 LO", "3 RF - LO", "other odd m LO +- 3 RF")) if ran else "no corner ran"
     if linear == ran and ran:
         harmonics = "the gain stage alone, since the model's LNA is linear at every corner of this run"
@@ -860,31 +869,38 @@ def section_spectrum(results, made):
 
 
 def section_burst(results, made):
-    rows = corner_rows(results, 7, lambda result: [
+    rows = corner_rows(results, 8, lambda result: [
         cell(result["peak_mv"], 3), cell(result["transistor_peak_mv"], 3), cell(result["after_mv"], 3),
-        cell(result["recovery_us"], 2), cell(result["quiet_recovery_us"], 2),
-        cell(result["transistor_recovery_us"], 2), cell(result["if_mv"], 1)])
+        cell(result["core_recovery_us"], 2), cell(result["transistor_recovery_us"], 2),
+        cell(result["recovery_us"], 2), cell(result["quiet_recovery_us"], 2), cell(result["if_mv"], 1)])
     peaks = values(results, lambda r: r["peak_mv"] / r["transistor_peak_mv"]
                    if r["transistor_peak_mv"] else None)
-    recoveries = values(results, lambda r: r["recovery_us"] / r["transistor_recovery_us"]
+    recoveries = values(results, lambda r: r["core_recovery_us"] / r["transistor_recovery_us"]
                         if r["transistor_recovery_us"] else None)
     unrecovered = [corner for corner in CORNERS if results.get(corner)
                    and results[corner]["transistor_recovery_us"] is not None
                    and not results[corner]["transistor_recovery_us"] > 0]
     burst_share = values(results, lambda r: r["recovery_us"] - r["quiet_recovery_us"])
     if peaks or recoveries:
-        differ = (f"Where the model and the transistors differ: the model's blanked peak is {span(peaks, 2)} times "
-                  f"the transistors', and its recovery {span(recoveries, 1)} times theirs"
-                  + (" (" + ", ".join(unrecovered) + ": the transistors' core gain is within 1 dB from the first "
-                     "window after the release, so there is no ratio)" if unrecovered else "")
-                  + ". The two recoveries are not the same measure: the model's is the IF's envelope with the LO "
-                  "running, the transistors' the core gain at 123 MHz in ten-cycle windows with the LO off. With "
-                  "the burst left out and the same blanking, the model recovers in "
-                  f"{span(values(results, lambda r: r['quiet_recovery_us']), 2)} us, so the burst itself adds "
-                  f"{span(burst_share, 2, True)} us to the model's recovery; the rest comes with the blanking "
-                  "alone, the node's return to the tracking tone and the envelope's window. Why the peaks differ "
-                  "was not tested: the model's switch is one conductance, and the transistor switch's conductance "
-                  "at the burst's swing was not measured.")
+        differ = " ".join([
+            f"Where the model and the transistors differ: the model's blanked peak is {span(peaks, 2)} times the "
+            "transistors'. Its core gain, the same measure by the same function, is within 1 dB of its final "
+            f"value {span(values(results, lambda r: r['core_recovery_us']), 2)} us after the release, against the "
+            f"transistors' {span(values(results, lambda r: r['transistor_recovery_us']), 2)} us: "
+            f"{span(recoveries, 2)} times theirs"
+            + (" (" + listing(unrecovered) + ": the transistors' core gain is within 1 dB from the first window "
+               "after the release, so there is no ratio)" if unrecovered else "") + "."
+            + (" The model's is within 1 dB from the first window at every corner, as a chain whose blocks hold no bias "
+               "state would be." if all(value == 0 for value, _ in values(results, lambda r: r["core_recovery_us"]))
+               else ""),
+            "The model's IF envelope, a level and not a gain, takes "
+            f"{span(values(results, lambda r: r['recovery_us']), 2)} us; with the burst left out and the same "
+            f"blanking it takes {span(values(results, lambda r: r['quiet_recovery_us']), 2)} us, so the burst "
+            f"itself adds {span(burst_share, 2, True)} us and the rest comes with the blanking alone, the node's "
+            "return to the tracking tone and the envelope's window. No transistor run gives the IF envelope.",
+            "Why the peaks differ was not tested: the model's switch is one conductance, and the transistor "
+            "switch's conductance at the burst's swing was not measured.",
+        ])
     else:
         differ = "No corner gives both a model and a transistor figure, so nothing is compared."
     return "\n".join([
@@ -897,10 +913,11 @@ def section_burst(results, made):
         "recovery is the time after tx_blank falls until that envelope stays within 1 dB of its value at the end "
         "of the record; the window adds up to 0.2 us, and the tank's 2Q/omega is about 0.4 us. The same deck "
         "runs again with the burst left out (the tracking tone silent from 0.2 to 1.2 us) and the same blanking. "
-        "The transistor columns are the burst bench at the same corner (benches/burst.sp, the same burst and "
-        "blanking with the LO off): the node peak over the same interval, and the time until the core gain, "
-        "node to gain-stage output, stays within 1 dB of its final value, as its rows blank_peak and "
-        "blank_recovery take them.",
+        "The core gain's recovery is the time after the release until the gain from the node to the gain-stage "
+        "output, read in ten-cycle windows at 123 MHz, stays within 1 dB of its final value, by the burst "
+        "bench's own function (scripts/burst.py). The transistor columns are the burst bench at the same corner "
+        "(benches/burst.sp, the same burst and blanking with the LO off): the node peak over the same interval "
+        "and the core gain's recovery, as its rows blank_peak and blank_recovery take them.",
         "",
         "The model has no bias dynamics: its blocks are small-signal about a fixed operating point, and its "
         "blanking switch is one conductance, read by AC at 123 MHz with tx_blank at the rail and the node held at "
@@ -911,9 +928,9 @@ def section_burst(results, made):
         differ,
         "",
         table(["corner", "node peak while blanked, model (mV)", "the same, transistors (mV)",
-               "node peak after the release, model (mV)", "IF envelope within 1 dB, model (us)",
-               "the same without the burst, model (us)", "core gain within 1 dB, transistors (us)",
-               "IF at the end, model (mV peak)"], rows),
+               "node peak after the release, model (mV)", "core gain within 1 dB, model (us)",
+               "the same, transistors (us)", "IF envelope within 1 dB, model (us)",
+               "the same without the burst, model (us)", "IF at the end, model (mV peak)"], rows),
         "",
         run_line(made, ", ".join(CORNERS)) + " " + corner_cards_line(CORNERS) + " Transistors: "
         f"`signoff sim {CONFIG} burst --corner {','.join(CORNERS)} -j 2` of the same make run "

@@ -18,10 +18,11 @@ set num_threads=1
 foreach level 54m 0
   alter vburst dc = $level
   tran 0.05n 6u 0 0.05n
-  linearize v(inp) v(inn) v(ifp) v(ifn)
+  linearize v(inp) v(inn) v(ifp) v(ifn) v(xm.rfp) v(xm.rfn)
   let vnode = v(inp) - v(inn)
   let vif = v(ifp) - v(ifn)
-  wrdata burst_{$level}.txt vnode vif
+  let vout = v(xm.rfp) - v(xm.rfn)
+  wrdata burst_{$level}.txt vnode vif vout
 end
 .endc
 .end
