@@ -127,7 +127,7 @@ plots: netlist layout
 # long records on the model, outside CI (doc/model_records.md): the model bench's block runs
 # give the cards at each corner (bench model, with its IF rows) and over supply and temperature
 # (bench model_blocks), then benches/records/ runs on them, two jobs at a time. 'make records'
-# runs all six (about 35 minutes); each records-NAME runs one into build/records
+# runs all six (about 26 minutes); each records-NAME runs one into build/records
 records: netlist layout model
 	python3 scripts/records.py
 
