@@ -132,3 +132,11 @@ Met while moving the model's parameters from stage gains read in place to decks 
 | Composed from y11, y21 and y22 alone, the model chain read 0.125 dB above the transistors at tt, and the node's loss came out 4 % low (9.05 against 9.45 uS) | the LNA's reverse coupling (0.22 fF, drain to gate through the cascode) times its gain adds to the node's loss, and the gain stage's Miller coupling (8.7 fF) adds about 45 fF at the LNA's output; a port measured with the far side shorted has neither | each stage's module carries its y12 as a transcapacitance from output to input: the chain within 0.002 dB at tt and 0.1 dB at ss_hot, alpha within 0.02 |
 | The buffer's output admittance was refused as "not a lossy capacitance" | a source follower's output is slightly inductive (-1 uS against 2.6 mS at 5 MHz) | the buffer keeps its output conductance alone |
 | With the mixer's output admittance taken with the quad steered by a DC LO, the model's conversion gain to the IF read 0.26 dB (tt) to 0.64 dB (ff_hot) above the transistors'; stage by stage (a scratch copy of both IF decks at ff_hot that saved the gain-stage and mixer outputs) the core was within 0.07 dB and the low-pass within 0.01 dB, and the mixer's conversion 0.56 dB high | while the LO crosses, both halves of the quad join the two outputs, so with the LO running the outputs' differential conductance is 12 % higher at ff_hot (271 against 241 uS) | the mixer deck takes the output admittance from a transient with the LO running and the RF grounded: the model's IF gain within -0.04 to -0.30 dB of the transistors' (ff_hot the worst) |
+
+## Model records on the block-alone cards
+
+Met while bringing scripts/records.py to the model whose cards come from each block alone. Figures from scratch runs of benches/records/spectrum.sp and compression.sp on the cards of `signoff sim signoff/kapnor.toml model --corner tt` (extracted core), with the transient step changed by hand and read by the records' own functions.
+
+| symptom | cause | fix |
+|---|---|---|
+| On the new cards the IF spectrum at 1 uV read the 15 MHz line (3 RF - 3 LO) at -72.4 dB and the largest unlisted bin at -83.6 dB below the IF line, where the old cards' record read -109.6 and -111.2 dB; from 1 to 10 uV the 15 MHz line rose by 5.9 dB, not the 40 dB of a product of the RF's third harmonic | the record's fixed 0.05 ns step: the 1 uV line read -84.4 dB at 0.025 ns and -103.1 dB at 0.0125 ns, and no line above the floor moved by more than 0.1 dB from there to 0.00625 ns; why the new cards show the step's error more than the old did was not tested | the spectrum record runs at 0.0125 ns (about 30 s a corner); the compression record stays at 0.05 ns, where halving the step moved the 1 dB point by 0.003 mV |
