@@ -16,7 +16,7 @@ Where the model and the transistors differ: the model's 1 dB point falls inside 
 |---|---|---|---|---|---|---|---|---|
 | tt | 37.01 | 36.97 | 4.69 (LNA linear) | 1.0 to 8.0 | -1.25 | -2.43 | -12.80 | -15.17 |
 | ss_cold | 36.18 | 36.11 | 4.00 (LNA linear) | 1.0 to 8.0 | -1.93 | -3.11 | -14.48 | -16.53 |
-| ss_hot | 36.00 | 35.87 | 5.95 (LNA linear) | 8.0 to 48 | -0.89 | -1.66 | -11.16 | -13.22 |
+| ss_hot | 36.00 | 35.87 | 5.95 (LNA linear) | 8.0 to 48 | -0.89 | -1.66 | -11.16 | -13.23 |
 | ff_hot | 36.07 | 35.98 | 6.22 (LNA linear) | 8.0 to 48 | -0.60 | -1.53 | -10.11 | -12.82 |
 
 Each stage's share in place, against its own gain at 1 mV of node amplitude: the LNA from the node to its output, the gain stage from the LNA's output to its own; the last two columns are the LNA's output amplitude, the gain stage's drive.
@@ -52,9 +52,9 @@ Where the model and the transistors differ: no transistor deck gives the node's 
 | corner | alpha at 123 MHz | node, AC (dB) | gain-stage output, AC (dB) | IF, transient (dB) | IF, model bench, transistors (dB) | IF, model bench, model (dB) |
 |---|---|---|---|---|---|---|
 | tt | 152.3 | 27.49 | 27.43 | 27.38 | 27.13 | 27.14 |
-| ss_cold | 151.0 | 27.50 | 27.42 | 27.47 | 27.49 | 27.49 |
+| ss_cold | 151.0 | 27.50 | 27.42 | 27.46 | 27.49 | 27.49 |
 | ss_hot | 149.8 | 27.43 | 27.35 | 27.39 | 27.39 | 27.40 |
-| ff_hot | 152.9 | 27.58 | 27.54 | 27.56 | 27.48 | 27.50 |
+| ff_hot | 152.9 | 27.58 | 27.54 | 27.55 | 27.48 | 27.50 |
 
 Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_cold, ss_hot, ff_hot. Cards: `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2` (build/records/cards/spec/model/CORNER), the extracted core with every other block schematic.
 
@@ -62,14 +62,14 @@ Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_co
 
 The model bench (scripts/model.py, bench model) runs the whole transistor receiver (benches/model/rx_if.sp) and the model chain on the corner's cards (benches/model/model_if.sp), each a 3 us transient on a 0.1 ns step with 1 uV of coil emf at 123 MHz and again at the 113 MHz image, the bench LO at 118 MHz, and reads them by scripts/ifgain.py. The conversion gain is the IF at 5 MHz over the emf at 123 MHz, read over 1 to 2 us, as the chain bench reads it; the image response is the IF with 113 MHz in over that with 123 MHz in, read over 2 to 3 us. The figures below are the model bench's own, as it printed them in the corner run's command log (build/records/cards/spec/model/CORNER/command.log): the errors, model less transistors, are the figures of the rows model_if_gain and model_image, which `signoff run` judges; the records only copy them. No parameter of the cards is fitted to these runs.
 
-Where the model and the transistors differ: the model's conversion gain is +0.081 (ss_cold) to +0.644 (ff_hot) dB off the transistors' (largest +0.644 (ff_hot)), and its image response -0.020 (ff_hot) to -0.004 (ss_cold) dB (largest -0.020 (ff_hot)). The same bench's chain from the coil emf to the gain-stage output, by AC at 123 MHz (row model_agreement, last column), is +0.002 (tt) to +0.100 (ss_hot) dB off at the same corners. The IF's difference less that one is +0.066 (ss_cold) to +0.580 (ff_hot) dB: it would be the stretch from the gain-stage output to the IF (mixer, low-pass and followers) if the AC run's and the transient's differences added, which the records did not test; no deck runs that stretch alone on both.
+Where the model and the transistors differ: the model's conversion gain is -0.300 (ff_hot) to -0.037 (ss_hot) dB off the transistors' (largest -0.300 (ff_hot)), and its image response -0.019 (ff_hot) to -0.004 (ss_cold) dB (largest -0.019 (ff_hot)). The same bench's chain from the coil emf to the gain-stage output, by AC at 123 MHz (row model_agreement, last column), is +0.002 (tt) to +0.100 (ss_hot) dB off at the same corners. The IF's difference less that one is -0.364 (ff_hot) to -0.096 (ss_cold) dB: it would be the stretch from the gain-stage output to the IF (mixer, low-pass and followers) if the AC run's and the transient's differences added, which the records did not test; no deck runs that stretch alone on both.
 
 | corner | conversion gain, transistors (dB) | conversion gain, model (dB) | model less transistors (dB) | image response, transistors (dB) | image response, model (dB) | model less transistors (dB) | emf to gain-stage output by AC, model less transistors (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 91.695 | 91.956 | 0.261 | -27.129 | -27.139 | -0.009 | 0.002 |
-| ss_cold | 89.937 | 90.018 | 0.081 | -27.488 | -27.492 | -0.004 | 0.015 |
-| ss_hot | 89.840 | 90.099 | 0.260 | -27.389 | -27.399 | -0.010 | 0.100 |
-| ff_hot | 90.632 | 91.276 | 0.644 | -27.476 | -27.495 | -0.020 | 0.064 |
+| tt | 91.695 | 91.531 | -0.164 | -27.129 | -27.139 | -0.010 | 0.002 |
+| ss_cold | 89.937 | 89.856 | -0.081 | -27.488 | -27.492 | -0.004 | 0.015 |
+| ss_hot | 89.840 | 89.802 | -0.037 | -27.389 | -27.399 | -0.010 | 0.100 |
+| ff_hot | 90.632 | 90.332 | -0.300 | -27.476 | -27.495 | -0.019 | 0.064 |
 
 Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_cold, ss_hot, ff_hot. Cards: `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2` (build/records/cards/spec/model/CORNER), the extracted core with every other block schematic.
 
@@ -77,29 +77,29 @@ Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_co
 
 A 123 MHz tone of 1 uV emf (the tracking level of the chain bench) and of 10 uV (a node amplitude of about 1.5 mV) drives the model for 7 us on a fixed 0.0125 ns step (benches/records/spectrum.sp). The step comes from a test outside `make records`, the same deck on the model bench's tt cards at 0.05, 0.025, 0.0125 and 0.00625 ns: at 0.05 ns, the other records' step, the 1 uV rows of the RF's third harmonic read up to 31 dB above their level at 0.0125 ns (3 RF - 3 LO at -72.4 against -103.1 dB), and from 0.0125 to 0.00625 ns no line above the floor moved by more than 0.1 dB. The buffered differential IF output is transformed over 3 to 7 us with a Hann window. Every line is a whole number of MHz, so each falls on a bin of the 0.25 MHz grid. The table gives each line in dB relative to the IF line at 5 MHz, and for a group the largest of its lines (MHz: other odd m LO +- 3 RF: 221, 457, 487, 693, 723, 929, 959; LO and its harmonics, m LO: 118, 236, 354, 472, 590, 708, 826, 944; RF feedthrough and even m LO +- RF: 113, 123, 349, 359, 585, 595, 821, 831).
 
-The model's mixer multiplies the RF difference by an odd function of the LO difference, and the LO is driven exactly balanced. So the LO, its harmonics, RF feedthrough and the even-order products have no source in the model, and their rows show the simulation's numerical floor, not the chip. The model's mixer, low-pass and buffer are linear in the RF, so the IF has no limit of its own in the model, and the products of the RF's third and fifth harmonics come from the gain stage alone, since the model's LNA is linear at every corner of this run. A product of the RF's third harmonic rises by 40 dB against the IF line for ten times the emf; from 1 to 10 uV these rows rise by 3 RF - 3 LO: +39.9 (ff_hot, ss_cold, ss_hot, tt) dB; 3 RF - LO: +39.9 (ff_hot, ss_cold, ss_hot, tt) dB; other odd m LO +- 3 RF: +39.9 (ss_cold) to +40.0 (ff_hot) dB, so a row that rises by much less holds the floor at 1 uV, not that product.
+The model's mixer multiplies the RF difference by an odd function of the LO difference, and the LO is driven exactly balanced. So the LO, its harmonics, RF feedthrough and the even-order products have no source in the model, and their rows show the simulation's numerical floor, not the chip. The model's mixer, low-pass and buffer are linear in the RF, so the IF has no limit of its own in the model, and the products of the RF's third and fifth harmonics come from the gain stage alone, since the model's LNA is linear at every corner of this run. A product of the RF's third harmonic rises by 40 dB against the IF line for ten times the emf; from 1 to 10 uV these rows rise by 3 RF - 3 LO: +39.8 (ff_hot) to +39.9 (tt) dB; 3 RF - LO: +39.9 (ff_hot, ss_cold, ss_hot, tt) dB; other odd m LO +- 3 RF: +39.9 (ss_cold) to +40.0 (ff_hot) dB, so a row that rises by much less holds the floor at 1 uV, not that product.
 
 Where the model and the transistors differ: not recorded. No transistor spectrum was run, so no line of this table is held against the transistors, and the transistor mixer's LO feedthrough and even-order products are not known here. The IF line's level is the model's; the transistors' conversion gain at the same 1 uV is in section IF against the transistors, read over 1 to 2 us of a transient on a 0.1 ns step.
 
 | line | tt, 1uV | tt, 10uV | ss_cold, 1uV | ss_cold, 10uV | ss_hot, 1uV | ss_hot, 10uV | ff_hot, 1uV | ff_hot, 10uV |
 |---|---|---|---|---|---|---|---|---|
-| IF line, mV peak | 41.5 | 409.3 | 32.2 | 316.5 | 32.5 | 322.8 | 37.7 | 373.7 |
-| emf to IF, dB | 92.4 | 92.2 | 90.2 | 90.0 | 90.2 | 90.2 | 91.5 | 91.5 |
-| 3 RF - 3 LO | -103.1 | -63.2 | -101.5 | -61.6 | -109.0 | -69.1 | -106.9 | -67.0 |
-| 3 RF - LO | -116.0 | -76.1 | -115.7 | -75.8 | -123.0 | -83.1 | -118.1 | -78.2 |
-| 3 LO - RF | -37.8 | -37.8 | -39.7 | -39.7 | -40.5 | -40.5 | -35.9 | -35.9 |
-| LO + RF | -27.2 | -27.2 | -29.3 | -29.3 | -29.6 | -29.6 | -24.9 | -24.9 |
-| 5 LO - RF | -53.6 | -53.6 | -55.9 | -55.9 | -57.7 | -57.7 | -51.8 | -51.8 |
-| 3 LO + RF | -46.7 | -46.7 | -49.3 | -49.3 | -50.3 | -50.3 | -44.3 | -44.3 |
-| 7 LO - RF | -66.1 | -66.1 | -68.6 | -68.6 | -71.4 | -71.4 | -64.8 | -64.8 |
-| 5 LO + RF | -59.9 | -59.9 | -62.6 | -62.6 | -64.6 | -64.6 | -57.9 | -57.9 |
-| 9 LO - RF | -77.3 | -77.3 | -79.6 | -79.6 | -83.5 | -83.5 | -76.5 | -76.5 |
-| 7 LO + RF | -71.2 | -71.2 | -73.8 | -73.8 | -76.8 | -76.8 | -69.7 | -69.7 |
-| other odd m LO +- 3 RF | -124.2 | -84.3 | -124.6 | -84.7 | -132.2 | -92.2 | -126.0 | -86.0 |
-| LO and its harmonics, m LO | -184.5 | -184.5 | -189.4 | -189.3 | -190.9 | -192.2 | -187.5 | -186.5 |
-| RF feedthrough and even m LO +- RF | -234.6 | -147.5 | -241.9 | -157.6 | -247.9 | -166.0 | -254.9 | -145.3 |
-| largest other bin up to 1 GHz | -111.7 | -111.8 | -111.1 | -111.2 | -112.0 | -112.0 | -112.0 | -112.1 |
-| median of the bins up to 1 GHz | -256.5 | -185.6 | -256.9 | -229.2 | -257.3 | -196.4 | -256.3 | -198.8 |
+| IF line, mV peak | 39.5 | 389.7 | 31.6 | 310.6 | 31.4 | 312.0 | 33.8 | 335.2 |
+| emf to IF, dB | 91.9 | 91.8 | 90.0 | 89.8 | 90.0 | 89.9 | 90.6 | 90.5 |
+| 3 RF - 3 LO | -103.0 | -63.1 | -101.4 | -61.5 | -108.9 | -69.0 | -106.6 | -66.8 |
+| 3 RF - LO | -115.6 | -75.7 | -115.5 | -75.6 | -122.7 | -82.8 | -117.4 | -77.4 |
+| 3 LO - RF | -37.5 | -37.5 | -39.6 | -39.6 | -40.2 | -40.2 | -35.1 | -35.1 |
+| LO + RF | -26.9 | -26.9 | -29.1 | -29.1 | -29.3 | -29.3 | -24.1 | -24.1 |
+| 5 LO - RF | -53.1 | -53.1 | -55.7 | -55.7 | -57.2 | -57.2 | -50.8 | -50.8 |
+| 3 LO + RF | -46.3 | -46.3 | -49.1 | -49.1 | -49.9 | -49.9 | -43.4 | -43.4 |
+| 7 LO - RF | -65.5 | -65.5 | -68.2 | -68.2 | -70.7 | -70.7 | -63.5 | -63.5 |
+| 5 LO + RF | -59.3 | -59.3 | -62.3 | -62.3 | -63.9 | -63.9 | -56.6 | -56.6 |
+| 9 LO - RF | -76.4 | -76.4 | -79.1 | -79.1 | -82.5 | -82.5 | -74.9 | -74.9 |
+| 7 LO + RF | -70.3 | -70.3 | -73.3 | -73.3 | -75.8 | -75.8 | -68.1 | -68.1 |
+| other odd m LO +- 3 RF | -123.8 | -83.9 | -124.3 | -84.5 | -131.7 | -91.8 | -125.0 | -85.0 |
+| LO and its harmonics, m LO | -184.2 | -183.4 | -189.2 | -187.6 | -190.7 | -190.6 | -186.8 | -186.8 |
+| RF feedthrough and even m LO +- RF | -159.1 | -149.9 | -242.5 | -155.9 | -244.4 | -149.2 | -252.0 | -147.4 |
+| largest other bin up to 1 GHz | -111.7 | -109.3 | -111.1 | -110.9 | -112.0 | -112.0 | -112.0 | -109.1 |
+| median of the bins up to 1 GHz | -227.6 | -196.8 | -256.7 | -197.1 | -257.2 | -231.3 | -255.5 | -228.0 |
 
 Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_cold, ss_hot, ff_hot. Cards: `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2` (build/records/cards/spec/model/CORNER), the extracted core with every other block schematic.
 
@@ -113,10 +113,10 @@ Where the model and the transistors differ: the model's blanked peak is 0.30 (ss
 
 | corner | node peak while blanked, model (mV) | the same, transistors (mV) | node peak after the release, model (mV) | core gain within 1 dB, model (us) | the same, transistors (us) | IF envelope within 1 dB, model (us) | the same without the burst, model (us) | IF at the end, model (mV peak) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.040 | 1.203 | 0.758 | 0.00 | 0.16 | 1.19 | 0.98 | 205.8 |
-| ss_cold | 34.004 | 111.966 | 0.759 | 0.00 | 0.16 | 0.98 | 0.98 | 161.2 |
-| ss_hot | 5.750 | 10.820 | 0.753 | 0.00 | 0.16 | 0.98 | 0.98 | 163.1 |
-| ff_hot | 0.965 | 1.066 | 0.917 | 0.00 | 0.00 | 1.29 | 0.99 | 188.3 |
+| tt | 1.040 | 1.203 | 0.758 | 0.00 | 0.16 | 1.19 | 0.98 | 195.9 |
+| ss_cold | 34.004 | 111.966 | 0.759 | 0.00 | 0.16 | 0.98 | 0.98 | 158.2 |
+| ss_hot | 5.750 | 10.820 | 0.753 | 0.00 | 0.16 | 0.98 | 0.98 | 157.7 |
+| ff_hot | 0.965 | 1.066 | 0.917 | 0.00 | 0.00 | 1.29 | 0.99 | 169.0 |
 
 Run: make records, 2026-12-23, model with cards from the block runs at tt, ss_cold, ss_hot, ff_hot. Cards: `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2` (build/records/cards/spec/model/CORNER), the extracted core with every other block schematic. Transistors: `signoff sim signoff/kapnor.toml burst --corner tt,ss_cold,ss_hot,ff_hot -j 2` of the same make run (build/records/burst_transistors), read by the functions of its own post (scripts/burst.py).
 
@@ -128,41 +128,41 @@ Where the model and the transistors differ, model less transistors over the grid
 
 | process | vdd (V) | temp (C) | code | emf to gain out, transistors (dB) | emf to gain out, model (dB) | model less transistors (dB) | core gain, transistors (dB) | core gain, model (dB) | model less transistors (dB) | emf to IF, model (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.4 | -40 | 53 | 79.59 | 79.60 | 0.008 | 35.87 | 35.87 | 0.006 | 90.43 |
-| tt | 1.4 | 27 | 52 | 79.65 | 79.65 | 0.003 | 36.04 | 36.04 | 0.001 | 90.65 |
-| tt | 1.4 | 85 | 50 | 79.33 | 79.41 | 0.083 | 35.71 | 35.79 | 0.080 | 90.35 |
-| tt | 1.6 | -40 | 53 | 80.16 | 80.17 | 0.007 | 36.42 | 36.43 | 0.006 | 91.33 |
-| tt | 1.6 | 27 | 52 | 80.22 | 80.22 | 0.002 | 36.58 | 36.58 | 0.001 | 91.60 |
-| tt | 1.6 | 85 | 50 | 79.92 | 80.01 | 0.085 | 36.29 | 36.38 | 0.083 | 91.47 |
-| tt | 1.8 | -40 | 53 | 80.63 | 80.64 | 0.006 | 36.90 | 36.90 | 0.006 | 92.07 |
-| tt | 1.8 | 27 | 52 | 80.66 | 80.66 | 0.002 | 37.01 | 37.01 | 0.001 | 92.31 |
-| tt | 1.8 | 85 | 50 | 80.34 | 80.42 | 0.085 | 36.71 | 36.79 | 0.084 | 92.21 |
-| ss | 1.4 | -40 | 12 | 79.74 | 79.76 | 0.015 | 36.16 | 36.18 | 0.014 | 90.20 |
-| ss | 1.4 | 27 | 10 | 79.72 | 79.73 | 0.009 | 36.20 | 36.20 | 0.008 | 90.49 |
-| ss | 1.4 | 85 | 8 | 79.42 | 79.52 | 0.100 | 35.91 | 36.00 | 0.100 | 90.28 |
-| ss | 1.6 | -40 | 12 | 80.29 | 80.30 | 0.014 | 36.74 | 36.76 | 0.014 | 91.07 |
-| ss | 1.6 | 27 | 10 | 80.24 | 80.25 | 0.009 | 36.74 | 36.75 | 0.008 | 91.34 |
-| ss | 1.6 | 85 | 8 | 79.94 | 80.04 | 0.103 | 36.46 | 36.56 | 0.102 | 91.22 |
-| ss | 1.8 | -40 | 12 | 80.76 | 80.77 | 0.013 | 37.24 | 37.25 | 0.013 | 91.81 |
-| ss | 1.8 | 27 | 10 | 80.65 | 80.66 | 0.008 | 37.17 | 37.18 | 0.008 | 92.01 |
-| ss | 1.8 | 85 | 8 | 80.32 | 80.43 | 0.104 | 36.87 | 36.97 | 0.103 | 91.89 |
-| ff | 1.4 | -40 | 106 | 78.66 | 78.66 | 0.002 | 35.00 | 35.00 | 0.000 | 89.65 |
-| ff | 1.4 | 27 | 106 | 79.02 | 79.02 | -0.001 | 35.31 | 35.31 | -0.004 | 89.95 |
-| ff | 1.4 | 85 | 105 | 78.56 | 78.63 | 0.063 | 34.90 | 34.96 | 0.060 | 89.18 |
-| ff | 1.6 | -40 | 106 | 79.21 | 79.21 | 0.001 | 35.54 | 35.54 | -0.000 | 90.55 |
-| ff | 1.6 | 27 | 106 | 79.60 | 79.60 | -0.002 | 35.88 | 35.87 | -0.004 | 91.03 |
-| ff | 1.6 | 85 | 105 | 79.25 | 79.32 | 0.066 | 35.58 | 35.64 | 0.063 | 90.65 |
-| ff | 1.8 | -40 | 106 | 79.66 | 79.66 | -0.000 | 35.98 | 35.98 | -0.000 | 91.27 |
-| ff | 1.8 | 27 | 106 | 80.03 | 80.03 | -0.003 | 36.29 | 36.29 | -0.004 | 91.78 |
-| ff | 1.8 | 85 | 105 | 79.69 | 79.76 | 0.064 | 36.01 | 36.07 | 0.064 | 91.53 |
+| tt | 1.4 | -40 | 53 | 79.59 | 79.60 | 0.008 | 35.87 | 35.87 | 0.006 | 90.15 |
+| tt | 1.4 | 27 | 52 | 79.65 | 79.65 | 0.003 | 36.04 | 36.04 | 0.001 | 90.27 |
+| tt | 1.4 | 85 | 50 | 79.33 | 79.41 | 0.083 | 35.71 | 35.79 | 0.080 | 89.90 |
+| tt | 1.6 | -40 | 53 | 80.16 | 80.17 | 0.007 | 36.42 | 36.43 | 0.006 | 91.03 |
+| tt | 1.6 | 27 | 52 | 80.22 | 80.22 | 0.002 | 36.58 | 36.58 | 0.001 | 91.19 |
+| tt | 1.6 | 85 | 50 | 79.92 | 80.01 | 0.085 | 36.29 | 36.38 | 0.083 | 90.96 |
+| tt | 1.8 | -40 | 53 | 80.63 | 80.64 | 0.006 | 36.90 | 36.90 | 0.006 | 91.75 |
+| tt | 1.8 | 27 | 52 | 80.66 | 80.66 | 0.002 | 37.01 | 37.01 | 0.001 | 91.88 |
+| tt | 1.8 | 85 | 50 | 80.34 | 80.42 | 0.085 | 36.71 | 36.79 | 0.084 | 91.69 |
+| ss | 1.4 | -40 | 12 | 79.74 | 79.76 | 0.015 | 36.16 | 36.18 | 0.014 | 90.04 |
+| ss | 1.4 | 27 | 10 | 79.72 | 79.73 | 0.009 | 36.20 | 36.20 | 0.008 | 90.25 |
+| ss | 1.4 | 85 | 8 | 79.42 | 79.52 | 0.100 | 35.91 | 36.00 | 0.100 | 89.99 |
+| ss | 1.6 | -40 | 12 | 80.29 | 80.30 | 0.014 | 36.74 | 36.76 | 0.014 | 90.90 |
+| ss | 1.6 | 27 | 10 | 80.24 | 80.25 | 0.009 | 36.74 | 36.75 | 0.008 | 91.10 |
+| ss | 1.6 | 85 | 8 | 79.94 | 80.04 | 0.103 | 36.46 | 36.56 | 0.102 | 90.90 |
+| ss | 1.8 | -40 | 12 | 80.76 | 80.77 | 0.013 | 37.24 | 37.25 | 0.013 | 91.63 |
+| ss | 1.8 | 27 | 10 | 80.65 | 80.66 | 0.008 | 37.17 | 37.18 | 0.008 | 91.76 |
+| ss | 1.8 | 85 | 8 | 80.32 | 80.43 | 0.104 | 36.87 | 36.97 | 0.103 | 91.56 |
+| ff | 1.4 | -40 | 106 | 78.66 | 78.66 | 0.002 | 35.00 | 35.00 | 0.000 | 89.10 |
+| ff | 1.4 | 27 | 106 | 79.02 | 79.02 | -0.001 | 35.31 | 35.31 | -0.004 | 89.27 |
+| ff | 1.4 | 85 | 105 | 78.56 | 78.63 | 0.063 | 34.90 | 34.96 | 0.060 | 88.44 |
+| ff | 1.6 | -40 | 106 | 79.21 | 79.21 | 0.001 | 35.54 | 35.54 | -0.000 | 89.97 |
+| ff | 1.6 | 27 | 106 | 79.60 | 79.60 | -0.002 | 35.88 | 35.87 | -0.004 | 90.27 |
+| ff | 1.6 | 85 | 105 | 79.25 | 79.32 | 0.066 | 35.58 | 35.64 | 0.063 | 89.75 |
+| ff | 1.8 | -40 | 106 | 79.66 | 79.66 | -0.000 | 35.98 | 35.98 | -0.000 | 90.67 |
+| ff | 1.8 | 27 | 106 | 80.03 | 80.03 | -0.003 | 36.29 | 36.29 | -0.004 | 90.99 |
+| ff | 1.8 | 85 | 105 | 79.69 | 79.76 | 0.064 | 36.01 | 36.07 | 0.064 | 90.58 |
 
 Spread (greatest less least) over the nine points of each process:
 
 | process | emf to gain out, transistors (dB) | emf to gain out, model (dB) | core gain, transistors (dB) | core gain, model (dB) | emf to IF, model (dB) |
 |---|---|---|---|---|---|
-| tt | 1.33 | 1.24 | 1.30 | 1.22 | 1.96 |
-| ss | 1.34 | 1.26 | 1.33 | 1.25 | 1.82 |
-| ff | 1.47 | 1.40 | 1.39 | 1.33 | 2.59 |
+| tt | 1.33 | 1.24 | 1.30 | 1.22 | 1.99 |
+| ss | 1.34 | 1.26 | 1.33 | 1.25 | 1.77 |
+| ff | 1.47 | 1.40 | 1.39 | 1.33 | 2.55 |
 
 Run: make records, 2026-12-23, model with cards from the block runs at tt, ss and ff over supply and temperature. Cards: `signoff sim signoff/kapnor.toml model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.4,1.6,1.8 --at temp=-40,27,85 -j 2` (build/records/grid/spec/model_blocks).
 
@@ -172,7 +172,7 @@ None in this run.
 
 ## Runs
 
-`make records` on 2026-12-23 took 25.6 minutes. Runs on the transistors:
+`make records` on 2026-12-23 took 26.9 minutes. Runs on the transistors:
 
 - `signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/cards`: exit 0
 - `signoff sim signoff/kapnor.toml burst --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/burst_transistors`: exit 0
