@@ -160,7 +160,10 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
        ff_hot (doc/failures.md). The receiver deck gives only the trim code and the node's DC level
      - model_agreement: gain_error_db 0.002, 0.015, 0.100, 0.064 dB (tt, ss_cold, ss_hot, ff_hot), alpha within 0.02;
        the rows of R26; the planted gain-load fault moves the model's r_load from 1.185 to 0.627 kohm at tt (datasheet,
-       section Behavioural model)
+       section Behavioural model). ``make records`` of 2026-12-23 on these cards: the model's 1 dB point 4.0 to
+       6.2 mV against the transistors' brackets of 1 to 8 and 8 to 48 mV, 2.05 to 2.71 dB more compression at 48 mV
+       (its LNA is linear and its gain stage, fitted with the output shorted, compresses more than in place), and
+       the blanked peak 0.30 to 0.90 times the transistors' (doc/model_records.md)
    * - R21
      - ``make chain`` on a fresh clone stopped at once (no drawn core built), and after ``make layout`` it ran 4 min 41 s
        because it also ran the conversion gain's 8 mismatch samples; burst, wake, sag and devices stopped the same way

@@ -117,7 +117,7 @@ doc/devices.md sets the SKY130 1.8 V devices, at the bias the receiver gives the
 
 ## Model records
 
-doc/model_records.md records `make records` of 2026-12-23: the long records run on the Verilog-A model, with cards from the model bench's block runs at each corner. The tank rejects the 113 MHz image by 27.4 to 27.6 dB. The model puts the 1 dB compression point at 5.4 mV (ss_cold) to 10.5 mV (ff_hot) of differential node amplitude, where the transistors' large-signal runs place it between 1 and 7.9 mV at tt and ss_cold and between 7.9 and 47 mV at ss_hot and ff_hot. Over supply and temperature the model's chain gain stays within 0.02 dB of the transistors' at each process, and its core gain spreads by 1.30 to 1.38 dB, as the transistors' does. The model reads the blanked node peak at 0.30 to 0.90 times the transistors'. Its blanking switch is a conductance taken at the node's DC level, so the transistor burst bench stays the figure for blanking.
+doc/model_records.md records `make records` of 2026-12-23: the long records run on the Verilog-A model, with cards from the model bench's decks of each block alone at each corner (and from bench model_blocks over supply and temperature); each section says where the model and the transistors still differ. The tank rejects the 113 MHz image by 27.4 to 27.6 dB, and the model's image response at the IF is within 0.02 dB of the transistors'. Compression differs most: the model's LNA is linear (its short-circuit current does not compress), and its gain stage, whose limit is fitted with the output shorted, compresses more than the transistors' does in place, so the model puts the 1 dB point at 4.0 (ss_cold) to 6.2 mV (ff_hot) of node amplitude and reads 2.05 to 2.71 dB more compression at 48 mV; in place the transistors' LNA is within 0.5 dB of its small-signal gain there. Over supply and temperature the model's chain gain stays within 0.11 dB of the transistors' at every point. The model reads the blanked node peak at 0.30 to 0.90 times the transistors'; its blanking switch is one conductance taken at the node's DC level, so the transistor burst bench stays the figure for blanking.
 
 ## Commands
 
@@ -148,7 +148,7 @@ The kit's devices at the bias the design gives them, at every corner, recorded i
 
     make devices
 
-The long records on the model (compression, image rejection, IF spectrum, the blanked burst, gain over supply and temperature), recorded in doc/model_records.md; about 13 minutes on two cores. `make records-NAME` runs one of them (compression, image, spectrum, burst, gain) into build/records:
+The long records on the model (compression, image rejection, the IF against the transistors, IF spectrum, the blanked burst, gain over supply and temperature), recorded in doc/model_records.md; 27 minutes on two cores on 2026-12-23. `make records-NAME` runs one of them (compression, image, if, spectrum, burst, gain) into build/records:
 
     make records
 

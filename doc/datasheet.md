@@ -215,7 +215,7 @@ The model chain runs with those cards beside the transistors: at 123 MHz by AC (
 | emf to IF, transistors / model (dB) | 91.70 / 91.53 | 89.94 / 89.86 | 89.84 / 89.80 | 90.63 / 90.33 |
 | image response, transistors / model (dB) | -27.13 / -27.14 | -27.49 / -27.49 | -27.39 / -27.40 | -27.48 / -27.50 |
 
-The LNA's short-circuit current does not compress: it rises by 9.7 to 14.9 % at 150 mV, since the pseudo-differential pair has no tail. So its limit is only a bound and the model's LNA is linear. In the transistor chain the LNA compresses through its output swing, which the model does not have (doc/model_records.md). The low-pass's own RC corner is 26 to 43 MHz; with the mixer's output resistance in series it forms the IF pole. The 1 to 2 us window is still on the tank's ring-up, so both chains read their IF gain about 0.16 dB below their settled value (0.1 ns step, tt). The 0.1 ns step also detunes the tank by about 60 kHz: at 0.05 ns both read about 0.15 dB higher at tt.
+The LNA's short-circuit current does not compress: it rises by 9.7 to 14.9 % at 150 mV, since the pseudo-differential pair has no tail. So its limit is only a bound and the model's LNA is linear. In place, the transistors' LNA is within 0.06 to 0.49 dB of its small-signal gain at 48 mV of node amplitude, so the chain's compression is mostly the gain stage's; the model's gain stage, whose limit is fitted with its output shorted, compresses more than the transistors' does in place (doc/model_records.md, section Input compression). The low-pass's own RC corner is 26 to 43 MHz; with the mixer's output resistance in series it forms the IF pole. The 1 to 2 us window is still on the tank's ring-up, so both chains read their IF gain about 0.16 dB below their settled value (0.1 ns step, tt). The 0.1 ns step also detunes the tank by about 60 kHz: at 0.05 ns both read about 0.15 dB higher at tt.
 
 The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0 -j 4`, 2026-12-23, the model from blocks alone), the gain stage's r_load from its deck alone falls from 1.185 to 0.627 kohm at tt and from 1.433 to 0.741 kohm at ss_hot, and the model chain gain at 123 MHz from 80.66 to 75.46 dB at tt and from 79.52 to 74.19 dB at ss_hot. The model still follows the transistors: model_agreement 0.010 and 0.107 dB, the IF gain -0.13 and -0.00 dB, the image -0.01 dB at both, against 0.002 and 0.100, -0.16 and -0.04, and -0.01 dB without the fault. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
 
@@ -225,11 +225,11 @@ Records too long for CI run on the model with the cards of each corner (`make re
 
 | record | result |
 |---|---|
-| input 1 dB compression at the node, to the gain-stage output | 7.0 mV differential at tt, 5.4 mV at ss_cold, 8.4 mV at ss_hot, 10.5 mV at ff_hot. The transistors' runs bracket it between 1 and 7.9 mV at tt and ss_cold |
-| image rejection by the tank, 123 against 113 MHz | 27.4 to 27.6 dB at the node, 27.4 to 27.5 dB at the IF |
-| IF spectrum, 1 uV emf | LO + RF (241 MHz) 35.9 to 45.0 dB below the IF line, 3 LO - RF 49.6 to 56.3 dB below. The model's mixer is exactly balanced, so LO feedthrough and even-order lines are not modelled |
+| input 1 dB compression at the node, to the gain-stage output | 4.7 mV differential at tt, 4.0 mV at ss_cold, 6.0 mV at ss_hot, 6.2 mV at ff_hot. The transistors' runs in place bracket it between 1 and 8 mV at tt and ss_cold and between 8 and 48 mV at ss_hot and ff_hot; the model reads 0.8 to 1.2 dB more compression at 8 mV and 2.05 to 2.71 dB more at 48 mV, nearly all in the gain stage |
+| image rejection by the tank, 123 against 113 MHz | 27.4 to 27.6 dB at the node, 27.4 to 27.6 dB at the IF; the model bench's image response at the IF is within 0.02 dB of the transistors' |
+| IF spectrum, 1 uV emf | LO + RF (241 MHz) 24.1 to 29.3 dB below the IF line, 3 LO - RF 35.1 to 40.2 dB below. The model's mixer is exactly balanced, so LO feedthrough and even-order lines are not modelled, and no transistor spectrum was run |
 | blanked burst, 54 mV emf | node peak while blanked 1.0 mV (tt) to 34 mV (ss_cold), against 1.2 to 112 mV on the transistors; the transistor burst bench stays the figure, since the model's switch is a conductance taken at the node's DC level and it has no bias dynamics |
-| gain over 1.4 to 1.8 V and -40 to 85 C | the model's chain gain within 0.018 dB of the transistors' at each of 27 points; core gain spreads 1.30, 1.33 and 1.38 dB at tt, ss and ff |
+| gain over 1.4 to 1.8 V and -40 to 85 C | the model's chain gain within 0.11 dB of the transistors' at each of 27 points (largest at 85 C); core gain spreads 1.22, 1.25 and 1.33 dB at tt, ss and ff on the model against 1.30, 1.33 and 1.39 dB on the transistors |
 
 ## From the published design's 1.2 V devices to SKY130's 1.8 V devices
 
@@ -246,4 +246,4 @@ Kapnor follows the front end of "The Design Aspects of an Optically Powered CMOS
 
 ## What was run and what was not
 
-The performance, standby and IF tables come from the sign-off run named above and from `make ifcorner` and `make burst-standby`, the curves from `make plots`, all of 2026-12-23 with standby built. The long records (`make records`), the device figures (`make devices`) and the crossing corners (`make crossings`, doc/crossings.md) were run on the same day before standby was built and were not rerun after it; the mode changes (`make wake`, `make sag`) were rerun with standby built and are recorded in doc/modes.md. Not run: mismatch samples at the crossing corners, the standby rows at the crossing corners, a burst in standby followed by a wake, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no standby, no LO feedthrough and no limiting after the gain stage.
+The performance, standby and IF tables come from the sign-off run named above and from `make ifcorner` and `make burst-standby`, the curves from `make plots`, all of 2026-12-23 with standby built. The model bench's table and the planted model fault's figures come from `signoff sim` runs of the same day on the same build, and the long records (`make records`) were rerun on the model from blocks alone. The device figures (`make devices`) and the crossing corners (`make crossings`, doc/crossings.md) were run on the same day before standby was built and were not rerun after it; the mode changes (`make wake`, `make sag`) were rerun with standby built and are recorded in doc/modes.md. Not run: mismatch samples at the crossing corners, the standby rows at the crossing corners, a burst in standby followed by a wake, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no standby, no LO feedthrough, no limiting in the LNA or after the gain stage, and no common mode.
