@@ -15,8 +15,6 @@ import ifgain
 F_RF = 123e6
 F_LO = 118e6
 F_IF = 5e6
-W_RF = 2 * math.pi * F_RF
-
 # drive amplitudes (differential peak) of the stages' large-signal runs: the first is
 # the small-signal reference, the second fits the current limit, the third checks it
 LNA_AMPS = ("1m", "48m", "150m")
@@ -219,7 +217,8 @@ def parameters(tank, core, mixer, lpf, vdd):
         gain["gm"], amplitude_value(GAIN_AMPS[1]), gain_ratio[GAIN_AMPS[1]])
     params["lna"], params["gain"] = lna, gain
 
-    # mixer: admittances with the quad steered, the switch from the conversion with the LO
+    # mixer: RF and LO admittances and gm with the quad steered; the switch and the output
+    # admittance with the LO running
     g_rf, c_rf = shunt(side(mixer["mix_y11"]), F_RF, "mixer RF")
     g_lo, c_lo = shunt(side(mixer["mix_ylo"]), F_LO, "mixer LO")
     g_if, c_if = shunt(side(mixer["mix_y22"]), F_IF, "mixer output")
