@@ -26,16 +26,18 @@ netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	  grep -v '^\*\* sch_path' netlist/$*.spice.tmp; } > $@
 	@rm -f netlist/$*.spice.tmp
 
-# the drawn core (LNA and gain stage as one cell) from its Magic script; a script error
-# leaves no GDS, and magic reads no console from /dev/null, so the build stops there
+# drawn cells, one Magic script each (layout/CELL.tcl): the core (LNA and gain stage as one
+# cell) and every other cell drawn since; a script error leaves no GDS, and magic reads no
+# console from /dev/null, so the build stops there
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/kapnor_core.gds
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/kapnor_core.gds: layout/kapnor_core.tcl
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/kapnor_core.log 2>&1 || { tail -20 build/layout/kapnor_core.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/kapnor_core.log; echo "layout: $@ was not written" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
 
 # the behavioural model, compiled for ngspice's OSDI
 model: build/model/kapnor.osdi
@@ -44,9 +46,10 @@ build/model/kapnor.osdi: model/kapnor.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# the flat extraction that the receiver's benches simulate, for reading its device names
+# the flat extraction of every drawn cell, which the receiver's benches simulate, for reading
+# its device names; each drawn cell has its own configuration, signoff/CELL.toml
 extract: layout netlist
-	signoff extract signoff/kapnor_core.toml
+	for c in $(DRAWN); do signoff extract signoff/$$c.toml || exit 1; done
 
 # the main job: the whole receiver at typical, conversion gain printed, without the
 # mismatch samples that the conv_gain row adds in CI; the receiver's benches simulate

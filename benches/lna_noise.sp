@@ -34,7 +34,7 @@ cifn ifn 0 1p
 set num_threads=1
 op
 * the core is its flat extraction: M1P and M1N are 80 fingers each, read at one finger as
-* Magic numbered them (tests/test_core_probes.py holds the names to their nets):
+* Magic numbered them (tests/test_probes.py holds the names to their nets):
 * probe xcore.x3 is xlna.xm1p, probe xcore.x2 is xlna.xm1n
 let lna_ma = (@m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt[id]) * 80 * 1e3
 let gm1_ms = @m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[gm] * 80 * 1e3

@@ -116,7 +116,7 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
    * - R17
      - LNA benches cannot reach a drawn core
      - medium
-     - cms and cmg are ports of the drawn kapnor_core; lna_noise and headroom read the extracted devices by name, held to their nets by tests/test_core_probes.py
+     - cms and cmg are ports of the drawn kapnor_core; lna_noise and headroom read the extracted devices by name, held to their nets by tests/test_probes.py
      - extracted core: lna_cmfb_pm 101.9 deg worst (ss_cold), lna_noise 2.55 nV/rtHz worst (ff_hot); input_noise in signoff/kapnor_core.toml (README)
    * - R18
      - one-way pull-ups let off bits creep after a disturbance
