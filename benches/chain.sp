@@ -1,18 +1,3 @@
 Kapnor chain: whole receiver, coil emf to buffered IF, 2 us transient
-.include benches/lib/receiver.inc
-
-.control
-set num_threads=1
-.include benches/lib/trim_search.inc
-echo "code = $&code"
-
-tran 0.1n 2u 0 0.1n
-meas tran idd avg i(vvdd) from=1u to=2u
-let idd_ma = -idd * 1000
-echo "idd_ma = $&idd_ma"
-
-let vnode = v(inp) - v(inn)
-let vif = v(ifp) - v(ifn)
-wrdata chain.txt vnode vif
-.endc
+.include benches/lib/chain.inc
 .end

@@ -89,11 +89,3 @@ C {devices/lab_pin.sym} 920 390 0 0 {name=l44 sig_type=std_logic lab=ib_lpf}
 C {devices/lab_pin.sym} 960 420 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 390 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {sink 140 uA, 14x the diode} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 390 0 0 {name=CWP model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 360 0 1 {name=l47 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1360 420 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire estimate} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 390 0 0 {name=CWN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 360 0 1 {name=l49 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1780 420 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {wire estimate} 1740 440 0 0 0.2 0.2 {}
