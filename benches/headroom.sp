@@ -62,17 +62,17 @@ let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xmix.xmln: $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xlpf.xmfp: $&room mV"
+let room = (abs(@m.xrx.xlpf.x32.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.x32.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xlpf.xmfp (extracted finger xlpf.x32): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xlpf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xlpf.xmfn: $&room mV"
+let room = (abs(@m.xrx.xlpf.x30.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.x30.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xlpf.xmfn (extracted finger xlpf.x30): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xlpf.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.xmsp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xlpf.xmsp: $&room mV"
+let room = (abs(@m.xrx.xlpf.x0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.x0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xlpf.xmsp (extracted finger xlpf.x0): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xlpf.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.xmsn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xlpf.xmsn: $&room mV"
+let room = (abs(@m.xrx.xlpf.x1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xlpf.x1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xlpf.xmsn (extracted finger xlpf.x1): $&room mV"
 let margin_mv = min(margin_mv, room)
 echo "margin_mv = $&margin_mv"
 

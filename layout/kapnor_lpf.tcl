@@ -12,7 +12,7 @@ set C_f     44      ;# shunt CFP/CFN: MIM 44 x 44, 4 pF at the pole nodes fp/fn
 set C_c     31      ;# coupling CCP/CCN: MIM 31 x 31, 2 pF, 20x the follower input
 set L_rbar  23      ;# gate bias RBP/RBN: L 230 as separate res_high_po_0p35 bars of 23 in series
 set N_rbar  10      ;# ... bars a side, each its own device (Design review R19)
-set L_rlv   14      ;# level resistor RLV, res_high_po_0p35: 15 k drop at 10 uA
+set L_rlv   14      ;# level resistor RLV, res_high_po_0p35, vdd to vlev: its drop at 10 uA sets the follower gates
 set W_mf    20      ;# followers MFP/MFN: nfet_01v8_lvt W 20 L 0.15, one finger, body to source
 set L_mf    0.15
 set W_ms    2       ;# diode MB0, level sink MB1 and the sinks MSP/MSN (14 a side): one finger each
@@ -177,7 +177,7 @@ foreach side {P N} s {-1 1} in {inp inn} {
         via1 $xs_f [expr {$y_f - $hf + 0.5 + 2 * $k}]
         via1 $xd_f [expr {$y_f - $hf + 1.5 + 2 * $k}]
     }
-    vw m2 $xs_f $y_op [+ $y_f $hf] 0.26
+    vw m2 $xs_f $y_op [expr {$y_f + $hf + 1.38}] 0.26
     vw m2 $xd_f [- $y_f $hf] [+ $yvdd 0.3] 0.26
     foreach e {-1 1} {
         set yg [expr {$y_f + $e * ($hf + 0.275)}]
@@ -186,7 +186,7 @@ foreach side {P N} s {-1 1} in {inp inn} {
     }
     # isolated p-well: deep n-well, n-well ring over its edge (0.4 out, 1.03 in), tap at vdd
     set dx0 [- $xf 2.53]; set dx1 [+ $xf 2.53]
-    set dy0 [expr {$y_f - $hf - 3.13}]; set dy1 [expr {$y_f + $hf + 2.03}]
+    set dy0 [expr {$y_f - $hf - 3.13}]; set dy1 [expr {$y_f + $hf + 2.93}]
     rect dnwell $dx0 $dy0 $dx1 $dy1
     rect nwell [- $dx0 0.4] [- $dy0 0.4] [+ $dx1 0.4] [+ $dy0 1.03]
     rect nwell [- $dx0 0.4] [- $dy1 1.03] [+ $dx1 0.4] [+ $dy1 0.4]
@@ -195,9 +195,12 @@ foreach side {P N} s {-1 1} in {inp inn} {
     set ynt [- $dy1 0.33]
     ntap [- $xf 2.0] [+ $xf 2.0] $ynt
     via1 $xd_f $ynt
-    set ybt [expr {$y_f - $hf - 1.2}]
-    ptap [- $xf 0.8] [+ $xf 0.8] $ybt
-    via1 $xs_f $ybt
+    # body taps at both ends: no part of the 20 um finger is 15 um from a tap (LU.2.1)
+    foreach e {-1 1} {
+        set ybt [expr {$y_f + $e * ($hf + 1.2)}]
+        ptap [- $xf 0.8] [+ $xf 0.8] $ybt
+        via1 $xs_f $ybt
+    }
     # out: source line to the array's drain line
     hw m2 $xs_f [* $s $xo] $y_op 0.4
     via2 [* $s $xo] $y_op 0.4

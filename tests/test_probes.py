@@ -31,6 +31,13 @@ ROLES = {
         "xgain.xm1n": ("outn", "xgain_gn", "xgain_tail", "nfet_01v8_lvt"),
         "xgain.xmt": ("xgain_tail", "xgain_tg", "vss", "nfet_01v8"),
     },
+    "kapnor_lpf": {
+        # the P side is drawn as the N side's mirror image, so Magic names its source first
+        "xmfp": ("outp", "gp", "vdd", "nfet_01v8_lvt"),
+        "xmfn": ("vdd", "gn", "outn", "nfet_01v8_lvt"),
+        "xmsp": ("outp", "ib_lpf", "vss", "nfet_01v8"),
+        "xmsn": ("outn", "ib_lpf", "vss", "nfet_01v8"),
+    },
 }
 
 
