@@ -140,3 +140,13 @@ Met while bringing scripts/records.py to the model whose cards come from each bl
 | symptom | cause | fix |
 |---|---|---|
 | On the new cards the IF spectrum at 1 uV read the 15 MHz line (3 RF - 3 LO) at -72.4 dB and the largest unlisted bin at -83.6 dB below the IF line, where the old cards' record read -109.6 and -111.2 dB; from 1 to 10 uV the 15 MHz line rose by 5.9 dB, not the 40 dB of a product of the RF's third harmonic | the record's fixed 0.05 ns step: the 1 uV line read -84.4 dB at 0.025 ns and -103.1 dB at 0.0125 ns, and no line above the floor moved by more than 0.1 dB from there to 0.00625 ns; why the new cards show the step's error more than the old did was not tested | the spectrum record runs at 0.0125 ns (about 30 s a corner); the compression record stays at 0.05 ns, where halving the step moved the 1 dB point by 0.003 mV |
+
+## Drawing kapnor_lpf (layout/kapnor_lpf.tcl)
+
+Met while drawing the low-pass and its followers in Magic; figures from Magic's DRC in `KAPNOR_DRC=1 make -B build/layout/kapnor_lpf.gds`, from `signoff run signoff/kapnor_lpf.toml`, or from `signoff sim signoff/kapnor.toml headroom chain if_corner mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` with the low-pass extracted, against the same benches with it on its schematic (extracted core in both), as stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| The 44 x 44 shunt MIM came out of the generator 30 x 30 (seen in its GDS before any check) | the kit's cap_mim_m3_1 generator clamps w and l to its defaults wmax and lmax of 30 um, without a message | the script passes wmax and lmax 44; neither DRC deck has a largest MIM, and lvs matches W 44 L 44 and W 31 L 31 |
+| drc failed on LU.2.1 (Magic: N-diff in deep n-well more than 15 um from a P-tap) at the top of both followers | each 20 um follower finger had its body tap below it only | a second body tap above each finger, inside the same isolated p-well |
+| With the low-pass extracted the IF corner fell from 11.79 / 9.55 / 9.29 / 15.34 MHz to 11.18 / 9.11 / 8.87 / 14.46 MHz (tt / ss_cold / ss_hot / ff_hot), the droop at 5 MHz rose from 0.56 / 0.91 / 0.97 / 0.27 to 0.64 / 1.01 / 1.08 / 0.33 dB, and the conversion gain fell by 0.15 to 0.18 dB; every row still met | the extraction puts 176 fF from fp to vss and 84 fF from fp to gp (and the same on the N side): Magic's overlap term of metal 4 over metal 3 (84 aF/um2 in the kit's rules, plus fringe) taken over each MIM's whole area, the top-plate contact against the bottom plate, beside the MIM's own model; with the top plate between those two metals this looks like the MIM counted twice, which was not tested further. Each follower gate carries 21 fF more to vss | none in the circuit: the figures stand as extracted; the core's MIMs carry the same term (43 fF from lnap to the gain stage's gp at XCAP) |
