@@ -19,7 +19,8 @@ xdtrn trd trd 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 
 .control
 set num_threads=1
-save i(vsense) @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+* probe xbias.x22 is xms3, the start-up kick (one finger in the extraction)
+save i(vsense) @m.xbias.x22.msky130_fd_pr__nfet_01v8[id]
 tran 20n 40u 0 20n uic
 
 * last point outside 2% of the final current, counted from the ramp's end
@@ -40,7 +41,7 @@ if settle < 0
   let settle = 0
 end
 let ifinua = ifin*1e6
-let istart = @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+let istart = @m.xbias.x22.msky130_fd_pr__nfet_01v8[id]
 let istartna = istart[n-1]*1e9
 echo "settle_us = $&settle"
 echo "i_final_ua = $&ifinua"

@@ -31,6 +31,9 @@ ROLES = {
         "xgain.xm1n": ("outn", "xgain_gn", "xgain_tail", "nfet_01v8_lvt"),
         "xgain.xmt": ("xgain_tail", "xgain_tg", "vss", "nfet_01v8"),
     },
+    "kapnor_bias": {
+        "xms3": ("vp", "su", "vss", "nfet_01v8"),
+    },
 }
 
 

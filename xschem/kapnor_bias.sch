@@ -25,24 +25,24 @@ C {devices/lab_pin.sym} 540 -280 0 1 {name=l4 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 500 -250 0 0 {name=l5 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 540 -220 0 1 {name=l6 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 540 -250 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {K 4 so gm of MN1 is 1/RS} 480 -200 0 0 0.2 0.2 {}
+T {K 4 so gm of MN1 is 1/RS; four units drawn about MN1} 480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 940 -250 0 0 {name=RS L=37.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 -280 0 1 {name=l8 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 940 -220 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {RS 9.7 k sets 10 uA at tt} 900 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -250 0 0 {name=MP3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -250 0 0 {name=MP3 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -280 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 -250 0 0 {name=l12 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1380 -220 0 1 {name=l13 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1380 -250 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {lvt for 1.4 V, L 4 for mirror ro} 1320 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -250 0 0 {name=MP4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for 1.4 V, L 4 for mirror ro; 4 fingers of 4, drawn in common centroid with the outputs} 1320 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -250 0 0 {name=MP4 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -280 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 -250 0 0 {name=l16 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1800 -220 0 1 {name=l17 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1800 -250 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {lvt for 1.4 V, L 4 for mirror ro} 1740 -200 0 0 0.2 0.2 {}
+T {lvt for 1.4 V, L 4 for mirror ro; 4 fingers of 4, drawn in common centroid with the outputs} 1740 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -250 0 0 {name=MS1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -280 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -61,66 +61,42 @@ C {devices/lab_pin.sym} 500 70 0 0 {name=l28 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {start-up kick, off once running} 480 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 70 0 0 {name=MO1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 70 0 0 {name=MO1 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 40 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l32 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l33 sig_type=std_logic lab=ib_lna}
 C {devices/lab_pin.sym} 960 70 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 900 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 70 0 0 {name=MO2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA out, L 4 for compliance to vdd - 0.35 V; 4 fingers of 4, as MP3} 900 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 70 0 0 {name=MO2 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 40 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 70 0 0 {name=l36 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1380 100 0 1 {name=l37 sig_type=std_logic lab=ib_cas}
 C {devices/lab_pin.sym} 1380 70 0 1 {name=l38 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 1320 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 70 0 0 {name=MO3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA out, L 4 for compliance to vdd - 0.35 V; 4 fingers of 4, as MP3} 1320 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 70 0 0 {name=MO3 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 40 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 70 0 0 {name=l40 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1800 100 0 1 {name=l41 sig_type=std_logic lab=sw_gain}
 C {devices/lab_pin.sym} 1800 70 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 1740 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 70 0 0 {name=MO4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA out, L 4 for compliance to vdd - 0.35 V; 4 fingers of 4, as MP3} 1740 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 70 0 0 {name=MO4 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 40 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 70 0 0 {name=l44 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 2220 100 0 1 {name=l45 sig_type=std_logic lab=sw_mix}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 390 0 0 {name=MO6 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA out, L 4 for compliance to vdd - 0.35 V; 4 fingers of 4, as MP3} 2160 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 390 0 0 {name=MO6 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 360 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 390 0 0 {name=l52 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l53 sig_type=std_logic lab=sw_lpf}
 C {devices/lab_pin.sym} 540 390 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {10 uA out, L 4 for compliance to vdd - 0.35 V} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 390 0 0 {name=CW1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 360 0 1 {name=l55 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 940 420 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {wire estimate} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 390 0 0 {name=CW2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 360 0 1 {name=l57 sig_type=std_logic lab=ib_cas}
-C {devices/lab_pin.sym} 1360 420 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire estimate} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 390 0 0 {name=CW3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 360 0 1 {name=l59 sig_type=std_logic lab=ib_gain}
-C {devices/lab_pin.sym} 1780 420 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {wire estimate} 1740 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 390 0 0 {name=CW4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 360 0 1 {name=l61 sig_type=std_logic lab=ib_mix}
-C {devices/lab_pin.sym} 2200 420 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {wire estimate} 2160 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 710 0 0 {name=CW6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 680 0 1 {name=l65 sig_type=std_logic lab=ib_lpf}
-C {devices/lab_pin.sym} 520 740 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire estimate} 480 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 710 0 0 {name=MO7 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA out, L 4 for compliance to vdd - 0.35 V; 4 fingers of 4, as MP3} 480 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 710 0 0 {name=MO7 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 680 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 710 0 0 {name=l68 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 960 740 0 1 {name=l69 sig_type=std_logic lab=ib_trim}
 C {devices/lab_pin.sym} 960 710 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {10 uA out to the trim bank's off-level stack, which sits at up to vdd - 0.21 V (ss, 1.4 V, -40 C)} 900 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 710 0 0 {name=CW7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 680 0 1 {name=l71 sig_type=std_logic lab=ib_trim}
-C {devices/lab_pin.sym} 1360 740 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {wire estimate} 1320 760 0 0 0.2 0.2 {}
+T {10 uA out to the trim bank's off-level stack, which sits at up to vdd - 0.21 V (ss, 1.4 V, -40 C); 4 fingers of 4, as MP3} 900 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1030 0 0 {name=MW1 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1000 0 1 {name=l73 sig_type=std_logic lab=sw_gain}
 C {devices/lab_pin.sym} 80 1030 0 0 {name=l74 sig_type=std_logic lab=pd}
