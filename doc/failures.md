@@ -140,3 +140,11 @@ Met while bringing scripts/records.py to the model whose cards come from each bl
 | symptom | cause | fix |
 |---|---|---|
 | On the new cards the IF spectrum at 1 uV read the 15 MHz line (3 RF - 3 LO) at -72.4 dB and the largest unlisted bin at -83.6 dB below the IF line, where the old cards' record read -109.6 and -111.2 dB; from 1 to 10 uV the 15 MHz line rose by 5.9 dB, not the 40 dB of a product of the RF's third harmonic | the record's fixed 0.05 ns step: the 1 uV line read -84.4 dB at 0.025 ns and -103.1 dB at 0.0125 ns, and no line above the floor moved by more than 0.1 dB from there to 0.00625 ns; why the new cards show the step's error more than the old did was not tested | the spectrum record runs at 0.0125 ns (about 30 s a corner); the compression record stays at 0.05 ns, where halving the step moved the 1 dB point by 0.003 mV |
+
+## Drawn bias
+
+Met while drawing kapnor_bias (layout/kapnor_bias.tcl) and planting its layout fault. Figures from `signoff run signoff/kapnor_bias.toml` and `signoff extract signoff/kapnor_bias.toml`.
+
+| symptom | cause | fix |
+|---|---|---|
+| A `signoff run signoff/kapnor_bias.toml` failed lvs on the product (nfet_01v8: 8 in the layout, 7 in the schematic; vn and vp unmatched), and its fault was reported uncaught, after the same run had passed | the fault's patch had been tried by hand (patch, `make layout`, `signoff extract`, patch -R), which left the patched GDS in build/layout; signoff builds nothing, so it judged that GDS, and the fault's run saw no change | `make layout` after any trial of a patch, before the sign-off: SIGNOFF PASS; the failed trial extraction also removes build/extracted/kapnor_bias.spice, so `make extract` follows it |
