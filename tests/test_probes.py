@@ -38,6 +38,9 @@ ROLES = {
         "xmsp": ("outp", "ib_lpf", "vss", "nfet_01v8"),
         "xmsn": ("outn", "ib_lpf", "vss", "nfet_01v8"),
     },
+    "kapnor_bias": {
+        "xms3": ("vp", "su", "vss", "nfet_01v8"),
+    },
 }
 
 

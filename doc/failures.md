@@ -150,3 +150,11 @@ Met while drawing the low-pass and its followers in Magic; figures from Magic's 
 | The 44 x 44 shunt MIM came out of the generator 30 x 30 (seen in its GDS before any check) | the kit's cap_mim_m3_1 generator clamps w and l to its defaults wmax and lmax of 30 um, without a message | the script passes wmax and lmax 44; neither DRC deck has a largest MIM, and lvs matches W 44 L 44 and W 31 L 31 |
 | drc failed on LU.2.1 (Magic: N-diff in deep n-well more than 15 um from a P-tap) at the top of both followers | each 20 um follower finger had its body tap below it only | a second body tap above each finger, inside the same isolated p-well |
 | With the low-pass extracted the IF corner fell from 11.79 / 9.55 / 9.29 / 15.34 MHz to 11.18 / 9.11 / 8.87 / 14.46 MHz (tt / ss_cold / ss_hot / ff_hot), the droop at 5 MHz rose from 0.56 / 0.91 / 0.97 / 0.27 to 0.64 / 1.01 / 1.08 / 0.33 dB, and the conversion gain fell by 0.15 to 0.18 dB; every row still met | the extraction puts 176 fF from fp to vss and 84 fF from fp to gp (and the same on the N side): Magic's overlap term of metal 4 over metal 3 (84 aF/um2 in the kit's rules, plus fringe) taken over each MIM's whole area, the top-plate contact against the bottom plate, beside the MIM's own model; with the top plate between those two metals this looks like the MIM counted twice, which was not tested further. Each follower gate carries 21 fF more to vss | none in the circuit: the figures stand as extracted; the core's MIMs carry the same term (43 fF from lnap to the gain stage's gp at XCAP) |
+
+## Drawn bias
+
+Met while drawing kapnor_bias (layout/kapnor_bias.tcl) and planting its layout fault. Figures from `signoff run signoff/kapnor_bias.toml` and `signoff extract signoff/kapnor_bias.toml`.
+
+| symptom | cause | fix |
+|---|---|---|
+| A `signoff run signoff/kapnor_bias.toml` failed lvs on the product (nfet_01v8: 8 in the layout, 7 in the schematic; vn and vp unmatched), and its fault was reported uncaught, after the same run had passed | the fault's patch had been tried by hand (patch, `make layout`, `signoff extract`, patch -R), which left the patched GDS in build/layout; signoff builds nothing, so it judged that GDS, and the fault's run saw no change | `make layout` after any trial of a patch, before the sign-off: SIGNOFF PASS; the failed trial extraction also removes build/extracted/kapnor_bias.spice, so `make extract` follows it |
