@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 540 -280 0 1 {name=l3 sig_type=std_logic lab=vbrf}
 C {devices/lab_pin.sym} 500 -250 0 0 {name=l4 sig_type=std_logic lab=vbrf}
 C {devices/lab_pin.sym} 540 -220 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 -250 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {RF reference diode, 1/25 of a side} 480 -200 0 0 0.2 0.2 {}
+T {RF reference diode, 1/24 of a side, the pair's finger} 480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 940 -250 0 0 {name=RGP L=19 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 -280 0 1 {name=l7 sig_type=std_logic lab=vbrf}
 C {devices/lab_pin.sym} 940 -220 0 1 {name=l8 sig_type=std_logic lab=gp}
@@ -46,18 +46,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CGN model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 2200 -280 0 1 {name=l15 sig_type=std_logic lab=rfn}
 C {devices/lab_pin.sym} 2200 -220 0 1 {name=l16 sig_type=std_logic lab=gn}
 T {RF coupling 0.9 pF, 6x the gate} 2160 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 70 0 0 {name=MRP W=2 L=0.3 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 70 0 0 {name=MRP W=2 L=0.3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 40 0 1 {name=l17 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 80 70 0 0 {name=l18 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {gm 3 mS at 0.21 mA, L 0.3 for mirror match} 60 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 70 0 0 {name=MRN W=2 L=0.3 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gm 3 mS at 0.2 mA, L 0.3 for mirror match; 24 not 25: 12 units of two a side keep the drawn A B B A centroid} 60 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 70 0 0 {name=MRN W=2 L=0.3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 40 0 1 {name=l21 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l22 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {gm 3 mS at 0.21 mA, L 0.3 for mirror match} 480 120 0 0 0.2 0.2 {}
+T {gm 3 mS at 0.2 mA, L 0.3 for mirror match; 24 not 25: 12 units of two a side keep the drawn A B B A centroid} 480 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 940 70 0 0 {name=RLP L=19 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 40 0 1 {name=l25 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 940 100 0 1 {name=l26 sig_type=std_logic lab=lgp}
@@ -76,30 +76,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 70 0 0 {name=CLN model=cap_mim_m3_1 W=21 
 C {devices/lab_pin.sym} 2200 40 0 1 {name=l33 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} 2200 100 0 1 {name=l34 sig_type=std_logic lab=lgn}
 T {LO coupling 0.9 pF} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 390 0 0 {name=MQ1 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 390 0 0 {name=MQ1 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l35 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 80 390 0 0 {name=l36 sig_type=std_logic lab=lgp}
 C {devices/lab_pin.sym} 120 420 0 1 {name=l37 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 390 0 0 {name=MQ2 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO; two fingers for the drawn 1 2 3 4 4 3 2 1} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 390 0 0 {name=MQ2 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 360 0 1 {name=l39 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 500 390 0 0 {name=l40 sig_type=std_logic lab=lgn}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l41 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 540 390 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 390 0 0 {name=MQ3 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO; two fingers for the drawn 1 2 3 4 4 3 2 1} 480 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 390 0 0 {name=MQ3 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 360 0 1 {name=l43 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 390 0 0 {name=l44 sig_type=std_logic lab=lgp}
 C {devices/lab_pin.sym} 960 420 0 1 {name=l45 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 960 390 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 390 0 0 {name=MQ4 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO; two fingers for the drawn 1 2 3 4 4 3 2 1} 900 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 390 0 0 {name=MQ4 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 360 0 1 {name=l47 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1340 390 0 0 {name=l48 sig_type=std_logic lab=lgn}
 C {devices/lab_pin.sym} 1380 420 0 1 {name=l49 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1380 390 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO} 1320 440 0 0 0.2 0.2 {}
+T {lvt quad, 0.3 V Vds at 1.4 V, switched by 0.4 V LO; two fingers for the drawn 1 2 3 4 4 3 2 1} 1320 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 390 0 0 {name=MLP W=2 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 360 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 390 0 0 {name=l52 sig_type=std_logic lab=cmg}
@@ -122,24 +122,16 @@ C {devices/lab_pin.sym} 520 680 0 1 {name=l62 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 520 740 0 1 {name=l63 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 500 710 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {CM sense and differential load 3 k, gain 12 dB} 480 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 710 0 0 {name=CWP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 680 0 1 {name=l65 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 940 740 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire estimate} 900 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 710 0 0 {name=CWN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 680 0 1 {name=l67 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1360 740 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {wire estimate} 1320 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1780 710 0 0 {name=RR1 L=108 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 680 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 740 0 1 {name=l70 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1760 710 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {CM reference, 6 uA at 1.8 V} 1740 760 0 0 0.2 0.2 {}
+T {CM reference, 6 uA at 1.8 V; drawn as 4 bars of 27} 1740 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 710 0 0 {name=RR2 L=162 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 680 0 1 {name=l72 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2200 740 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 710 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {CM reference at 0.6 vdd} 2160 760 0 0 0.2 0.2 {}
+T {CM reference at 0.6 vdd; drawn as 6 bars of 27} 2160 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1030 0 0 {name=MC1 W=2.2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l79 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l80 sig_type=std_logic lab=vbrf}
