@@ -38,29 +38,29 @@ let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xcore.x110.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcore.x110.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "headroom of xcore.xgain.xmt (extracted finger xcore.x110): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xmix.xmrp: $&room mV"
+let room = (abs(@m.xrx.xmix.x0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.x0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xmix.xmrp (extracted finger xmix.x0): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmrn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.xmrn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "headroom of xmix.xmrn: $&room mV"
+let room = (abs(@m.xrx.xmix.x10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xmix.x10.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom of xmix.xmrn (extracted finger xmix.x10): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmq1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmq1: $&room mV"
+let room = (abs(@m.xrx.xmix.x51.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x51.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq1 (extracted finger xmix.x51): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmq2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmq2: $&room mV"
+let room = (abs(@m.xrx.xmix.x3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq2 (extracted finger xmix.x3): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmq3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmq3: $&room mV"
+let room = (abs(@m.xrx.xmix.x108.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x108.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq3 (extracted finger xmix.x108): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmq4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmq4.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmq4: $&room mV"
+let room = (abs(@m.xrx.xmix.x46.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x46.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmq4 (extracted finger xmix.x46): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmlp: $&room mV"
+let room = (abs(@m.xrx.xmix.x4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x4.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmlp (extracted finger xmix.x4): $&room mV"
 let margin_mv = min(margin_mv, room)
-let room = (abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "headroom of xmix.xmln: $&room mV"
+let room = (abs(@m.xrx.xmix.x9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xmix.x9.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "headroom of xmix.xmln (extracted finger xmix.x9): $&room mV"
 let margin_mv = min(margin_mv, room)
 let room = (abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xlpf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xlpf.xmfp: $&room mV"

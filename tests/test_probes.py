@@ -31,6 +31,16 @@ ROLES = {
         "xgain.xm1n": ("outn", "xgain_gn", "xgain_tail", "nfet_01v8_lvt"),
         "xgain.xmt": ("xgain_tail", "xgain_tg", "vss", "nfet_01v8"),
     },
+    "kapnor_mixer": {
+        "xmrp": ("sp", "gp", "vss", "nfet_01v8"),
+        "xmrn": ("sn", "gn", "vss", "nfet_01v8"),
+        "xmq1": ("outp", "lgp", "sp", "nfet_01v8_lvt"),
+        "xmq2": ("outn", "lgn", "sp", "nfet_01v8_lvt"),
+        "xmq3": ("outn", "lgp", "sn", "nfet_01v8_lvt"),
+        "xmq4": ("outp", "lgn", "sn", "nfet_01v8_lvt"),
+        "xmlp": ("outp", "cmg", "vdd", "pfet_01v8_lvt"),
+        "xmln": ("outn", "cmg", "vdd", "pfet_01v8_lvt"),
+    },
 }
 
 
