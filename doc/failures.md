@@ -158,3 +158,15 @@ Met while drawing kapnor_bias (layout/kapnor_bias.tcl) and planting its layout f
 | symptom | cause | fix |
 |---|---|---|
 | A `signoff run signoff/kapnor_bias.toml` failed lvs on the product (nfet_01v8: 8 in the layout, 7 in the schematic; vn and vp unmatched), and its fault was reported uncaught, after the same run had passed | the fault's patch had been tried by hand (patch, `make layout`, `signoff extract`, patch -R), which left the patched GDS in build/layout; signoff builds nothing, so it judged that GDS, and the fault's run saw no change | `make layout` after any trial of a patch, before the sign-off: SIGNOFF PASS; the failed trial extraction also removes build/extracted/kapnor_bias.spice, so `make extract` follows it |
+
+## Drawn mixer
+
+Met while drawing kapnor_mixer (layout/kapnor_mixer.tcl). DRC from `KAPNOR_DRC=1 make -B build/layout/kapnor_mixer.gds` (Magic's full rules), LVS from `signoff extract signoff/kapnor_mixer.toml`; the receiver's figures from `signoff sim signoff/kapnor.toml mixer_cmfb headroom core_gain chain lna_cmfb nf --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` (core and mixer extracted), against the run of 2026-12-23 with the core alone drawn; the split of the conversion gain's move from a scratch run of the chain bench at tt with the mixer's layout key taken out (schematic mixer with 24 a side, no wire estimates).
+
+| symptom | cause | fix |
+|---|---|---|
+| 25 fingers a side of the RF pair would not go into two-finger units sharing a drain, and no order of 50 equal fingers in one row puts both sides on one centroid | the 50 positions sum to an odd number of pitches (1225), so the two sides' sums cannot be equal; two rows were not tried | 24 a side (12 units each, A B B A, dummies at the ends), one finger fewer, with the reference XMB1 left as one finger: the pair's current falls by 4% |
+| The first DRC found 161 metal-1 areas under 0.083 um2 | the generator contacts every gate of an L 0.3 device at both ends, and a pad left unconnected (the RF pair's gn gates above, gp gates below; the single devices' spare ends) is 0.29 x 0.23 um | each spare pad grown outward to 0.29 x 0.31 um in metal 1 |
+| The same DRC found metal-1 spacing errors at the quad's ends | at the L 0.15 pitch of 0.48 um the vias on the end diffusion and its neighbour, both outp, stand 0.12 um apart | the end diffusion bridged in metal 1 to its neighbour, which keeps the via, as the core's pair strip does |
+| LVS left gp and gn unmatched | the straps from the bias resistors stopped short of the pair's own gate straps, which start at the first gate of their side | the straps overlap by 3 um |
+| The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin by 1.6 to 2.9 deg | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 149.9 deg against 60) |
