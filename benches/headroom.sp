@@ -7,9 +7,9 @@ op
 
 * Vds - Vdsat of every device in the signal path, magnitudes for the PMOS. ngspice
 * substitutes no variable inside an @ device path, so each device is spelled out.
-* The core is its flat extraction (build/extracted/kapnor_core.spice): each of its devices
-* is read at one finger, named as Magic numbered it; tests/test_probes.py holds each
-* name to its drain, gate and source there.
+* The core, the mixer and the low-pass are their flat extractions (build/extracted/CELL.spice):
+* each device is read at one finger, named as Magic numbered it; tests/test_probes.py holds
+* each name to its drain, gate and source there.
 let margin_mv = 1e6
 let room = (abs(@m.xrx.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcore.x3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "headroom of xcore.xlna.xm1p (extracted finger xcore.x3): $&room mV"

@@ -8,7 +8,9 @@ Each row gives the failing case, its severity, what the design does about it, an
 that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
 locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
 the extraction of their drawn layout and every other block from its schematic, unless the row names another
-run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``make crossings`` (doc/crossings.md),
+run; R23 and R27 quote the later run of the same day with the mixer, low-pass and bias drawn and extracted too, and
+the README's results table gives every row's worst figure in both runs. Other runs named: ``make wake``,
+``make sag`` and ``make burst-standby`` (doc/modes.md), ``make crossings`` (doc/crossings.md),
 ``make ifcorner``, or a bench with ``--schematic`` for the schematic's figures beside the extracted ones.
 
 .. list-table::
@@ -193,7 +195,9 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
        taken against the pass band's peak, because the followers' AC coupling puts a lower corner at 259 to 410 kHz
        and a 1 MHz reference sits on its skirt
      - ``make ifcorner`` (extracted core): f3db_mhz 11.79 / 9.55 / 9.29 / 15.34 MHz, droop_5mhz_db 0.56 / 0.91 / 0.97 /
-       0.27 dB (tt / ss_cold / ss_hot / ff_hot); the datasheet states both
+       0.27 dB (tt / ss_cold / ss_hot / ff_hot); with the mixer, low-pass and bias extracted too: 11.16 / 9.09 / 8.85 /
+       14.45 MHz and 0.64 / 1.02 / 1.08 / 0.33 dB, the extraction adding about 176 fF from each pole node to vss (the
+       MIM top-plate contact over the bottom plate, beside the MIM's model); the datasheet states both sets
    * - R24
      - standby with ib_cas pulled to vss starves the LNA's replica: ib_lna and the node rise toward the rail, the
        blanking switch loses its drive, and the node needs about 94 us to come back
@@ -234,8 +238,11 @@ run: ``make wake``, ``make sag`` and ``make burst-standby`` (doc/modes.md), ``ma
      - a planted circuit fault stops reaching the simulation once its cell is drawn: the low-pass fault patches only its
        schematic and builds with ``make netlist``
      - medium
-     - the faults in the drawn core (neutralisation_oversized, gain_load_short, standby_pulldown_on_ib_cas) patch its
-       Magic script too and build with ``make netlist layout``; open for kapnor_lpf, whose fault
-       (lpf_level_resistor) must patch layout/kapnor_lpf.tcl as well once the low-pass is drawn, which is the next
-       piece of layout work
-     - the faults check in CI: all five planted faults caught in the run above
+     - closed: every planted circuit fault in a drawn cell patches its Magic script as well as its schematic and builds
+       with ``make netlist layout``: the core's (neutralisation_oversized, gain_load_short, standby_pulldown_on_ib_cas)
+       and, since the low-pass is drawn, lpf_level_resistor, which types RLV 140 um long in xschem/kapnor_lpf.sch and in
+       layout/kapnor_lpf.tcl alike. The layout faults (the core's cascode_last_via, the bias's bias_vr_track_short, one
+       finger of the multiplier's 4x side left off vr) patch the script alone and build with ``make layout``
+     - the faults check in CI, in the run with the mixer, low-pass and bias drawn: the receiver's four faults caught
+       (lpf_level_resistor by if_cm; on a patched copy the headroom bench at ss_hot reads an IF common-mode room of
+       -0.40 V against +0.20 V), the core's and the bias's layout faults caught by lvs

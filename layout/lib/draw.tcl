@@ -58,6 +58,9 @@ proc xg {cx p nf k} { expr {$cx + ($k + 0.5 - $nf / 2.0) * $p} }
 # Sources are shared. Gate contacts alternate top and bottom (L under 0.26), so each net has a
 # metal-2 strap on both sides. With dummies, the end fingers
 # and diffusions are the source net (gates too), and the end stripes run out to the tap rows.
+# Drawn and checked at L 0.15 only (the core): at L 0.26 and above the generator contacts every
+# gate at both ends, and with dummies the end stripes' metal stands 0.035 um from the dummy gate
+# pads, which fails DRC.
 proc pairstrip {name type cx cy w l nunit dummy {cov 100}} {
     global PS
     set nf [expr {2 * $nunit + 2 * $dummy}]

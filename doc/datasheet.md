@@ -57,40 +57,40 @@ The corners below are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.4
 
 ## Performance
 
-Every figure in this table comes from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS. In every bench of that run the LNA and gain stage (kapnor_core) are simulated from the extraction of their drawn layout and every other block from its schematic. So "extracted core" below means that netlist, and "schematic" marks a figure that belongs to a block that is not drawn. model_agreement, model_if_gain and model_image compare the Verilog-A model with that same netlist. Rows with mismatch samples take them at tt with fixed seeds. The rows marked "project" are the project's own, added by its design review; the others are the specification's.
+Every figure in this table comes from one run of `signoff run signoff/kapnor.toml` on 2026-12-23, which ends SIGNOFF PASS. In every bench of that run the LNA and gain stage (kapnor_core), the mixer (kapnor_mixer), the low-pass with its followers (kapnor_lpf) and the bias (kapnor_bias) are simulated from the extractions of their drawn layouts, and the tank, the trim bank and the blanking switch from their schematics (section Layout says why). So "extracted" below means that netlist, and "schematic" marks a figure that belongs to a block that is not drawn. model_agreement, model_if_gain and model_image compare the Verilog-A model with that same netlist. Rows with mismatch samples take them at tt with fixed seeds. The rows marked "project" are the project's own, added by its design review; the others are the specification's.
 
 | row | limit | worst | corner | netlist |
 |---|---|---|---|---|
 | noise figure against the coil at 123 MHz | at most 1.5 dB | 0.70 dB | ss_hot | extracted core |
 | noise figure at typical (stretch) | at most 0.9 dB | 0.42 dB | tt | extracted core |
-| alpha at 123 MHz | at least 140 | 149.8 | ss_hot | extracted core |
-| core gain, node to gain-stage output, 123 MHz | at least 32 dB | 35.7 dB | tt, sample 9 of 10 | extracted core |
-| core gain at every corner | at least 32 dB | 35.9 dB | ss_hot | extracted core |
+| alpha at 123 MHz | at least 140 | 149.9 | ss_hot | extracted core |
+| core gain, node to gain-stage output, 123 MHz | at least 32 dB | 35.6 dB | tt, sample 9 of 10 | extracted core, mixer |
+| core gain at every corner | at least 32 dB | 35.8 dB | ss_hot | extracted core, mixer |
 | core gain window over supply and temperature | at most 3 dB | 1.39 dB | ff_hot | extracted core |
-| conversion gain, node to IF, 2 us transient | at least 34 dB | 47.7 dB | tt, sample 7 of 8 | whole receiver, extracted core |
-| conversion gain at every corner | at least 34 dB | 46.5 dB | ss_hot | whole receiver, extracted core |
-| the whole circuit downconverts at typical | at least 34 dB | 48.4 dB | tt | whole receiver, extracted core |
-| supply current at typical | at most 5 mA | 2.46 mA | tt | whole receiver, extracted core |
+| conversion gain, node to IF, 2 us transient | at least 34 dB | 46.8 dB | tt, sample 1 of 8 | whole receiver, four cells extracted |
+| conversion gain at every corner | at least 34 dB | 45.8 dB | ss_hot | whole receiver, four cells extracted |
+| the whole circuit downconverts at typical | at least 34 dB | 47.8 dB | tt | whole receiver, four cells extracted |
+| supply current at typical | at most 5 mA | 2.44 mA | tt | whole receiver, four cells extracted |
 | node loss Rx | at least 40 kohm | 81.5 kohm | ss_hot | extracted core |
 | LNA input noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot | extracted core |
 | trim switch R_on C, 1.4 V, cold, slow | at most 1 ps | 0.54 ps | ss_cold | schematic trim bank |
-| trim bank at the trimmed code | at least 200 kohm | 272.5 kohm | ff_hot | schematic trim bank |
+| trim bank at the trimmed code | at least 200 kohm | 272.4 kohm | ff_hot | schematic trim bank |
 | LNA common-mode loop phase margin | at least 60 deg | 101.9 deg | ss_cold | extracted core |
-| mixer common-mode loop phase margin | at least 60 deg | 152.7 deg | ff_hot | schematic mixer |
-| bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | schematic bias |
-| model chain gain less the transistors' | within 0.5 dB | 0.100 dB | ss_hot | model against extracted core |
-| model conversion gain, coil emf to IF, less the transistors' (project) | within 1 dB | -0.30 dB | ff_hot | model against extracted core |
-| model image response at the IF less the transistors' (project) | within 1 dB | -0.019 dB | ff_hot | model against extracted core |
-| headroom, least Vds - Vdsat (project) | at least 50 mV | 96.3 mV | ss_hot | extracted core |
-| headroom over mismatch (project) | at least 50 mV | 122.4 mV | tt, sample 3 of 10 | extracted core |
-| IF common mode room inside 0.4 V to VDD - 0.4 V (project) | at least 0 V | 0.19 V | ss_hot | schematic followers |
+| mixer common-mode loop phase margin | at least 60 deg | 149.7 deg | ff_hot | extracted mixer |
+| bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | extracted bias |
+| model chain gain less the transistors' | within 0.5 dB | 0.101 dB | ss_hot | model against the extracted cells |
+| model conversion gain, coil emf to IF, less the transistors' (project) | within 1 dB | -0.17 dB | ff_hot | model against the extracted cells |
+| model image response at the IF less the transistors' (project) | within 1 dB | -0.020 dB | ff_hot | model against the extracted cells |
+| headroom, least Vds - Vdsat (project) | at least 50 mV | 96.0 mV | ss_hot | four cells extracted |
+| headroom over mismatch (project) | at least 50 mV | 125.2 mV | tt, sample 3 of 10 | four cells extracted |
+| IF common mode room inside 0.4 V to VDD - 0.4 V (project) | at least 0 V | 0.20 V | ss_hot | extracted followers |
 | core input stays lossy, 1 MHz to 10 GHz (project) | at least 0 uS | 0.91 uS | ss_hot | extracted core |
 | alpha with the code held through a sag (project) | at least 140 | 148.9 | ss_hot | extracted core |
 | node peak while blanked, 54 mV emf (project) | at most 200 mV | 112 mV | ss_cold | extracted core |
 | recovery after tx_blank falls (project) | at most 5 us | 0.16 us | tt | extracted core |
-| supply current in standby (project) | at most 100 uA | 86.4 uA | ff_hot | whole receiver, extracted core |
-| node DC in standby less awake (project) | at most 10 mV | 0.009 mV | ss_hot | whole receiver, extracted core |
-| wake from standby to the conversion gain within 1 dB (project) | at most 5 us | 1.0 us | ss_cold | whole receiver, extracted core |
+| supply current in standby (project) | at most 100 uA | 86.1 uA | ff_hot | whole receiver, four cells extracted |
+| node DC in standby less awake (project) | at most 10 mV | 0.008 mV | ss_hot | whole receiver, four cells extracted |
+| wake from standby to the conversion gain within 1 dB (project) | at most 5 us | 1.0 us | ss_cold | whole receiver, four cells extracted |
 
 The same run at each corner:
 
@@ -98,32 +98,33 @@ The same run at each corner:
 |---|---|---|---|---|
 | trim code | 52 | 12 | 8 | 105 |
 | noise figure (dB) | 0.42 | 0.37 | 0.70 | 0.47 |
-| alpha | 152.3 | 151.0 | 149.8 | 152.9 |
+| alpha | 152.2 | 151.1 | 149.9 | 152.9 |
 | node loss Rx (kohm) | 105.8 | 103.1 | 81.5 | 108.1 |
-| core gain (dB) | 37.0 | 36.2 | 35.9 | 36.0 |
-| conversion gain, node to IF (dB) | 48.4 | 46.5 | 46.5 | 47.2 |
-| supply current (mA) | 2.46 | 1.58 | 2.21 | 3.35 |
-| supply current in standby (uA) | 59.2 | 37.0 | 50.5 | 86.4 |
-| wake from standby (us) | 0.63 | 1.0 | 0.8 | 0.4 |
+| core gain (dB) | 37.0 | 36.1 | 35.8 | 36.0 |
+| conversion gain, node to IF (dB) | 47.8 | 45.9 | 45.8 | 46.7 |
+| supply current (mA) | 2.44 | 1.57 | 2.19 | 3.31 |
+| supply current in standby (uA) | 58.9 | 36.9 | 50.2 | 86.1 |
+| wake from standby (us) | 0.68 | 1.0 | 0.8 | 0.45 |
 | LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
-| headroom (mV) | 156.4 | 103.0 | 96.3 | 207.4 |
-| model chain gain less the transistors' (dB) | 0.002 | 0.015 | 0.100 | 0.064 |
-| model IF gain less the transistors' (dB) | -0.164 | -0.081 | -0.037 | -0.300 |
-| model image response less the transistors' (dB) | -0.010 | -0.004 | -0.010 | -0.019 |
+| headroom (mV) | 156.0 | 100.8 | 96.0 | 207.2 |
+| mixer common-mode phase margin (deg) | 151.1 | 151.0 | 152.8 | 149.7 |
+| model chain gain less the transistors' (dB) | 0.002 | 0.015 | 0.101 | 0.064 |
+| model IF gain less the transistors' (dB) | -0.143 | -0.099 | -0.051 | -0.168 |
+| model image response less the transistors' (dB) | -0.011 | -0.006 | -0.012 | -0.020 |
 
-The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it.
+The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it. Each other drawn cell signs off the same way (section Layout).
 
 ## IF response
 
-The IF path from the mixer's output current to ifp/ifn is a band-pass: the low-pass's RC with the mixer's output resistance sets its upper corner, and the followers' AC coupling a lower one at 259 to 410 kHz. The bench if_corner (`make ifcorner`, 2026-12-23, extracted core) steers the LO with a floating 0.8 V across the quad's gates, drives an AC current into the mixer's outputs and sweeps to ifp/ifn with the IF load. Both figures are taken against the pass band's peak (at 1.5 to 2.5 MHz), because a 1 MHz reference would sit on the coupling's skirt.
+The IF path from the mixer's output current to ifp/ifn is a band-pass: the low-pass's RC with the mixer's output resistance sets its upper corner, and the followers' AC coupling a lower one at 259 to 410 kHz. The bench if_corner (`make ifcorner`, 2026-12-23, core, mixer, low-pass and bias extracted) steers the LO with a floating 0.8 V across the quad's gates, drives an AC current into the mixer's outputs and sweeps to ifp/ifn with the IF load. Both figures are taken against the pass band's peak (at 1.5 to 2.5 MHz), because a 1 MHz reference would sit on the coupling's skirt.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| upper -3 dB corner (MHz) | 11.79 | 9.55 | 9.29 | 15.34 |
-| droop at 5 MHz (dB) | 0.56 | 0.91 | 0.97 | 0.27 |
-| lower -3 dB corner (kHz) | 330 | 274 | 259 | 410 |
+| upper -3 dB corner (MHz) | 11.16 | 9.09 | 8.85 | 14.45 |
+| droop at 5 MHz (dB) | 0.64 | 1.02 | 1.08 | 0.33 |
+| lower -3 dB corner (kHz) | 302 | 253 | 238 | 373 |
 
-The corner follows the poly resistors and MIMs of the low-pass and the mixer's output resistance across the corners, so it is lowest at ss with high resistors and capacitors. The in-band droop is at most 1 dB at 5 MHz at every corner.
+The corner follows the poly resistors and MIMs of the low-pass and the mixer's output resistance across the corners, so it is lowest at ss with high resistors and capacitors. The in-band droop at 5 MHz is 0.33 to 1.08 dB; the conversion-gain rows include it. With the mixer, low-pass and bias on their schematics (the same bench, earlier that day) the upper corner was 11.79 / 9.55 / 9.29 / 15.34 MHz and the droop 0.56 / 0.91 / 0.97 / 0.27 dB: the extraction adds about 176 fF from each pole node to vss and 84 fF to the follower gate, Magic's overlap of the MIM top-plate contact's metal 4 over the bottom plate's metal 3 beside the MIM's own model, which looks like the MIM counted twice and was not tested further.
 
 ## Standby
 
@@ -136,18 +137,21 @@ A tracking sequence listens for a few milliseconds in each repetition. Between t
 | gain stage, mixer, followers | the mixer's output common mode, held at its reference | tails and mirrors |
 | blanking | works from vdd as awake, with the node at its usual DC | |
 
-Figures from the sign-off run of 2026-12-23 (extracted core, every other block from its schematic):
+Figures from the sign-off run of 2026-12-23 with the core, mixer, low-pass and bias extracted (tank, trim bank and blanking switch from their schematics):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| supply current asleep (uA) | 59.2 | 37.0 | 50.5 | 86.4 |
-| supply current awake, LO off (mA) | 2.44 | 1.56 | 2.18 | 3.33 |
-| average at a 10% duty cycle (uA) | 297 | 189 | 264 | 410 |
-| node DC asleep less awake (mV) | 0.006 | 0.007 | 0.009 | 0.001 |
-| wake, pd falling to the conversion gain within 1 dB (us) | 0.63 | 1.0 | 0.8 | 0.4 |
-| conversion gain once awake (dB) | 48.6 | 46.7 | 46.7 | 47.4 |
-| IF common mode on wake, lowest (V) | 1.009 | 0.569 | 0.589 | 1.010 |
-| IF common mode within 20 mV of its level after (us) | 0.72 | 0.86 | 0.77 | 0.59 |
+| supply current asleep (uA) | 58.9 | 36.9 | 50.2 | 86.1 |
+| supply current awake, LO off (mA) | 2.41 | 1.54 | 2.16 | 3.29 |
+| average at a 10% duty cycle (uA) | 294 | 188 | 262 | 406 |
+| node DC asleep less awake (mV) | 0.006 | 0.007 | 0.008 | 0.001 |
+| wake, pd falling to the conversion gain within 1 dB (us) | 0.68 | 1.0 | 0.8 | 0.45 |
+| conversion gain once awake (dB) | 48.0 | 46.0 | 46.0 | 46.9 |
+| IF common mode on wake, lowest (V) | 1.010 | 0.558 | 0.593 | 1.021 |
+| IF common mode within 20 mV of its level after (us) | 0.91 | 0.91 | 0.87 | 0.40 |
+| IF amplitude asleep, 1 uV emf (nV) | 39.8 | 5.0 | 29.0 | 79.1 |
+
+The IF left asleep was 0.7 to 1.7 pV with the mixer, low-pass and bias on their schematics; with them extracted it is 5 to 79 nV, still more than 100 dB under the IF awake (35.7 mV peak at tt in the chain bench). Why the extraction lets so much more through was not traced.
 
 The currents come from transients. The standby figure is the worse of a transient from the standby operating point and the state that a transient from the active state reaches 200 us after pd rises. The average at a 10% duty cycle is 0.1 times the current awake plus 0.9 times the current asleep. The wake is measured on the whole receiver started asleep, with 1 uV of coil emf and the LO running throughout, in windows of one IF period, so it is good to about 0.1 us. For the first 16 to 30 ns after pd falls the IF common mode still sits at the followers' own standby level, above VDD - 0.4 V, until their sinks turn on.
 
@@ -155,7 +159,7 @@ The blanking switch works in standby as awake: `make burst-standby` (2026-12-23,
 
 ## Curves
 
-The curves are drawn by scripts/datasheet_plots.py from the runs of `make plots` on 2026-12-23, rerun after standby was built, (benches/datasheet.toml), with the extracted core and every other block from its schematic.
+The curves are drawn by scripts/datasheet_plots.py from the runs of `make plots` on 2026-12-23, rerun after standby was built, (benches/datasheet.toml), with the extracted core and every other block from its schematic; they were not rerun once the mixer, low-pass and bias were drawn, which moved the conversion gain at tt from 48.4 to 47.8 dB and the other plotted figures by under 0.1%.
 
 ![alpha and node phase against frequency](alpha.png)
 
@@ -173,9 +177,34 @@ The core gain, trimmed again at every point, spreads by 1.30 dB (tt), 1.33 dB (s
 
 The whole receiver at tt with 1 uV of coil emf gives 38.4 mV peak of differential IF at 5 MHz, once the tank has rung up (2Q/omega0 is about 0.4 us), a conversion gain of 48.4 dB from the node.
 
+## Layout
+
+Four cells are drawn, each by one Magic script (layout/CELL.tcl) with the kit's device generators, and each signs off alone in its own configuration: drc (the kit's KLayout deck and Magic's full rules) with no violation, lvs matched, pex, and one locked row at every corner with the cell extracted. Figures from `signoff run signoff/CELL.toml` of 2026-12-23, each SIGNOFF PASS:
+
+| cell | area (um2) | extracted wiring (fF) | its row, tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|
+| kapnor_core (LNA and gain stage) | 17,263 | 655 | input noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz, at most 3 |
+| kapnor_mixer | 6,870 | 479 | CMFB phase margin 151.0 / 151.1 / 153.0 / 149.9 deg, at least 60 |
+| kapnor_lpf (low-pass and followers) | 13,774 | 733 | conversion gain 48.26 / 46.88 / 46.67 / 46.81 dB, at least 34 (whole receiver, this cell extracted, the others from their netlists) |
+| kapnor_bias | 4,164 | 377 | start-up 0 / 0 / 0 / 0 us after the ramp, at most 10 |
+
+The tank, the trim bank and the blanking switch are not drawn. The tank's figure is metal loss, which a capacitance-only extraction cannot see (metal outside a resistor marker extracts as a perfect wire, and Magic's resistance extraction fails on a cell with no MOS), so it keeps its named strap, plate and via estimates. The trim bank and the blanking switch have thousands of 5 um fingers, each of which the extraction would keep as a device, slowing every transient of the receiver tens of times. The wires between cells are estimates in the receiver's netlist, since the top level is not drawn.
+
 ![kapnor_core layout](kapnor_core_layout.png)
 
-The drawn core, from the GDS that `make layout` writes (scripts/layout_png.py). The input pair is common-centroid with dummies, the PMOS loads are interdigitated in one n-well, and the gate-bias line is 16 separate poly bars.
+The core: the input pair is common-centroid with dummies, the PMOS loads are interdigitated in one n-well, and the gate-bias line is 16 separate poly bars.
+
+![kapnor_mixer layout](kapnor_mixer_layout.png)
+
+The mixer: the RF pair as 12 two-finger units a side (A B B A) and the LO quad as 1 2 3 4 4 3 2 1, each with dummies; the loads interdigitated in one n-well; the CMFB amplifier to the right; the four coupling MIMs along the bottom. The RF pair is 24 fingers a side, not 25: 50 equal fingers in one row cannot share one centroid, so the pair lost one finger a side and about 4% of its current.
+
+![kapnor_lpf layout](kapnor_lpf_layout.png)
+
+The low-pass: the two sides mirror images about the centre line, the shunt and coupling MIMs below, the gate-bias resistors as 10 bars a side, each follower in its own deep n-well with its body on its source, and the sinks with the level mirror in one two-row common-centroid array.
+
+![kapnor_bias layout](kapnor_bias_layout.png)
+
+The bias: the 1 : 4 multiplier pair in one row about MN1 with dummies, the PMOS mirror and the six output mirrors in one two-row common centroid, the start-up apart to the right, and the standby switches each in its own n-well.
 
 ## Behavioural model
 
@@ -201,23 +230,23 @@ The model bench (`model`, scripts/model.py) first runs the transistor receiver a
 
 The model chain runs with those cards beside the transistors: at 123 MHz by AC (row model_agreement), and at the IF, where no parameter was fitted, by a 3 us transient of each whole chain with the same emf, LO and 0.1 ns step (benches/model/rx_if.sp and model_if.sp, read by scripts/ifgain.py): the conversion gain from the coil emf to the IF over 1 to 2 us, the chain bench's window, and the image response (113 MHz in against 123 MHz, over 2 to 3 us, once the tank's own ringing, which also falls on the IF, has decayed). The image is a ratio through the same IF path, so it holds the tank and the RF stages; the conversion gain holds the mixer and the low-pass.
 
-| model bench, 2026-12-23 (`signoff sim signoff/kapnor.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4`, extracted core) | tt | ss_cold | ss_hot | ff_hot |
+| model bench within the receiver's sign-off run, 2026-12-23 (`signoff run signoff/kapnor.toml`; core, mixer, low-pass and bias extracted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | node's own c (pF) / g (uS) | 51.22 / 6.93 | 51.13 / 7.40 | 51.14 / 10.17 | 51.16 / 6.42 |
-| LNA input c (fF) / g (uS), each side | 652 / 4.23 | 655 / 4.25 | 644 / 4.03 | 654 / 4.23 |
-| LNA gm (mS) / r_load (kohm) / c_rev (fF) | 11.89 / 1.698 / 0.22 | 9.84 / 1.953 / 0.09 | 9.47 / 1.949 / 0.05 | 12.65 / 1.451 / 0.49 |
-| gain stage input c (fF) / gm (mS) / r_load (kohm) / c_rev (fF) | 68.6 / 3.36 / 1.185 / 8.7 | 69.1 / 2.82 / 1.381 / 8.7 | 68.6 / 2.78 / 1.433 / 8.8 | 68.6 / 3.92 / 0.983 / 8.8 |
-| gain stage i_limit (mA) | 0.416 | 0.279 | 0.390 | 0.591 |
-| mixer gm (mS) / v_switch (mV) / r_load (kohm) | 3.03 / 186 / 2.326 | 2.40 / 177 / 2.672 | 2.52 / 205 / 2.635 | 3.64 / 207 / 1.844 |
-| low-pass r_series (kohm) / c_shunt (pF) / a_buf | 1.199 / 3.92 / 0.925 | 1.320 / 4.39 / 0.940 | 1.389 / 4.38 / 0.938 | 1.063 / 3.48 / 0.890 |
-| chain gain at 123 MHz, transistors / model (dB) | 80.66 / 80.66 | 79.74 / 79.76 | 79.42 / 79.52 | 79.69 / 79.76 |
-| alpha, transistors / model | 152.25 / 152.26 | 151.01 / 151.03 | 149.82 / 149.84 | 152.86 / 152.87 |
-| emf to IF, transistors / model (dB) | 91.70 / 91.53 | 89.94 / 89.86 | 89.84 / 89.80 | 90.63 / 90.33 |
-| image response, transistors / model (dB) | -27.13 / -27.14 | -27.49 / -27.49 | -27.39 / -27.40 | -27.48 / -27.50 |
+| LNA input c (fF) / g (uS), each side | 652 / 4.23 | 654 / 4.25 | 644 / 4.03 | 654 / 4.24 |
+| LNA gm (mS) / r_load (kohm) / c_rev (fF) | 11.86 / 1.699 / 0.22 | 9.84 / 1.953 / 0.09 | 9.45 / 1.950 / 0.05 | 12.62 / 1.452 / 0.49 |
+| gain stage input c (fF) / gm (mS) / r_load (kohm) / c_rev (fF) | 68.6 / 3.35 / 1.186 / 8.7 | 69.1 / 2.83 / 1.380 / 8.7 | 68.6 / 2.77 / 1.434 / 8.8 | 68.6 / 3.91 / 0.983 / 8.8 |
+| gain stage i_limit (mA) | 0.415 | 0.279 | 0.388 | 0.589 |
+| mixer gm (mS) / v_switch (mV) / r_load (kohm) | 2.86 / 189 / 2.359 | 2.27 / 179 / 2.683 | 2.38 / 206 / 2.647 | 3.44 / 210 / 1.929 |
+| low-pass r_series (kohm) / c_shunt (pF) / a_buf | 1.198 / 4.12 / 0.914 | 1.319 / 4.58 / 0.931 | 1.388 / 4.58 / 0.929 | 1.062 / 3.68 / 0.879 |
+| chain gain at 123 MHz, transistors / model (dB) | 80.60 / 80.61 | 79.72 / 79.74 | 79.36 / 79.46 | 79.66 / 79.72 |
+| alpha, transistors / model | 152.24 / 152.25 | 151.06 / 151.07 | 149.87 / 149.88 | 152.87 / 152.88 |
+| emf to IF, transistors / model (dB) | 91.06 / 90.91 | 89.30 / 89.20 | 89.16 / 89.11 | 90.16 / 90.00 |
+| image response, transistors / model (dB) | -27.12 / -27.13 | -27.48 / -27.48 | -27.38 / -27.39 | -27.47 / -27.49 |
 
-The LNA's short-circuit current does not compress: it rises by 9.7 to 14.9 % at 150 mV, since the pseudo-differential pair has no tail. So its limit is only a bound and the model's LNA is linear. In place, the transistors' LNA is within 0.06 to 0.49 dB of its small-signal gain at 48 mV of node amplitude, so the chain's compression is mostly the gain stage's; the model's gain stage, whose limit is fitted with its output shorted, compresses more than the transistors' does in place (doc/model_records.md, section Input compression). The low-pass's own RC corner is 26 to 43 MHz; with the mixer's output resistance in series it forms the IF pole. The 1 to 2 us window is still on the tank's ring-up, so both chains read their IF gain about 0.16 dB below their settled value (0.1 ns step, tt). The 0.1 ns step also detunes the tank by about 60 kHz: at 0.05 ns both read about 0.15 dB higher at tt.
+The LNA's short-circuit current does not compress: it rises by 9.7 to 14.9 % at 150 mV, since the pseudo-differential pair has no tail. So its limit is only a bound and the model's LNA is linear. In place, the transistors' LNA is within 0.06 to 0.49 dB of its small-signal gain at 48 mV of node amplitude, so the chain's compression is mostly the gain stage's; the model's gain stage, whose limit is fitted with its output shorted, compresses more than the transistors' does in place (doc/model_records.md, section Input compression). The low-pass's own RC corner is 25 to 41 MHz (26 to 43 MHz on its schematic, before the extraction's MIM-contact term); with the mixer's output resistance in series it forms the IF pole. The 1 to 2 us window is still on the tank's ring-up, so both chains read their IF gain about 0.16 dB below their settled value (0.1 ns step, tt). The 0.1 ns step also detunes the tank by about 60 kHz: at 0.05 ns both read about 0.15 dB higher at tt.
 
-The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0 -j 4`, 2026-12-23, the model from blocks alone), the gain stage's r_load from its deck alone falls from 1.185 to 0.627 kohm at tt and from 1.433 to 0.741 kohm at ss_hot, and the model chain gain at 123 MHz from 80.66 to 75.46 dB at tt and from 79.52 to 74.19 dB at ss_hot. The model still follows the transistors: model_agreement 0.010 and 0.107 dB, the IF gain -0.13 and -0.00 dB, the image -0.01 dB at both, against 0.002 and 0.100, -0.16 and -0.04, and -0.01 dB without the fault. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
+The second planted circuit fault, tests/faults/gain_load_short.patch, types the gain stage's load resistors L=2 instead of L=6 in the schematic and the layout script. It fails the core gain row at every corner. With it applied to a copy (`signoff sim signoff/kapnor.toml core_gain model --corner tt,ss_hot --samples 0 -j 4`, 2026-12-23, the model from blocks alone, with only the core drawn), the gain stage's r_load from its deck alone falls from 1.185 to 0.627 kohm at tt and from 1.433 to 0.741 kohm at ss_hot, and the model chain gain at 123 MHz from 80.66 to 75.46 dB at tt and from 79.52 to 74.19 dB at ss_hot. The model still follows the transistors: model_agreement 0.010 and 0.107 dB, the IF gain -0.13 and -0.00 dB, the image -0.01 dB at both, against 0.002 and 0.100, -0.16 and -0.04, and -0.01 dB without the fault. The core gain falls to 31.8 dB at tt and 30.6 dB at ss_hot.
 
 ## Long records on the model
 
@@ -242,8 +271,8 @@ Kapnor follows the front end of "The Design Aspects of an Optically Powered CMOS
 | gm/Id and noise of the short input device | gm/Id of at least 12.6 /V (gm1 6.3 mS in a 1 mA budget, section 3.3.2); gamma taken as 1 (sections 3.3.1 and 3.3.2) | gm/Id 21.2 /V at 1.53 uA/um (moderate inversion) at tt, 18.0 to 26.5 /V over the corners; gamma 1.43 at tt, 1.34 to 1.53 | with gamma 1.43 and the image band that the mixer folds in, the LNA runs 13.0 mS a side, 400 um of L 0.15 um per side at 0.61 mA, for 2.05 to 2.58 nV/rtHz at the drawn core's input |
 | gate capacitance | the LNA's input is 1345 - j4445 ohm at 123 MHz (section 3.3.2) | 1.13 fF/um, 451 fF a side for the input device at tt | the pair's capacitance is part of the 51.5 pF that resonates the coil. Its Cgd with the cascode's swing put 9.3 uS of loss on the node at ss_hot until cross-coupled 80 fF MIMs neutralised it |
 | MIM capacitance | not given | 2.00 fF/um2 at tt, +12.9% and -12.2% for the trim unit between the cap corners | the specification's 6-bit bank (8% each way) cannot re-centre that spread, so the bank has a seventh bit. The bank's 254 units alone take about 56,100 um2, over three times the drawn core's area |
-| supply current | 1.65 mA for the whole front end at 1.2 V, 1.98 mW (section 3.5) | 2.46 mA at tt, 4.43 mW at 1.8 V (1.58 to 3.35 mA over the corners) | within the specification's 5 mA. The LNA and gain stage take about 1.6 mA for twice the published gm; the mixer, followers and bias take the other 0.86 mA |
+| supply current | 1.65 mA for the whole front end at 1.2 V, 1.98 mW (section 3.5) | 2.44 mA at tt, 4.39 mW at 1.8 V (1.57 to 3.31 mA over the corners; sign-off run of 2026-12-23 with four cells extracted) | within the specification's 5 mA. The LNA and gain stage take about 1.6 mA for twice the published gm; the mixer, followers and bias take the other 0.86 mA |
 
 ## What was run and what was not
 
-The performance, standby and IF tables come from the sign-off run named above and from `make ifcorner` and `make burst-standby`, the curves from `make plots`, all of 2026-12-23 with standby built. The model bench's table and the planted model fault's figures come from `signoff sim` runs of the same day on the same build, and the long records (`make records`) were rerun on the model from blocks alone. The device figures (`make devices`) and the crossing corners (`make crossings`, doc/crossings.md) were run on the same day before standby was built and were not rerun after it; the mode changes (`make wake`, `make sag`) were rerun with standby built and are recorded in doc/modes.md. Not run: mismatch samples at the crossing corners, the standby rows at the crossing corners, a burst in standby followed by a wake, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no standby, no LO feedthrough, no limiting in the LNA or after the gain stage, and no common mode.
+The performance, standby and IF tables come from the sign-off run named above and from `make ifcorner`, with the core, mixer, low-pass and bias extracted, and the layout table from each cell's own sign-off, all of 2026-12-23; `make burst-standby` and the curves (`make plots`) are of the same day with standby built, before the mixer, low-pass and bias were drawn, and were not rerun after. The model bench's table comes from the sign-off run named above; the planted model fault's figures from `signoff sim` runs of the same day with only the core drawn, and the long records (`make records`) were rerun on the model from blocks alone, before the mixer, low-pass and bias were drawn, and not since. The device figures (`make devices`) and the crossing corners (`make crossings`, doc/crossings.md) were run on the same day before standby was built and were not rerun after it; the mode changes (`make wake`, `make sag`) were rerun with standby built and are recorded in doc/modes.md. Not run: mismatch samples at the crossing corners, the standby rows at the crossing corners, a burst in standby followed by a wake, a restart after a partial brown-out, and any silicon. The IF-referred noise figure is an estimate from .noise. The model covers the signal path only: it has no bias dynamics, no standby, no LO feedthrough, no limiting in the LNA or after the gain stage, and no common mode.
