@@ -30,20 +30,6 @@ set L_d     0.15
 source layout/lib/draw.tcl
 load kapnor_bias
 
-# a generated device turned a quarter, centred on (cx, cy): RS lies along the vss rail
-proc devr {name type cx cy params} {
-    box values 0 0 0 0
-    set p [dict merge [sky130::${type}_defaults] $params]
-    set inst [magic::gencell_create $type sky130 $p]
-    select cell $inst
-    rotate 90
-    identify $name
-    set b [box values]
-    move e [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]um
-    move n [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]um
-    select clear
-}
-
 set cx 60.0                    ;# common centre of the multiplier and the mirror
 set yvss 0.0
 
@@ -183,7 +169,7 @@ ptap $xtl $xtr $ytu
 
 # ---- RS (vr to vss) lying below the row, its vr end left, its vss end on the rail
 set yrs 3.0
-devr XRS sky130_fd_pr__res_high_po_1p41 $cx $yrs [list l $L_rs]
+dev XRS sky130_fd_pr__res_high_po_1p41 $cx $yrs [list l $L_rs] 90   ;# turned a quarter: along the vss rail
 set xrl [- $cx [+ [/ $L_rs 2.] 1.0]]
 set xrr [+ $cx [+ [/ $L_rs 2.] 1.0]]
 via1 $xrl $yrs

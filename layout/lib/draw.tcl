@@ -37,12 +37,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# ---- devices from the kit's generators, centred on (cx, cy) ----------------------------------
-proc dev {name type cx cy params} {
+# ---- devices from the kit's generators, centred on (cx, cy), turned by `turn` degrees ---------
+proc dev {name type cx cy params {turn 0}} {
     box values 0 0 0 0
     set p [dict merge [sky130::${type}_defaults] $params]
     set inst [magic::gencell_create $type sky130 $p]
     select cell $inst
+    if {$turn} { rotate $turn }
     identify $name
     set b [box values]
     move e [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]um
