@@ -81,6 +81,14 @@ def probes(text, inst):
     return sorted(set(pairs))
 
 
+def unnamed_reads(text, inst):
+    """Devices of inst that the text reads (@m paths) but names in no probe line: a schematic
+    name, or an extracted finger without its line."""
+    named = {name for _, name in probes(text, inst)}
+    return [name for name in re.findall(rf"@m\.(?:xrx\.)?{re.escape(inst)}\.([\w.]+?)\.m", text)
+            if name not in named]
+
+
 def test_the_core_is_drawn():
     assert "kapnor_core" in drawn_cells()
 
@@ -102,9 +110,8 @@ def test_probed_devices_are_what_the_benches_say(cell):
             for used in re.findall(rf"@m\.(?:xrx\.)?{inst}\.{name}\.m(\w+)\[", text):
                 assert used == "sky130_fd_pr__" + model
         # no device of a drawn cell is read by its schematic name, or without its line above
-        named = {name for _, name in pairs}
-        for name in re.findall(rf"@m\.(?:xrx\.)?{inst}\.([\w.]+?)\.m", text):
-            assert name in named, f"{bench.name}: {inst}.{name} is read but not named as an extracted finger"
+        unnamed = unnamed_reads(text, inst)
+        assert not unnamed, f"{bench.name}: {inst}.{unnamed} read but not named as extracted fingers"
 
 
 def test_headroom_and_lna_noise_read_the_core():
@@ -112,7 +119,13 @@ def test_headroom_and_lna_noise_read_the_core():
         assert probes((ROOT / "benches" / bench).read_text(), "xcore"), f"no probe of the extracted core in {bench}"
 
 
-def test_a_schematic_name_is_refused(tmp_path):
+def test_a_schematic_name_is_refused():
     text = "let r = @m.xrx.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]\n"
-    names = re.findall(r"@m\.(?:xrx\.)?xcore\.([\w.]+?)\.m", text)
-    assert names == ["xlna.xm1p"] and not probes(text, "xcore")
+    assert unnamed_reads(text, "xcore") == ["xlna.xm1p"]
+
+
+def test_a_named_finger_passes_and_an_unnamed_one_is_refused():
+    named = ("let r = @m.xrx.xmix.x7.msky130_fd_pr__nfet_01v8[vds]\n"
+             "echo \"headroom of xmix.xmrp (extracted finger xmix.x7): $&r mV\"\n")
+    assert probes(named, "xmix") == [("xmrp", "x7")] and unnamed_reads(named, "xmix") == []
+    assert unnamed_reads(named.replace("finger xmix.x7", "finger xmix.x8"), "xmix") == ["x7"]
