@@ -31,7 +31,9 @@ vtrim6 trim6 0 0
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd 0 kapnor_rx
+.include benches/lib/cal_idle.inc
+xrx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd cal busy osc_en clk_lo clk_if ready
++ vdd 0 kapnor_rx
 
 .control
 set num_threads=1

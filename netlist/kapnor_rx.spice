@@ -1,5 +1,6 @@
 * Kapnor receive front end, top level
-.subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd vdd vss
+.subckt kapnor_rx inp inn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 trim6 tx_blank pd cal busy osc_en
++ clk_lo clk_if ready vdd vss
 
 * resonant node: fixed capacitor, trim bank, transmit blanking; the bank's off
 * level is made inside it from ib_trim, so it does not follow the rail (R12);
