@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=netlist/%.spice)
 RECORDS := compression image if spectrum burst gain
 
 .PHONY: all netlist layout extract model chain check test signoff burst burst-standby wake sag devices \
-  crossings ifcorner plots records $(RECORDS:%=records-%) clean
+  crossings ifcorner plots records cal-tables $(RECORDS:%=records-%) clean
 
 all: netlist
 
@@ -139,3 +139,8 @@ $(RECORDS:%=records-%): records-%: netlist layout model
 
 clean:
 	rm -rf build
+
+# the calibration bench's tank tables (tests/cases/cal_tank/CORNER.txt) from the model cards of
+# bench model_blocks at every corner; rerun after a change to the node's parts
+cal-tables: netlist layout model
+	python3 scripts/cal_tables.py

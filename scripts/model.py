@@ -34,7 +34,8 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # each deck of benches/model/ and the results it prints
 RX_NAMES = ["code", "node_dc", "chain_123e6", "node_123e6"] + [
     f"{part}_{amp}" for amp in ("1m", "8m", "48m") for part in ("node", "lna", "gain")]
-TANK_NAMES = ["tank_z", "tank_zblank"]
+BANK_BITS = range(7)
+TANK_NAMES = ["tank_z", "tank_zblank", "tank_z_code0"] + [f"tank_z_bit{bit}" for bit in BANK_BITS]
 CORE_NAMES = ["lna_y11", "lna_y21", "lna_y12", "mid_y", "mid_y_gates", "gate_y",
               "gain_y21", "gain_y22", "gain_y12"] + [
     f"lna_{part}_{amp}" for amp in LNA_AMPS for part in ("in", "isc")] + [
@@ -195,6 +196,14 @@ def parameters(tank, core, mixer, lpf, vdd):
     if g_node <= 0 or c_node <= 0:
         raise ModelError(f"tank admittance {y_node} is not a lossy capacitance")
     params["tank"] = {"c_node": c_node, "g_node": g_node}
+    # the bank's capacitance at code 0 and each bit's step, for the calibration's tables
+    c_code0 = shunt(1 / tank["tank_z_code0"], F_RF, "tank at code 0")[1]
+    params["bank"] = {"c_code0": c_code0}
+    for bit in BANK_BITS:
+        step = shunt(1 / tank[f"tank_z_bit{bit}"], F_RF, f"tank with bit {bit}")[1] - c_code0
+        if step <= 0:
+            raise ModelError(f"bit {bit} adds no capacitance to the node")
+        params["bank"][f"c_step{bit}"] = step
     g_blank = (1 / tank["tank_zblank"]).real - g_node
     if g_blank <= 0:
         raise ModelError("blanking adds no conductance to the node")
@@ -271,6 +280,9 @@ def model_cards(params, corner):
     for card, module in MODULES.items():
         values = " ".join(f"{name}={value:.6g}" for name, value in params[card].items())
         lines.append(f".model {card} {module} {values}")
+    # no module takes the bank's steps: the calibration's tank tables read them here
+    values = " ".join(f"bank_{name}={value:.6g}" for name, value in params["bank"].items())
+    lines.append(f".param {values}")
     return "\n".join(lines) + "\n"
 
 

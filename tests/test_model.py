@@ -22,6 +22,11 @@ def known_blocks():
     w = W_RF
     tank = {"tank_z": 1 / (7e-6 + 1j * w * 51.2e-12)}
     tank["tank_zblank"] = 1 / (1 / tank["tank_z"] + 0.5)
+    # the bank: 46 pF at code 0, and bit k adds 2^k times 0.13 pF plus 1 fF
+    tank["tank_z_code0"] = 1 / (6e-6 + 1j * w * 46e-12)
+    for bit in model.BANK_BITS:
+        step = 2 ** bit * 0.13e-12 + 1e-15
+        tank[f"tank_z_bit{bit}"] = 1 / (6e-6 + 1j * w * (46e-12 + step))
     lna_y22 = shunt_side(1 / 1700, 90e-15, model.F_RF)
     gain_y11 = shunt_side(20e-6, 70e-15, model.F_RF)
     gate_y = 1j * w * 0.9e-12
@@ -159,6 +164,8 @@ def test_parameters_from_known_blocks():
         ("mixer", "c_load"): 96e-15, ("mixer", "v_switch"): 0.2,
         ("lpf", "r_series"): 1200, ("lpf", "g_shunt"): 4.3e-6, ("lpf", "c_shunt"): 3.9e-12,
         ("lpf", "a_buf"): 0.92, ("lpf", "r_out"): 378,
+        ("bank", "c_code0"): 46e-12, ("bank", "c_step0"): 0.131e-12,
+        ("bank", "c_step6"): 8.321e-12,
     }
     for (card, name), value in expect.items():
         assert params[card][name] == pytest.approx(value, rel=1e-4), (card, name)
@@ -173,6 +180,7 @@ def test_parameters_from_known_blocks():
 
 @pytest.mark.parametrize("block, name, value", [
     (0, "tank_zblank", None),                       # blanking adds nothing
+    (0, "tank_z_bit3", 1 / (6e-6 + 1j * W_RF * 45e-12)),   # a bit that steps the wrong way
     (2, "conv_rf", 0j),                             # no RF at the mixer's pins
     (2, "conv_if", complex(3e-3 * 1e-3 / math.pi * 1.1, 0)),   # above a hard switch's 4/pi
     (3, "lpf_y22", complex(-1e-3, 0)),              # a buffer that gives power
@@ -199,6 +207,8 @@ def test_model_cards_name_every_module():
     for card, module in model.MODULES.items():
         assert f".model {card} {module} " in cards
     assert "flags" not in cards and "checks" not in cards
+    assert ".param bank_c_code0=4.6e-11 bank_c_step0=1.31e-13 " in cards
+    assert "bank_c_step6=8.321e-12\n" in cards
 
 
 def test_main_needs_signoff_environment(monkeypatch):

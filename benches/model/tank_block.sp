@@ -49,5 +49,25 @@ let z = v(inp, inn)
 let re = real(z)
 let im = imag(z)
 echo "block tank_zblank $&re $&im"
+alter vblank dc = 0
+
+* the bank's steps for the calibration's tank tables: every bit off, then each bit alone
+foreach bit 0 1 2 3 4 5 6
+  alter vtrim$bit dc = 0
+end
+ac lin 1 123e6 123e6
+let z = v(inp, inn)
+let re = real(z)
+let im = imag(z)
+echo "block tank_z_code0 $&re $&im"
+foreach bit 0 1 2 3 4 5 6
+  alter vtrim$bit dc = $pin_level
+  ac lin 1 123e6 123e6
+  let z = v(inp, inn)
+  let re = real(z)
+  let im = imag(z)
+  echo "block tank_z_bit$bit $&re $&im"
+  alter vtrim$bit dc = 0
+end
 .endc
 .end

@@ -170,3 +170,13 @@ Met while drawing kapnor_mixer (layout/kapnor_mixer.tcl). DRC from `KAPNOR_DRC=1
 | The same DRC found metal-1 spacing errors at the quad's ends | at the L 0.15 pitch of 0.48 um the vias on the end diffusion and its neighbour, both outp, stand 0.12 um apart | the end diffusion bridged in metal 1 to its neighbour, which keeps the via, as the core's pair strip does |
 | LVS left gp and gn unmatched | the straps from the bias resistors stopped short of the pair's own gate straps, which start at the first gate of their side | the straps overlap by 3 um |
 | The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin by 1.6 to 2.9 deg | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 149.9 deg against 60) |
+
+## Self-tuning trim: receiver ports and the calibration logic
+
+Met while adding the self-tuning trim's ports to kapnor_rx and writing the calibration logic's bench. Figures from `signoff sim signoff/kapnor.toml alpha --corner tt --samples 0` and from `python3 scripts/cal_logic.py`, as stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| With the new ports on kapnor_rx and nothing inside driving clk_lo, clk_if and ready yet, alpha read 79.7 at tt (code 47, 241 uS on the trim bank's copy) where it reads 152.2; the log showed a singular matrix at clk_lo and clk_if and failed gmin and source stepping | a port net with only a 10 fF bench load has no DC path, so the operating point failed and became a transient one, which left the bank's copies in another state | each logic-input load in benches/lib/cal_idle.inc carries its leakage, 1 Gohm, beside its 10 fF: alpha 152.24 at code 52, as before |
+| The logic bench's reset test counted one unknown output with every output printed as 0 or 1 | Icarus 13 summed `$isunknown` terms in a wrong width | the bench counts each output bit that is neither 0 nor 1 in a loop |
+| Every second calibration in the logic bench "finished" after 0.02 us with a wrong code | the bench waited for done, which was still high from the calibration before until the logic cleared it two LO cycles after cal rose | the bench waits for done to fall, then to rise with busy low |
