@@ -1,16 +1,21 @@
 `timescale 1ns / 1ps
 
 // Calibration of the tank's trim code. On a rising cal we make the tank oscillate (osc_en)
-// and time the IF that the mixer makes of it against the LO: a count of more than THRESHOLD
-// LO cycles over M IF periods means the tank sits below about 123 MHz, so the bit under trial
-// is cleared. A first measurement at code 0 catches a tank below the range; then seven steps
-// of successive approximation from 64 leave the nearest code in the result register, which
-// the bank takes while auto is high.
+// and time the IF that the mixer makes of it against the LO: more LO cycles than a threshold
+// over M IF periods means the tank sits below about 123 MHz, so the bit under trial is
+// cleared. A first measurement at code 0 catches a tank below the range; then seven steps of
+// successive approximation from 64 leave the nearest code in the result register, which the
+// bank takes while auto is high. The coarse steps count over fewer periods than the last
+// FINE_BITS steps, which set the code's last bits and need the finer count.
 module kapnor_cal #(
-    parameter int M         = 8,    // IF periods a measurement
-    parameter int THRESHOLD = 191,  // LO cycles over M periods at half a code below 5 MHz
-    parameter int STARTUP   = 384,  // LO cycles for the oscillation to build up at code 0
-    parameter int SETTLE    = 64    // LO cycles after each code change
+    parameter int M_COARSE    = 4,    // IF periods a measurement, code 0 and the coarse bits
+    parameter int THR_COARSE  = 95,   // LO cycles over M_COARSE periods at half a code below 5 MHz
+    parameter int M_FINE      = 8,    // IF periods a measurement, the last FINE_BITS bits
+    parameter int THR_FINE    = 191,  // LO cycles over M_FINE periods at the same IF
+    parameter int FINE_BITS   = 3,
+    parameter int UP_EDGES    = 8,    // IF edges that show the oscillation is up at code 0
+    parameter int STARTUP     = 600,  // LO cycles at most for it to come up (about 5 us)
+    parameter int SETTLE      = 64    // LO cycles after each code change
 ) (
     input  logic       clk,       // from the LO squarer, running while cal or busy is high
     input  logic       if_clk,    // from the IF slicer, asynchronous
@@ -28,9 +33,9 @@ module kapnor_cal #(
     output logic       status     // the result lies at either end of the range
 );
 
-  localparam int CW = $clog2(STARTUP + 1) > $clog2(THRESHOLD + 2) ?
-                      $clog2(STARTUP + 1) : $clog2(THRESHOLD + 2);
-  localparam int PW = $clog2(M + 1);
+  localparam int CW = $clog2(STARTUP + 1) > $clog2(THR_FINE + 2) ?
+                      $clog2(STARTUP + 1) : $clog2(THR_FINE + 2);
+  localparam int PW = $clog2((M_FINE > UP_EDGES ? M_FINE : UP_EDGES) + 1);
 
   typedef enum logic [2:0] {IDLE, WAIT_READY, WAIT, FIRST_EDGE, COUNT} state_t;
 
@@ -76,12 +81,14 @@ module kapnor_cal #(
   logic first;       // the measurement at code 0
   logic osc_run;
 
-  // a measurement ends at the M-th period, or as soon as the count is over the threshold,
+  // a measurement ends at its last period, or as soon as the count is over its threshold,
   // which also ends a wait for IF edges that do not come
-  logic tank_low, measured, finish;
+  logic fine, tank_low, measured, finish;
   logic [6:0] final_code;
-  assign tank_low = cycles > CW'(THRESHOLD);
-  assign measured = state == COUNT && (tank_low || (if_edge && periods == PW'(M - 1)));
+  assign fine = !first && bit_index < 3'(FINE_BITS);
+  assign tank_low = cycles > (fine ? CW'(THR_FINE) : CW'(THR_COARSE));
+  assign measured = state == COUNT &&
+                    (tank_low || (if_edge && periods == (fine ? PW'(M_FINE - 1) : PW'(M_COARSE - 1))));
   assign finish = measured && (first ? tank_low : bit_index == 3'd0);
   assign final_code = first ? 7'd0 : (tank_low ? trial & ~7'd1 : trial);
 
@@ -106,11 +113,19 @@ module kapnor_cal #(
             first   <= 1'b1;
             osc_run <= 1'b1;
             cycles  <= CW'(STARTUP);
+            periods <= '0;
           end
 
+        // at code 0 the wait ends early once the slicer's edges show the oscillation is up;
+        // after a code change it runs its length, for the tank and the bank to settle
         WAIT:
-          if (cycles == '0) state <= FIRST_EDGE;
-          else cycles <= cycles - 1'b1;
+          if (cycles == '0 || (first && if_edge && periods == PW'(UP_EDGES - 1))) begin
+            state  <= FIRST_EDGE;
+            cycles <= '0;
+          end else begin
+            cycles <= cycles - 1'b1;
+            if (first && if_edge) periods <= periods + 1'b1;
+          end
 
         FIRST_EDGE:
           if (if_edge) begin
@@ -130,6 +145,7 @@ module kapnor_cal #(
             bit_index <= first ? 3'd6 : bit_index - 1'b1;
             first     <= 1'b0;
             cycles    <= CW'(SETTLE);
+            periods   <= '0;
             state     <= WAIT;
           end else begin
             cycles <= cycles + 1'b1;

@@ -12,7 +12,7 @@ from pathlib import Path
 import model
 
 STEP_PS = 50
-TSTOP_US = float(os.environ.get("CAL_TSTOP_US", 24))
+TSTOP_US = 30
 F_RF = 123e6
 LSB = 1.25e-3     # one code, relative, in frequency
 LOGIC = ["rtl/kapnor_cal.sv", "benches/cal/kapnor_cal_cosim.sv"]
@@ -124,7 +124,7 @@ def main():
         found = results(model.run_deck(tran, "cal_tran", folder), "cal_tran", ["t_cal", "t_done", "vdd"])
         columns = read_table((folder / "cal_tran.txt").read_text())
         half = found["vdd"]
-        code_found = code_at(columns, half, found["t_done"] + 20e-9)
+        code_found = code_at(columns, half, found["t_done"] + 10e-9)
         changes = decisions(columns, half)
 
         ac = model.deck("benches/cal/cal_alpha.sp", {**includes, "CODE_FOUND": str(code_found)})

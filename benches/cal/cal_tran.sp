@@ -51,6 +51,11 @@ aout [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dosc dbusy ddone dstatus]
 cdone done 0 10f
 cstatus status 0 10f
 
+* bench only: done delayed by 20 ns (1.0 V is reached 16 to 25 ns after done rises), so
+* that the transient stops with the code after done in its record
+rdone done done_late 1meg
+cdone_late done_late 0 20f
+
 .control
 set num_threads=1
 * the logic's events need no fine record: the output is kept on a 5 ns grid, while the
@@ -59,10 +64,12 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(done) v(status)
-+ v(osc_en) v(cal)
++ v(osc_en) v(cal) v(done_late)
 + v(xrx.xtrim.a0) v(xrx.xtrim.b0) v(xrx.xtrim.a1) v(xrx.xtrim.b1) v(xrx.xtrim.a2) v(xrx.xtrim.b2)
 + v(xrx.xtrim.a3) v(xrx.xtrim.b3) v(xrx.xtrim.a4) v(xrx.xtrim.b4) v(xrx.xtrim.a5) v(xrx.xtrim.b5)
 + v(xrx.xtrim.a6) v(xrx.xtrim.b6)
+* a calibration that has not ended by TSTOP fails the bench
+stop when v(done_late) > 1.0
 tran 5n TSTOP 0 STEP
 let half = v(vdd)[0] / 2
 meas tran t_cal when v(cal) = $&half rise = 1
@@ -75,5 +82,6 @@ wrdata cal_tran.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim
 echo "cal_tran t_cal $&t_cal"
 echo "cal_tran t_done $&t_done"
 echo "cal_tran vdd $&half"
+rusage all
 .endc
 .end

@@ -9,12 +9,14 @@ module tb_kapnor_cal;
   localparam real F_LO = 118.0e6;
   localparam real F_RX = 123.0e6;
   localparam real T_LO = 1.0e9 / F_LO;   // ns
-  localparam real OSC_UP_NS = 1500.0;    // oscillation up after osc_en rises
+  real osc_up_ns = 1500.0;               // oscillation up after osc_en rises
   localparam real IF_MIN = 0.3e6;        // below this the slicer gives no edges
-  // The threshold sits half a nominal LSB (0.125% of 123 MHz) below 5 MHz, and M = 8
-  // periods resolve about 0.17 LSB, so a found code is accepted where its resonance
-  // lies within 0.5 + TIE of the local LSB from 123 MHz
-  localparam real TIE = 0.25;
+  // The threshold sits half a nominal LSB (0.125% of 123 MHz) below 5 MHz. The last three
+  // steps count over 8 periods (about 0.17 LSB a count), the coarse ones over 4 (0.34 LSB),
+  // and a coarse step misjudged at its own trial code leaves the search one code from the
+  // nearest; so a found code is accepted where its resonance lies within 0.5 + TIE of the
+  // local LSB from 123 MHz
+  localparam real TIE = 0.35;
   localparam real TIMEOUT_NS = 60000.0;
 
   logic rst_n = 1'b1, cal = 1'b0, auto_sel = 1'b1, pd = 1'b0, tx_blank = 1'b0, ready = 1'b1;
@@ -46,7 +48,7 @@ module tb_kapnor_cal;
   // IF from the slicer: one edge a half period while the oscillation is up
   real f_if, half_ns;
   initial forever begin
-    if (osc_en && !dead && $realtime - osc_since >= OSC_UP_NS) begin
+    if (osc_en && !dead && $realtime - osc_since >= osc_up_ns) begin
       f_if = f_tank(code) - F_LO;
       if (f_if < 0) f_if = -f_if;
       if (f_if < IF_MIN) begin
@@ -235,6 +237,11 @@ module tb_kapnor_cal;
     calibrate("tt, dead oscillation");
     dead = 1'b0;
     calibrate("tt, oscillating again");
+
+    // an oscillation that takes 4.5 us to come up, near the logic's longest wait
+    osc_up_ns = 4500.0;
+    calibrate("tt, oscillation up after 4.5 us");
+    osc_up_ns = 1500.0;
 
     // aborts, each followed by a new calibration
     abort_by("pd");

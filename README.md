@@ -52,6 +52,11 @@ Every figure in the column "worst, four cells drawn" is from one run of `signoff
 | model_if_gain (project) | within 1 dB | -0.17 dB | ff_hot | -0.30 dB (ff_hot) |
 | model_image (project) | within 1 dB | -0.020 dB | ff_hot | -0.019 dB (ff_hot) |
 
+The main job, the whole receiver at typical with its conversion gain printed, and then the tests as CI runs them (section Commands gives every command):
+
+    make chain
+    make check
+
 The core_gain and conv_gain rows take their mismatch samples at typical alone, so the rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Every configuration's planted faults are caught (four in the receiver's, one layout fault each in the core's and the bias's). The standby rows are the project's, beyond the specification (section Standby below). Each drawn cell also signs off alone, with its own locked row (section Drawn cells).
 
 What moved when the mixer, low-pass and bias were drawn: the conversion gain fell by 0.5 to 0.7 dB at the corners (48.4 to 47.8 dB at tt, 46.5 to 45.8 dB at ss_hot). About 0.27 dB of it at tt is the RF pair's 24 fingers a side where the schematic had 25 (a scratch chain run at tt on the schematic mixer with 24 a side read 48.18 dB against 48.45); the rest comes with the extractions (about 67 fF of wiring on the mixer's gates, 32 to 37 fF on its outputs, and the low-pass's MIM contacts, below). The mismatch samples of conv_gain spread wider (46.8 to 48.9 dB against 47.7 to 49.8 dB), since the extracted RF pair and loads draw their mismatch finger by finger, where the schematic's copies made with m share one draw. The mixer's common-mode margin fell by 1.6 to 2.9 deg with the wiring on its outputs and cmg. Of the other rows, headroom_mismatch's worst sample rose by 2.8 mV and model_if_gain's worst fell from -0.30 to -0.17 dB; the rest moved by under 1% of their limits.
