@@ -30,4 +30,10 @@ cwb4 ib_mix vss 30f
 cwb6 ib_lpf vss 30f
 cwb7 ib_trim vss 30f
 xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd vss kapnor_bias
+
+* self-tuning trim's clocks, each off with no static current while the receiver listens: the
+* LO squarer beside the mixer on the LO pins (clk_lo while cal or busy is high), the IF slicer
+* on the followers' outputs (clk_if while cal is high)
+xlosq lop lon cal busy clk_lo vdd vss kapnor_losq
+xslicer ifp ifn cal clk_if vdd vss kapnor_slicer
 .ends kapnor_rx
