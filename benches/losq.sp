@@ -6,11 +6,12 @@ vlon lo2 0 dc 0 ac 1 180 sin(0 0.4 118e6 0 0 180)
 rlop lo1 lop 50
 rlon lo2 lon 50
 
-* the mixer's LO input shares the pins in the receiver: its 0.9 pF coupling in series with
-* the quad's gates reads about 40 fF a pin; the pins' capacitance below is the squarer's alone,
-* read through the two ammeters
-clmp lop 0 40f
-clmn lon 0 40f
+* the mixer's LO input shares the pins in the receiver: its 0.9 pF coupling with the quad's
+* gates and their wiring reads 180 to 355 fF a pin at 118 MHz (AC on the whole receiver less
+* the squarer, ff_hot to ss_cold); 300 fF stands in for it, 1% of the LO's amplitude behind
+* 50 ohm. The pins' capacitance below is the squarer's alone, read through the two ammeters
+clmp lop 0 300f
+clmn lon 0 300f
 vilop lop sqp 0
 vilon lon sqn 0
 

@@ -170,3 +170,19 @@ Met while drawing kapnor_mixer (layout/kapnor_mixer.tcl). DRC from `KAPNOR_DRC=1
 | The same DRC found metal-1 spacing errors at the quad's ends | at the L 0.15 pitch of 0.48 um the vias on the end diffusion and its neighbour, both outp, stand 0.12 um apart | the end diffusion bridged in metal 1 to its neighbour, which keeps the via, as the core's pair strip does |
 | LVS left gp and gn unmatched | the straps from the bias resistors stopped short of the pair's own gate straps, which start at the first gate of their side | the straps overlap by 3 um |
 | The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin by 1.6 to 2.9 deg | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 149.9 deg against 60) |
+
+## LO squarer and IF slicer
+
+Met while designing kapnor_losq and kapnor_slicer on their schematics. Figures from scratch copies of benches/losq.sp and benches/slicer.sp run by plain ngspice on the kit's corner files (the same includes that signoff writes, with its .spiceinit), from `signoff sim signoff/kapnor.toml losq slicer --corner tt,ss_cold,ss_hot,ff_hot -j 2` once the cells were in place, and, for the IF amplitude, from a scratch copy of the chain bench with 0.67 and 2 mV of coil emf (about 100 and 300 mV of differential node swing) and the LO moved to 107, 118 and 122.5 MHz, at the four corners.
+
+| symptom | cause | fix |
+|---|---|---|
+| The first squarer's netlist stopped with "could not find a valid modelname" on its input inverter's PMOS | pfet_01v8_lvt has no bin at L 0.15 um; its shortest length is 0.35 um | input inverter in lvt with the PMOS at L 0.35 um, then in regular Vt (next row) |
+| With the lvt input inverter (NMOS 1/0.15, PMOS 2/0.35) clk_lo's duty read 53.7% at ss_cold and 54.6% with the LO at 0.25 V peak, though the input sat within 1% of its switching level | the inverter's output rose 0.61 ns after the input crossed and fell 0.29 ns after it at ss_cold (the long PMOS's gate and the next stage's load); each later stage passed the 0.32 ns on | regular-Vt input inverter, NMOS 1/0.15 and PMOS 3/0.15, and a second inverter built the same way (its series devices always on), so that it switches where the first one's output is centred: 52.3% at ss_cold, 48.9 to 50.1% at the other corners |
+| At ss_cold the duty crept from 36.8% to 52% over the first 400 ns after cal rose | the replica's output vm was pulled to vss while off; at 1.4 V and -40 C the replica runs in weak inversion and charged vm and both couplings up through its PMOS over about 80 ns time constants | vm is pulled to vdd while off, and the replica's NMOS, with its full 1.4 V of gate drive, brings it down in about 20 ns; the coupling resistors fell from 100 to 40 kohm (corner 27 MHz, 0.85 of the LO kept at the gates) |
+| A 0.45 ns clk_lo pulse at ss_cold the moment cal rose, then nothing for 34 ns | the output AND opened on cal while the second inverter's output was held high by the off state | off state with the first inverter's output held high (sq low), and the output gate g taken from two flops clocked on sq's falling edges, so that g moves only while sq is low; the front end stays on while g is high, so a request that falls lets the running pulse finish. Over two starts and two stops at each corner, no clk_lo pulse was shorter than 4.1 ns; the first pulses after a start at ss_cold are up to 5.5 ns long while vm settles |
+| With that loop in place, the operating point with cal and busy low came out with g high and the front end on at ff_hot (240 uA, no LO), and at ss_cold with g at 0.66 V | the flops hold any state while their clock stands still, and with no LO the front end rests at its switching level; so "front end on" was a second DC solution, which a standby bench's transient would have kept | the flops' masters are cleared at once while the request is low and sq is low, and the replica's NMOS is 15% wider than the input inverter's, so its level sits 10 to 20 mV below the input's switching level and with no LO sq rests low: with no request the only DC state is off (2.6 nA at tt, 0.39 uA at ff_hot). The offset moves the duty by about 1% at the bench LO |
+| The first slicer (NMOS pair into diode loads with a cross-coupled PMOS pair for hysteresis) put its 16 MHz edges about 12 ns after the crossing at 30 mV, near the sine's peak, and at ss_cold missed periods | the side that the latch held off rose to 1.69 V, and only the pair's current difference, which grows with the overdrive, pulled it back through the 1 V before the latch turned | a mirror-load first stage whose output stays near its balance level, a second stage, and the hysteresis made by a small current that the output steers into the side that holds it |
+| With the first stage driving an inverter directly, the trip points sat at +20 and -11 mV at tt and were off by up to 10 mV at ss | the mirror's output balances at the diode's level (about 0.55 V at ss_cold), not at the inverter's switching level, so the inverter wanted an overdrive to switch; the hysteresis current, 1/8 of the tail, gave about 31 mV | a PMOS second stage twice the mirror's size against a sink equal to the tail: with equal inputs it carries exactly the tail's current, so no systematic offset (trip points +2 to +4 and -4 to -6 mV at 0.5 MHz); hysteresis current 1/38 of the reference (0.42/8 um against 2/1 um) |
+| At ss_cold the 16 MHz edges still lagged to within a few mV of the 28 mV peak | the input level vb at VDD / 2 (0.68 V at 1.4 V) left the tail 68 mV of Vds, in triode | vb at 0.6 VDD (0.84 V at 1.4 V): lag at most 0.11 of a period at 30 mV and 0.12 at 20 mV |
+| The IF pins read up to 172 fF at 0.5 MHz at ff_hot with 0.5 pF couplings and 1 Mohm bias resistors | below a few times the coupling's corner the pin sees the coupling through the bias resistor to vb, nearly all of it | 0.35 pF couplings and 1.5 Mohm resistors (corner about 0.3 MHz): at most 135 fF at 0.5 MHz and 38 fF at 5 and 16 MHz |
