@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
+CELLS := kapnor_tank kapnor_trim kapnor_blank kapnor_osc kapnor_core kapnor_mixer kapnor_lpf kapnor_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 RECORDS := compression image if spectrum burst gain
 

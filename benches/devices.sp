@@ -4,7 +4,7 @@ vvdd vdd 0 {vdd}
 vpd pd 0 0
 
 * bias cell as in kapnor_rx; outputs this deck does not use go to a 0.6 V bench source
-xbias ib_lna ib_cas ib_gain spare spare spare pd vdd 0 kapnor_bias
+xbias ib_lna ib_cas ib_gain spare spare spare spare pd vdd 0 kapnor_bias
 vspare spare 0 dc 0.6
 
 * LNA gate level and cascode level (kapnor_lna: XMR, XMRC, XMCD, XRCS, XCB, XCC)

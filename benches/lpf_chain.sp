@@ -7,6 +7,7 @@ Kapnor lpf_chain: whole receiver, coil emf to buffered IF, with the drawn low-pa
 .include netlist/kapnor_core.spice
 .include netlist/kapnor_mixer.spice
 .include netlist/kapnor_bias.spice
+.include netlist/kapnor_osc.spice
 
 * the chain bench's body: bench, trim search, transient, chain.txt
 .include benches/lib/chain.inc

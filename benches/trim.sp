@@ -28,7 +28,7 @@ vtrim6 trim6 0 dc 0
 
 * the bank's off level from its bias output, as in kapnor_rx; the other
 * outputs into a 0.6 V bench source standing in for their consumers
-xbias bo bo bo bo bo ib_trim pd vdd 0 kapnor_bias
+xbias bo bo bo bo bo ib_trim bo pd vdd 0 kapnor_bias
 vbo bo 0 dc 0.6
 
 * LNA gate load stand-in, bench only: 0.2 pF differential
@@ -41,7 +41,7 @@ vdrvp bp cm dc 0 ac 0.5
 vdrvn bn cm dc 0 ac 0.5 180
 xbank bp bn bank0 bank1 bank2 bank3 bank4 bank5 bank6 ib_bank cm 0 kapnor_trim
 * its own off level, from a second bias cell
-xbiasb bo bo bo bo bo ib_bank pd vdd 0 kapnor_bias
+xbiasb bo bo bo bo bo ib_bank bo pd vdd 0 kapnor_bias
 vbank0 bank0 0 dc 0
 vbank1 bank1 0 dc 0
 vbank2 bank2 0 dc 0

@@ -5,8 +5,8 @@
 # m2 along rows, m3 across rows.
 #   y 0..6    vss rail, RS lying along it, the multiplier's tracks
 #   y 8..13   beta multiplier MN1/MN2 (5 units and 2 dummies in a row); start-up at the right
-#   y 22..40  PMOS mirror: MP3, MP4 and the six outputs, two rows in one n-well, a track channel between
-#   x 102..116 standby switches MW and pull-downs MD, each MW in an n-well of its own
+#   y 22..40  PMOS mirror: MP3, MP4 and the seven outputs, two rows in one n-well, a track channel between
+#   x 106..125 standby switches MW and pull-downs MD, each MW in an n-well of its own
 
 # ---- sizes, from xschem/kapnor_bias.sch ----------------------------------------------------------
 set W_n     4       ;# beta multiplier MN1 and the four units of MN2: W 4, L 2 (L 2 for ro)
@@ -15,16 +15,16 @@ set Pn      3.6     ;# ... unit pitch; every unit its own diffusion, since MN1 a
 set L_rs    37.5    ;# RS, res_high_po_1p41: 9.7 kohm, 10 uA at tt; one straight bar
 set Wf_p    4       ;# PMOS mirror MP3, MP4, MO1..MO7: W 16 = 4 fingers of 4, L 4 (ro and compliance)
 set L_p     4
-set Nu_p    8       ;# ... devices, each two 2-finger units, one in each row, point-symmetric about the centre
+set Nu_p    9       ;# ... devices, each two 2-finger units, one in each row, point-symmetric about the centre
 set W_s1    0.42    ;# start-up pull-up MS1 (pfet_01v8_lvt, gate vss): weak, about 3 uA
 set L_s1    8
 set W_s2    2       ;# MS2 (su to vss, gate vn): L 1
 set L_s2    1
 set W_s3    2       ;# MS3 (vp to vss, gate su): the kick, L 0.5
 set L_s3    0.5
-set Wf_w    12      ;# standby switches MW1, MW2, MW4: W 24 = 2 fingers of 12, L 0.5, body on source
+set Wf_w    12      ;# standby switches MW1, MW2, MW4, MW5: W 24 = 2 fingers of 12, L 0.5, body on source
 set L_w     0.5
-set W_d     1       ;# pull-downs MD1, MD2, MD4: W 1, L 0.15
+set W_d     1       ;# pull-downs MD1, MD2, MD4, MD5: W 1, L 0.15
 set L_d     0.15
 
 source layout/lib/draw.tcl
@@ -34,14 +34,14 @@ set cx 60.0                    ;# common centre of the multiplier and the mirror
 set yvss 0.0
 
 # =================================================================================================
-# PMOS mirror: 8 devices x 2 units (S D S) in two rows of 16 fingers, a dummy finger at each end.
+# PMOS mirror: 9 devices x 2 units (S D S) in two rows of 18 fingers, a dummy finger at each end.
 # Row 1 (top) holds the units in order, row 2 (bottom) in reverse, so each device's two units
-# sit point-symmetric about the centre; MP3 and MP4 take the middle four. Sources, n-well and
+# sit point-symmetric about the centre; MP3 takes the middle unit of both rows, MP4 the two beside it. Sources, n-well and
 # dummies (gate, source and drain) are vdd; gates vp. Row 1's gate contacts are on top and its
 # drains leave downwards on metal 1; row 2's contacts are below and its drains rise on metal 3;
 # both land on one metal-2 track a device in the channel between the rows.
 # =================================================================================================
-set row1 {mo3 mo4 mo2 mp4 mp3 mo1 mo7 mo6}
+set row1 {mo3 mo4 mo2 mp4 mp3 mo1 mo7 mo6 mo8}
 set nfp [expr {2 * $Nu_p + 2}]
 set pp [pitch $L_p $nfp]
 set hp [expr {$Wf_p / 2.0}]
@@ -49,15 +49,15 @@ set yd1 36.0                   ;# row 1 diffusion centre
 set ytk0 [expr {$yd1 - $hp - 0.8}]
 set ptk 0.7                    ;# channel track pitch
 # channel tracks, top to bottom, and where each device's drain goes
-set tracks {mp3 mp4 mo1 mo2 mo7 mo3 mo4 mo6}
-foreach d $tracks k {0 1 2 3 4 5 6 7} { set ytk($d) [expr {$ytk0 - $k * $ptk}] }
+set tracks {mp3 mp4 mo1 mo2 mo7 mo3 mo4 mo6 mo8}
+foreach d $tracks k {0 1 2 3 4 5 6 7 8} { set ytk($d) [expr {$ytk0 - $k * $ptk}] }
 set yd2 [expr {$ytk($d) - 0.8 - $hp}]   ;# row 2 diffusion centre, below the last track
 # the generators put a row's diffusion 0.095 um off its box centre, away from the gate contacts
 dev MPA sky130_fd_pr__pfet_01v8_lvt $cx [+ $yd1 0.095] [list w $Wf_p l $L_p nf $nfp guard 0 topc 1 botc 0]
 dev MPB sky130_fd_pr__pfet_01v8_lvt $cx [- $yd2 0.095] [list w $Wf_p l $L_p nf $nfp guard 0 topc 0 botc 1]
 set xp0 [xd $cx $pp $nfp 0]
 set xp1 [xd $cx $pp $nfp $nfp]
-set xvdd 100.5                 ;# vdd on metal 3, right of the well
+set xvdd [+ $xp1 1.9]          ;# vdd on metal 3, right of the well
 # per row: s = 1 (row 1, contacts on top) or -1 (row 2, contacts below)
 foreach s {1 -1} yd [list $yd1 $yd2] {
     set ytop [+ $yd [* $s $hp]]                 ;# diffusion edge on the contact side
@@ -104,16 +104,21 @@ for {set u 0} {$u < $Nu_p} {incr u} {
     lappend xdr($d2) $x
 }
 # tracks: MP3 (vp) and MP4 (vn) span their own drains; ib_lna, ib_cas and ib_trim leave at the
-# left edge, sw_gain, sw_mix and sw_lpf run right to their standby switches
-set xleft 19.0
-set xm(mo3) 104.0              ;# MW1 (sw_gain to ib_gain) centre
-set xm(mo4) 109.0              ;# MW2 (sw_mix to ib_mix)
-set xm(mo6) 114.0              ;# MW4 (sw_lpf to ib_lpf)
+# left edge, sw_gain, sw_mix, sw_lpf and sw_osc run right to their standby switches
+set xleft [- $xp0 2.1]
+set xm(mo3) [+ $xvdd 3.5]      ;# MW1 (sw_gain to ib_gain) centre
+set xm(mo4) [+ $xvdd 8.5]      ;# MW2 (sw_mix to ib_mix)
+set xm(mo6) [+ $xvdd 13.5]     ;# MW4 (sw_lpf to ib_lpf)
+set xm(mo8) [+ $xvdd 18.5]     ;# MW5 (sw_osc to ib_osc)
 foreach d $tracks {
     set xa [expr {min([lindex $xdr($d) 0], [lindex $xdr($d) 1])}]
     set xb [expr {max([lindex $xdr($d) 0], [lindex $xdr($d) 1])}]
     switch $d {
-        mp3 - mp4 { hw m2 [- $xa 0.13] [+ $xb 0.13] $ytk($d) 0.36 }
+        mp3 - mp4 {
+            # each also reaches its riser to the gate bars at the centre (vp at gate 9, vn at gate 10)
+            set xr [xg $cx $pp $nfp [expr {$d eq "mp3" ? 9 : 10}]]
+            hw m2 [- [expr {min($xa, $xr)}] 0.13] [+ [expr {max($xb, $xr)}] 0.13] $ytk($d) 0.36
+        }
         mo1 - mo2 - mo7 { hw m2 $xleft [+ $xb 0.13] $ytk($d) 0.36 }
         default { hw m2 [- $xa 0.13] [+ [- $xm($d) 0.79] 0.13] $ytk($d) 0.36 }
     }
@@ -180,8 +185,8 @@ vw m2 $xrr $yvss $yrs 0.3
 
 # ---- vp and vn up on metal 3 between the fingers at the centre: vp from the multiplier's
 # drains to both gate bars and MP3's track, vn from the gate bar to MP4's track
-set xvp [xg $cx $pp $nfp 8]
-set xvn [xg $cx $pp $nfp 9]
+set xvp [xg $cx $pp $nfp 9]
+set xvn [xg $cx $pp $nfp 10]
 hw m2 [- [+ [- $cx [* 2 $Pn]] $sn] 0.13] 84.6 $yvp 0.36
 via2 $xvp $yvp
 vw m3 $xvp [- $yvp 0.2] [+ $ypadv(1) 0.2] 0.4
@@ -249,7 +254,7 @@ set ypd 19.125                 ;# pd bar
 set ytd 16.2                   ;# MD tap row (vss)
 set ywt [+ [+ $ydw $hw_] 0.7]  ;# MW tap rows (sw)
 set pw [pitch $L_w 2]
-foreach d {mo3 mo4 mo6} name {1 2 4} {
+foreach d {mo3 mo4 mo6 mo8} name {1 2 4 5} {
     set x $xm($d)
     set xc [- $x 0.6]
     dev MW$name sky130_fd_pr__pfet_01v8_lvt $x [- $ydw 0.095] [list w $Wf_w l $L_w nf 2 guard 0 topc 0 botc 1]
@@ -272,9 +277,9 @@ foreach d {mo3 mo4 mo6} name {1 2 4} {
     hw m1 [- $x [- $pw 0.145]] [+ $x [- $pw 0.145]] [- $ydw [+ $hw_ 0.32]] 0.23
     vw m1 $x [- $ypd 0.1] [- $ydw [+ $hw_ 0.32]] 0.3
 }
-hw m1 [- $xm(mo3) 0.9] [+ $xm(mo6) 1.5] $ypd 0.25
-ptap [- $xm(mo3) 1.5] [+ $xm(mo6) 3.2] $ytd
-set xvssr [+ $xm(mo6) 3.0]
+hw m1 [- $xm(mo3) 0.9] [+ $xm(mo8) 1.5] $ypd 0.25
+ptap [- $xm(mo3) 1.5] [+ $xm(mo8) 3.2] $ytd
+set xvssr [+ $xm(mo8) 3.0]
 via12 $xvssr $ytd
 vw m3 $xvssr $yvss [+ $ytd 0.2] 0.4
 via2 $xvssr $yvss 0.4
@@ -290,11 +295,11 @@ vw m2 86.5 $yvss $ytb 0.3
 foreach {port d} {ib_lna mo1 ib_cas mo2} {
     pin $port m2 $xleft [- $ytk($d) 0.18] [+ $xleft 1.0] [+ $ytk($d) 0.18]
 }
-foreach {port d} {ib_gain mo3 ib_mix mo4 ib_lpf mo6} {
+foreach {port d} {ib_gain mo3 ib_mix mo4 ib_lpf mo6 ib_osc mo8} {
     pin $port m3 [- $xm($d) 0.2] 41.0 [+ $xm($d) 0.2] 42.0
 }
 pin ib_trim m2 $xleft [- $ytk(mo7) 0.18] [+ $xleft 1.0] [+ $ytk(mo7) 0.18]
-pin pd m1 [+ $xm(mo6) 0.5] [- $ypd 0.125] [+ $xm(mo6) 1.5] [+ $ypd 0.125]
+pin pd m1 [+ $xm(mo8) 0.5] [- $ypd 0.125] [+ $xm(mo8) 1.5] [+ $ypd 0.125]
 pin vdd m2 [- $xp0 0.3] [- $yvddr 0.3] [+ $xp0 0.7] [+ $yvddr 0.3]
 pin vss m2 [- $xrl 1.5] [- $yvss 0.3] [- $xrl 0.5] [+ $yvss 0.3]
 

@@ -9,6 +9,10 @@ xtank inp inn vss kapnor_tank
 xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim ib_lna vss kapnor_trim
 xblank inp inn tx_blank vdd vss kapnor_blank
 
+* oscillator for the trim calibration: a negative conductance across the node while osc_en
+* is high, off (and the same capacitance) while the receiver listens
+xosc inp inn osc_en ib_osc vdd vss kapnor_osc
+
 * LNA and gain stage, drawn as one cell; the LNA's common-mode loop closes here, cms to cmg
 xcore inp inn rfp rfn lcm lcm ib_lna ib_cas ib_gain pd vdd vss kapnor_core
 
@@ -29,5 +33,6 @@ cwb3 ib_gain vss 30f
 cwb4 ib_mix vss 30f
 cwb6 ib_lpf vss 30f
 cwb7 ib_trim vss 30f
-xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd vss kapnor_bias
+cwb8 ib_osc vss 30f
+xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd vss kapnor_bias
 .ends kapnor_rx

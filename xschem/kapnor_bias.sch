@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, six 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
+T {kapnor_bias: constant-gm beta multiplier on res_high_po, start-up, seven 10 uA PMOS outputs} -400 -400 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p0 lab=ib_lna}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=ib_cas}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=ib_gain}
 C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=ib_mix}
 C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=ib_lpf}
 C {devices/iopin.sym} -400 -60 0 0 {name=p8 lab=ib_trim}
+C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=ib_osc}
 C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=pd}
 C {devices/iopin.sym} -400 20 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 60 0 0 {name=p7 lab=vss}
@@ -133,3 +134,21 @@ C {devices/lab_pin.sym} 3020 1030 0 0 {name=l102 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 3060 1060 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 1030 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {standby: holds the block's mirror off} 3000 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 710 0 0 {name=MO8 W=16 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 680 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 710 0 0 {name=l106 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1380 740 0 1 {name=l107 sig_type=std_logic lab=sw_osc}
+C {devices/lab_pin.sym} 1380 710 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {10 uA out to the oscillator, which cuts it itself while osc_en is low; 4 fingers of 4, in the common centroid with MP3} 1320 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1030 0 0 {name=MW5 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1000 0 1 {name=l109 sig_type=std_logic lab=sw_osc}
+C {devices/lab_pin.sym} 1760 1030 0 0 {name=l110 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1800 1060 0 1 {name=l111 sig_type=std_logic lab=ib_osc}
+C {devices/lab_pin.sym} 1800 1030 0 1 {name=l112 sig_type=std_logic lab=sw_osc}
+T {standby: cuts the output when pd is high, as MW1} 1740 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1030 0 0 {name=MD5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1000 0 1 {name=l113 sig_type=std_logic lab=ib_osc}
+C {devices/lab_pin.sym} 2180 1030 0 0 {name=l114 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2220 1060 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {standby: holds the oscillator's mirror off} 2160 1070 0 0 0.2 0.2 {}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 190 130 190 {}
-L 4 -130 -10 -130 190 {}
-L 4 130 -10 130 190 {}
-T {@symname} -60 195 0 0 0.3 0.3 {}
+L 4 -130 210 130 210 {}
+L 4 -130 -10 -130 210 {}
+L 4 130 -10 130 210 {}
+T {@symname} -60 215 0 0 0.3 0.3 {}
 T {@name} 135 -25 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=ib_lna dir=inout}
 L 7 -150 0 -130 0 {}
@@ -31,12 +31,15 @@ T {ib_lpf} -125 74 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=ib_trim dir=inout}
 L 7 -150 100 -130 100 {}
 T {ib_trim} -125 94 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=pd dir=inout}
+B 5 -152.5 117.5 -147.5 122.5 {name=ib_osc dir=inout}
 L 7 -150 120 -130 120 {}
-T {pd} -125 114 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=vdd dir=inout}
+T {ib_osc} -125 114 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=pd dir=inout}
 L 7 -150 140 -130 140 {}
-T {vdd} -125 134 0 0 0.2 0.2 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=vss dir=inout}
+T {pd} -125 134 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=vdd dir=inout}
 L 7 -150 160 -130 160 {}
-T {vss} -125 154 0 0 0.2 0.2 {}
+T {vdd} -125 154 0 0 0.2 0.2 {}
+B 5 -152.5 177.5 -147.5 182.5 {name=vss dir=inout}
+L 7 -150 180 -130 180 {}
+T {vss} -125 174 0 0 0.2 0.2 {}

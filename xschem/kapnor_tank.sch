@@ -7,11 +7,11 @@ E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vss}
-T {Cfix 30.11 pF in two halves of opposite plate orientation. The kit's MIM model is a bare capacitor: the loss is carried by the named wiring estimates below. Each half (3 x 3 units, about 90 x 90 um) is fed from both ends (design review R16).} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28.77 L=28.77 MF=9 spiceprefix=X}
+T {Cfix 29.94 pF (the oscillator's 0.18 pF while off taken out) in two halves of opposite plate orientation. The kit's MIM model is a bare capacitor: the loss is carried by the named wiring estimates below. Each half (3 x 3 units, about 90 x 90 um) is fed from both ends (design review R16).} -400 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28.69 L=28.69 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xp1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=xn1}
-T {half 1, top plate on inp, 9 units of 28.77 um} 50 -10 0 0 0.2 0.2 {}
+T {half 1, top plate on inp, 9 units of 28.69 um} 50 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m5.sym} 0 -700 0 0 {name=RT1S W=180 L=20 model=res_generic_m5 mult=1}
 C {devices/lab_pin.sym} 0 -730 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 -670 0 0 {name=l4 sig_type=std_logic lab=t1a}
@@ -40,10 +40,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=C3 model=cap_mim_m3_1 W=2.85 L
 C {devices/lab_pin.sym} 0 620 0 0 {name=l15 sig_type=std_logic lab=xn1}
 C {devices/lab_pin.sym} 0 680 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {wire estimate, bottom plate to substrate, about 1 percent} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C2 model=cap_mim_m3_1 W=28.77 L=28.77 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C2 model=cap_mim_m3_1 W=28.69 L=28.69 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l17 sig_type=std_logic lab=xn2}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l18 sig_type=std_logic lab=xp2}
-T {half 2, top plate on inn, 9 units of 28.77 um} 1050 -10 0 0 0.2 0.2 {}
+T {half 2, top plate on inn, 9 units of 28.69 um} 1050 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m5.sym} 1000 -700 0 0 {name=RT2S W=180 L=20 model=res_generic_m5 mult=1}
 C {devices/lab_pin.sym} 1000 -730 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1000 -670 0 0 {name=l20 sig_type=std_logic lab=t2a}

@@ -36,4 +36,8 @@ xshmix shrfp shrfn shlop shlon shmixp shmixn shcmfb shcmfb shib_mix pd vdd 0 kap
 xshlpf shmixp shmixn shifp shifn shib_lpf vdd 0 kapnor_lpf
 cshifp shifp 0 1p
 cshifn shifn 0 1p
-xshbias shib_lna shib_cas shib_gain shib_mix shib_lpf shib_trim pd vdd 0 kapnor_bias
+* oscillator, off as while receiving, with its own bias output
+vshop shop shcm dc 0 ac 0.5
+vshon shon shcm dc 0 ac 0.5 180
+xshosc shop shon osc_en shib_osc vdd 0 kapnor_osc
+xshbias shib_lna shib_cas shib_gain shib_mix shib_lpf shib_trim shib_osc pd vdd 0 kapnor_bias

@@ -5,7 +5,7 @@ Kapnor model parameters: the core alone (LNA and gain stage), y-parameters at 12
 * the core, biased by kapnor_bias; the LNA's common-mode loop closed as in kapnor_rx
 vvdd vdd 0 {vdd}
 vpd pd 0 0
-xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd 0 kapnor_bias
+xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd 0 kapnor_bias
 xcore inp inn outp outn lcm lcm ib_lna ib_cas ib_gain pd vdd 0 kapnor_core
 
 * ports: a source behind 10 nF on each side (0.13 ohm at 123 MHz), an AC short while its

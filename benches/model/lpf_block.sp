@@ -5,7 +5,7 @@ Kapnor model parameters: the low-pass and its followers alone, at 5 MHz
 * the low-pass, biased by kapnor_bias
 vvdd vdd 0 {vdd}
 vpd pd 0 0
-xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd 0 kapnor_bias
+xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd 0 kapnor_bias
 xlpf inp inn outp outn ib_lpf vdd 0 kapnor_lpf
 
 * inputs driven straight at the mixer's output common mode, vref = 0.6 VDD (kapnor_mixer's

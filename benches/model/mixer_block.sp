@@ -5,7 +5,7 @@ Kapnor model parameters: the mixer alone; its RF and LO admittances and gm with 
 * the mixer, biased by kapnor_bias; its common-mode loop closed as in kapnor_rx
 vvdd vdd 0 {vdd}
 vpd pd 0 0
-xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim pd vdd 0 kapnor_bias
+xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd 0 kapnor_bias
 xmix rfp rfn lop lon outp outn cmfb cmfb ib_mix pd vdd 0 kapnor_mixer
 
 * RF pins driven straight: they meet only the coupling MIMs, which the kit models as bare
