@@ -185,4 +185,4 @@ Met while designing kapnor_losq and kapnor_slicer on their schematics. Figures f
 | The first slicer (NMOS pair into diode loads with a cross-coupled PMOS pair for hysteresis) put its 16 MHz edges about 12 ns after the crossing at 30 mV, near the sine's peak, and at ss_cold missed periods | the side that the latch held off rose to 1.69 V, and only the pair's current difference, which grows with the overdrive, pulled it back through the 1 V before the latch turned | a mirror-load first stage whose output stays near its balance level, a second stage, and the hysteresis made by a small current that the output steers into the side that holds it |
 | With the first stage driving an inverter directly, the trip points sat at +20 and -11 mV at tt and were off by up to 10 mV at ss | the mirror's output balances at the diode's level (about 0.55 V at ss_cold), not at the inverter's switching level, so the inverter wanted an overdrive to switch; the hysteresis current, 1/8 of the tail, gave about 31 mV | a PMOS second stage twice the mirror's size against a sink equal to the tail: with equal inputs it carries exactly the tail's current, so no systematic offset (trip points +2 to +4 and -4 to -6 mV at 0.5 MHz); hysteresis current 1/38 of the reference (0.42/8 um against 2/1 um) |
 | At ss_cold the 16 MHz edges still lagged to within a few mV of the 28 mV peak | the input level vb at VDD / 2 (0.68 V at 1.4 V) left the tail 68 mV of Vds, in triode | vb at 0.6 VDD (0.84 V at 1.4 V): lag at most 0.11 of a period at 30 mV and 0.12 at 20 mV |
-| The IF pins read up to 172 fF at 0.5 MHz at ff_hot with 0.5 pF couplings and 1 Mohm bias resistors | below a few times the coupling's corner the pin sees the coupling through the bias resistor to vb, nearly all of it | 0.35 pF couplings and 1.5 Mohm resistors (corner about 0.3 MHz): at most 135 fF at 0.5 MHz and 38 fF at 5 and 16 MHz |
+| The IF pins read up to 172 fF at 0.5 MHz at ff_hot with 0.5 pF couplings and 1 Mohm bias resistors | below a few times the coupling's corner the pin sees the coupling through the bias resistor to vb, nearly all of it | 0.35 pF couplings and 1.5 Mohm resistors (corner about 0.3 MHz): at most 135 fF at 0.5 MHz; at 5 and 16 MHz at most 35 fF off and 94 fF on (on, the operating point holds the comparator balanced between its states, where its gain is the largest) |
