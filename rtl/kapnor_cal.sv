@@ -12,10 +12,10 @@ module kapnor_cal #(
     parameter int THR_COARSE  = 95,   // LO cycles over M_COARSE periods at half a code below 5 MHz
     parameter int M_FINE      = 8,    // IF periods a measurement, the last FINE_BITS bits
     parameter int THR_FINE    = 191,  // LO cycles over M_FINE periods at the same IF
-    parameter int FINE_BITS   = 3,
+    parameter int FINE_BITS   = 2,
     parameter int UP_EDGES    = 8,    // IF edges that show the oscillation is up at code 0
     parameter int STARTUP     = 600,  // LO cycles at most for it to come up (about 5 us)
-    parameter int SETTLE      = 64    // LO cycles after each code change
+    parameter int SETTLE      = 48    // LO cycles after each code change (0.41 us)
 ) (
     input  logic       clk,       // from the LO squarer, running while cal or busy is high
     input  logic       if_clk,    // from the IF slicer, asynchronous

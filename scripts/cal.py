@@ -13,6 +13,7 @@ import model
 
 STEP_PS = 50
 TSTOP_US = 30
+TIMEOUT_S = 2700  # the transient runs at about 75 s of CPU a simulated us
 F_RF = 123e6
 LSB = 1.25e-3     # one code, relative, in frequency
 LOGIC = ["rtl/kapnor_cal.sv", "benches/cal/kapnor_cal_cosim.sv"]
@@ -121,7 +122,8 @@ def main():
 
         tran = model.deck("benches/cal/cal_tran.sp", {**includes, "COSIM_VVP": str(vvp),
                                                        "STEP": f"{STEP_PS}p", "TSTOP": f"{TSTOP_US}u"})
-        found = results(model.run_deck(tran, "cal_tran", folder), "cal_tran", ["t_cal", "t_done", "vdd"])
+        found = results(model.run_deck(tran, "cal_tran", folder, timeout=TIMEOUT_S), "cal_tran",
+                        ["t_cal", "t_done", "vdd"])
         columns = read_table((folder / "cal_tran.txt").read_text())
         half = found["vdd"]
         code_found = code_at(columns, half, found["t_done"] + 10e-9)

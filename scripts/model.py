@@ -301,13 +301,13 @@ def deck(template, replacements):
     return text
 
 
-def run_deck(text, name, folder):
+def run_deck(text, name, folder, timeout=1200):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1200).returncode
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
     output = log.read_text()
     if status != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
         tail = "\n".join(output.splitlines()[-15:])

@@ -63,6 +63,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option interp
+* KLU takes about a tenth off this transient
+option klu
 save v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(done) v(status)
 + v(osc_en) v(cal) v(done_late)
 + v(xrx.xtrim.a0) v(xrx.xtrim.b0) v(xrx.xtrim.a1) v(xrx.xtrim.b1) v(xrx.xtrim.a2) v(xrx.xtrim.b2)

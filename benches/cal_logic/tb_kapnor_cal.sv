@@ -11,7 +11,7 @@ module tb_kapnor_cal;
   localparam real T_LO = 1.0e9 / F_LO;   // ns
   real osc_up_ns = 1500.0;               // oscillation up after osc_en rises
   localparam real IF_MIN = 0.3e6;        // below this the slicer gives no edges
-  // The threshold sits half a nominal LSB (0.125% of 123 MHz) below 5 MHz. The last three
+  // The threshold sits half a nominal LSB (0.125% of 123 MHz) below 5 MHz. The last two
   // steps count over 8 periods (about 0.17 LSB a count), the coarse ones over 4 (0.34 LSB),
   // and a coarse step misjudged at its own trial code leaves the search one code from the
   // nearest; so a found code is accepted where its resonance lies within 0.5 + TIE of the

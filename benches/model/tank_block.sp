@@ -1,4 +1,4 @@
-Kapnor model parameters: the resonant node's own parts alone (tank, trim bank at the code, blanking switch)
+Kapnor model parameters: the resonant node's own parts alone (tank, trim bank at the code, blanking switch, oscillator off)
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
@@ -9,6 +9,8 @@ xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd 0 kapnor_bias
 xtank inp inn 0 kapnor_tank
 xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vgate 0 kapnor_trim
 xblank inp inn tx_blank vdd 0 kapnor_blank
+xosc inp inn osc_en ib_osc vdd 0 kapnor_osc
+vosc_en osc_en 0 0
 
 * the node's DC at the receiver's level, which the LNA's gate lines set from ib_lna, held
 * through 1 H a side (773 Mohm at 123 MHz); the trim bank's pre-charge takes the same level
