@@ -288,13 +288,13 @@ C {devices/lab_pin.sym} 2640 1330 0 1 {name=l180 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2600 1360 0 0 {name=l181 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 2640 1390 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 1360 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1100 0 0 {name=MK1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1100 0 0 {name=MK1 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3060 1070 0 1 {name=l184 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3020 1100 0 0 {name=l185 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 3060 1130 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 1100 0 1 {name=l187 sig_type=std_logic lab=vss}
-T {start kick: d1 to vss in about 2 ns, CC1 pulls 15 to 25 mV differential on the node} 3000 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1360 0 0 {name=MK2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {start kick: d1 to vss in under 1 ns, so CC1 pulls its charge out of inn within a quarter period} 3000 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1360 0 0 {name=MK2 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3060 1330 0 1 {name=l188 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 3020 1360 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 1390 0 1 {name=l190 sig_type=std_logic lab=vss}

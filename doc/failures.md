@@ -170,3 +170,20 @@ Met while drawing kapnor_mixer (layout/kapnor_mixer.tcl). DRC from `KAPNOR_DRC=1
 | The same DRC found metal-1 spacing errors at the quad's ends | at the L 0.15 pitch of 0.48 um the vias on the end diffusion and its neighbour, both outp, stand 0.12 um apart | the end diffusion bridged in metal 1 to its neighbour, which keeps the via, as the core's pair strip does |
 | LVS left gp and gn unmatched | the straps from the bias resistors stopped short of the pair's own gate straps, which start at the first gate of their side | the straps overlap by 3 um |
 | The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin by 1.6 to 2.9 deg | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 149.9 deg against 60) |
+
+## Oscillator (kapnor_osc)
+
+Met while sizing the oscillator on scratch decks of the whole receiver (schematic oscillator, the drawn cells extracted, 50 ps step, one corner at a time), before the osc bench existed; the figures are from those decks, which are not kept.
+
+| symptom | cause | fix |
+|---|---|---|
+| With its gates on the node, the NMOS pair left its tail about 50 mV (t 0.046 V at tt), and the tail carried 70 of the 119 uA it was mirrored for | the node sits at the LNA's own gate level, so a pair at any useful current density has no room under it for a saturated tail; a tail current source would need a pair about 1.5 mm wide | the tail works in triode as a resistance set by y1, and the amplitude loop acts on y1 |
+| The swing ran to 358 to 440 mV at tt with the pair alone | a tail in triode does not limit the pair's mean current, so the pair compresses weakly | rectifiers on the node (MD1, MD2) take current from y1 as the swing grows; they cut the tail near 2 x 3 nVt of peak a side |
+| A diff-pair comparator between a rectified level and a reference, and then PMOS rectifiers sharing a tail with their reference, held the swing only at 373 mV | the rectified voltage (about nVt ln I0) grows no faster than such a comparator's input range, and the shared 2 uA tail capped the rectified current | current-mode rectifiers that sink from y1 directly, with a reference 20 times their size holding their common source kn |
+| The rectifiers carried 0.12 uA where their reference gave 0.7 uA a unit | at L 0.15 the rectifiers' drains (on y1, 0.56 V) and the reference's (on vdd) differ by 1.2 V of drain-induced barrier lowering | L 0.5 for the rectifiers and their reference |
+| The reference gate gr sat at 0.39 V with the node at 0.60 V | the NMOS pseudo-resistor to inp leaked through its junctions to the substrate more than it conducted | back-to-back PMOS with their n-well on inp, so the junction leakage goes to the node |
+| The node's common mode moved by -36 mV at ss_cold, +24 mV at ff_hot, when the oscillator started | a pseudo-resistor across each coupling could not hold the drains at the node's DC while off (0.98 V against 0.67 V at ss_cold), and a short PMOS dummy on d1 leaked about 100 nA into the node at ff_hot; 4 pF of coupling then moved the node's common mode, which the gate lines restore only over tens of us | a small switch across each coupling while off (MS1, MS2: d1 held at inn's DC, open while the oscillator runs, about 1 fF of difference to the node), the short PMOS dummy removed |
+| The kick that also pulled d2 to vdd added +8.6 mV of common mode at tt | the pseudo-resistor then across CC2 conducted at 1.2 V | the kick pulls d1 alone, to vss; the couplings grew to 3.9 pF so that this alone gives 15 mV |
+| The drains sat 73 mV under the node at ff_hot and the node moved by 18 mV | the loads were 18 units of the CMFB diode where the tail was 24 units of its own | loads and tail in the same ratio (24 units each, one unit in the CMFB's diode and tail) |
+| ngspice stopped on the kit's parameter check (Vsat, Dsub, Pclm not positive) for nfet_01v8 and pfet_01v8 of W 6 in 3 fingers of L 1 | those widths fall in model bins whose parameters are invalid | repeated units of W 2 (mult) in every mirror |
+| The osc bench's transient took 11 minutes at tt for 3.5 us | the whole receiver at a 25 ps step with the LO running | 2.6 us with the last 1 us measured |
