@@ -24,7 +24,8 @@ The coil is resonated on chip. A 51.5 pF MIM capacitor with a trim bank tunes th
 | LNA and gain stage | kapnor_core | pseudo-differential common-source LNA with cascodes, PMOS and poly loads, resistive common-mode feedback and cross-coupled neutralisation; resistively loaded differential pair. Drawn as one cell |
 | mixer | kapnor_mixer | Gilbert cell with an AC-coupled RF pair, lvt LO quad, PMOS loads and its own common-mode feedback |
 | low-pass and buffer | kapnor_lpf | series poly R and MIM shunt C, AC-coupled into lvt source followers |
-| bias | kapnor_bias | constant-gm (beta multiplier with a poly resistor) with a start-up device; its outputs for the gain stage, mixer and followers are cut in standby |
+| bias | kapnor_bias | constant-gm (beta multiplier with a poly resistor) with a start-up device; its outputs for the gain stage, mixer, followers and oscillator are cut in standby |
+| oscillator | kapnor_osc | negative conductance across the node while osc_en is high, with its own amplitude loop and start kick, for the trim calibration |
 
 ## Ports
 
@@ -156,6 +157,27 @@ The IF left asleep was 0.7 to 1.7 pV with the mixer, low-pass and bias on their 
 The currents come from transients. The standby figure is the worse of a transient from the standby operating point and the state that a transient from the active state reaches 200 us after pd rises. The average at a 10% duty cycle is 0.1 times the current awake plus 0.9 times the current asleep. The wake is measured on the whole receiver started asleep, with 1 uV of coil emf and the LO running throughout, in windows of one IF period, so it is good to about 0.1 us. For the first 16 to 30 ns after pd falls the IF common mode still sits at the followers' own standby level, above VDD - 0.4 V, until their sinks turn on.
 
 The blanking switch works in standby as awake: `make burst-standby` (2026-12-23, ss_cold, extracted core) reads a blanked node peak of 112.9 mV with pd high against 112.0 mV awake, under the 200 mV of the blank_peak row. The core's recovery figure means nothing asleep, since the core carries no current.
+
+## Oscillator for the trim calibration
+
+kapnor_osc puts a negative conductance across inp and inn while osc_en is high, so that the tank oscillates at its own resonance and the calibration can count it through the mixer. It is an lvt NMOS pair whose gates sit on the node and whose drains reach the opposite side through 3.9 pF MIM couplings, so it draws no DC from the node. The drains are fed by PMOS loads whose common mode a small loop holds at the node's own common mode, so the node's level does not move when the oscillator starts. The pair's tail works in triode (the node's DC, the LNA's gate level, leaves it only about 50 mV), and an amplitude loop sets its gate: two small rectifiers on the node, referred to a copy of the node's common mode without the swing, take current from the tail's reference as the swing grows. While osc_en is low, ib_osc is cut in the oscillator, every mirror is held off and a small switch across each coupling holds its drain at the node's DC, so no charge moves into the node at enable and the node sees nearly the same capacitance both ways. A one-shot of about 10 ns pulls one drain to vss at enable, which kicks the node differentially: a transient has no noise to start from, and the node is symmetric (design review R36). The bias gives ib_osc as a seventh 10 uA output, cut with pd.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| code of the alpha search | 52 | 12 | 8 | 105 |
+| node's AC resonance with the coil, oscillator off (MHz) | 122.942 | 123.064 | 123.054 | 122.995 |
+| oscillation, zero crossings over the last 1 us of 2.6 us (MHz) | 122.920 | 123.034 | 123.013 | 122.985 |
+| pull (LSB, 0.125% of f; the osc_pull_lsb row takes its magnitude, at most 0.3) | -0.146 | -0.193 | -0.261 | -0.067 |
+| largest differential peak after enable (mV, at most 300) | 191.6 | 166.6 | 169.1 | 202.6 |
+| settled differential peak (mV) | 187.9 | 166.6 | 167.0 | 186.5 |
+| node's common mode running less off (mV, magnitude, at most 10) | 1.01 | 2.10 | 1.35 | 0.84 |
+| start-up, osc_en to 90% of the settled peak (us) | 0.61 | 0.67 | 0.97 | 0.67 |
+| kick, largest peak in the first 60 ns (mV) | 20.6 | 24.9 | 21.8 | 16.3 |
+| node without the coil at 123 MHz, off: C (pF), G (uS) | 51.567, 9.58 | 51.461, 9.65 | 51.472, 12.20 | 51.524, 9.68 |
+| the same on, at full tail current: C (pF), G (uS) | 51.555, -841 | 51.468, -734 | 51.482, -599 | 51.495, -812 |
+| trapezoidal rule's own pull at the 25 ps step (LSB, included above) | -0.025 | -0.025 | -0.025 | -0.025 |
+
+The figures are from `signoff sim signoff/kapnor.toml osc --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, the oscillator from its schematic and the core, mixer, low-pass and bias extracted. With the oscillator on at full current the node's conductance is -599 uS at ss_hot, its weakest corner, against a loss of about 262 uS with the coil (the coil's 250 uS and the node's 12.2 uS), so the oscillator has 2.3 times the loss to start with. Off, it costs the node 0.16 uS at tt and 0.015 uS at ss_hot (alpha bench, g_osc_us), and 0.18 pF differential, which Cfix gives up so that the codes stay where they were.
 
 ## Curves
 
