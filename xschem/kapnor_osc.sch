@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1800 610 0 1 {name=l107 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 1800 580 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {as MD1; both take all of y1's 3 uA near 2 x 3 nVt peak a side, which caps the swing} 1740 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 580 0 0 {name=MDR W=5 L=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 550 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 550 0 1 {name=l109 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2180 580 0 0 {name=l110 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 2220 610 0 1 {name=l111 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 2220 580 0 1 {name=l112 sig_type=std_logic lab=vss}
@@ -197,106 +197,112 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 580 0 0 {name=CKN model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 3040 550 0 1 {name=l117 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 3040 610 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {1 pF: kn quiet at 2f} 3080 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 840 0 0 {name=MPS W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 870 0 1 {name=l119 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 3020 840 0 0 {name=l120 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 3060 810 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3060 840 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {supply of MDR, open while off: else vdd, MDR, MD1 and MD2 backwards into the held y1 draw 15 uA} 3000 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=CR1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 810 0 1 {name=l119 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1360 870 0 0 {name=l120 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 1360 810 0 1 {name=l123 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1360 870 0 0 {name=l124 sig_type=std_logic lab=gr}
 T {50 fF each way: gr takes the node's CM, no difference} 1400 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 840 0 0 {name=CR2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 810 0 1 {name=l121 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1780 870 0 0 {name=l122 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 1780 810 0 1 {name=l125 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1780 870 0 0 {name=l126 sig_type=std_logic lab=gr}
 T {as CR1} 1820 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 840 0 0 {name=MHA W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 870 0 1 {name=l123 sig_type=std_logic lab=hm}
-C {devices/lab_pin.sym} 2180 840 0 0 {name=l124 sig_type=std_logic lab=hm}
-C {devices/lab_pin.sym} 2220 810 0 1 {name=l125 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 2220 840 0 1 {name=l126 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2220 870 0 1 {name=l127 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 2180 840 0 0 {name=l128 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 2220 810 0 1 {name=l129 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 2220 840 0 1 {name=l130 sig_type=std_logic lab=inp}
 T {back-to-back pair: gr at inp's DC; one of them is off at any large voltage} 2160 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 840 0 0 {name=MHB W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2640 870 0 1 {name=l127 sig_type=std_logic lab=hm}
-C {devices/lab_pin.sym} 2600 840 0 0 {name=l128 sig_type=std_logic lab=hm}
-C {devices/lab_pin.sym} 2640 810 0 1 {name=l129 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 2640 840 0 1 {name=l130 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2640 870 0 1 {name=l131 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 2600 840 0 0 {name=l132 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 2640 810 0 1 {name=l133 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2640 840 0 1 {name=l134 sig_type=std_logic lab=inp}
 T {as MHA, n-well on inp} 2580 890 0 0 0.2 0.2 {}
 T {enable and start kick} 60 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MI1P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l131 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l132 sig_type=std_logic lab=osc_en}
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l135 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l136 sig_type=std_logic lab=osc_en}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {input inverter, about 2 fF} 60 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1360 0 0 {name=MI1N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1330 0 1 {name=l135 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 80 1360 0 0 {name=l136 sig_type=std_logic lab=osc_en}
-C {devices/lab_pin.sym} 120 1390 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 1360 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l139 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 80 1360 0 0 {name=l140 sig_type=std_logic lab=osc_en}
+C {devices/lab_pin.sym} 120 1390 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1360 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=MI2P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1130 0 1 {name=l139 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l140 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 540 1070 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 1100 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1130 0 1 {name=l143 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l144 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1100 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MI2N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1330 0 1 {name=l143 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 500 1360 0 0 {name=l144 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 540 1390 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1360 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l147 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l148 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 540 1390 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1360 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 940 1100 0 0 {name=RD L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 940 1070 0 1 {name=l147 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 940 1130 0 0 {name=l148 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1070 0 1 {name=l151 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 940 1130 0 0 {name=l152 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {with CD about 10 ns: the kick's length} 980 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1360 0 0 {name=CD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 1330 0 1 {name=l150 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 940 1390 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1330 0 1 {name=l154 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 940 1390 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1100 0 0 {name=MI3P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1130 0 1 {name=l152 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1340 1100 0 0 {name=l153 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 1380 1070 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 1100 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1130 0 1 {name=l156 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l157 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 1380 1070 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1100 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1360 0 0 {name=MI3N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1330 0 1 {name=l156 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1340 1360 0 0 {name=l157 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 1380 1390 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 1360 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1330 0 1 {name=l160 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1340 1360 0 0 {name=l161 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 1380 1390 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1360 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 1100 0 0 {name=MI4P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1130 0 1 {name=l160 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 1760 1100 0 0 {name=l161 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 1100 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1130 0 1 {name=l164 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 1760 1100 0 0 {name=l165 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1100 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1360 0 0 {name=MI4N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1330 0 1 {name=l164 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 1760 1360 0 0 {name=l165 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1800 1390 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 1360 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1330 0 1 {name=l168 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 1760 1360 0 0 {name=l169 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1800 1390 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1360 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1100 0 0 {name=MNR1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1130 0 1 {name=l168 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l169 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2220 1070 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2220 1100 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1130 0 1 {name=l172 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l173 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2220 1070 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1100 0 1 {name=l175 sig_type=std_logic lab=vdd}
 T {kick = en and not ed} 2160 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1360 0 0 {name=MNR2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1390 0 1 {name=l172 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2180 1360 0 0 {name=l173 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 2220 1330 0 1 {name=l174 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 2220 1360 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1390 0 1 {name=l176 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2180 1360 0 0 {name=l177 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 2220 1330 0 1 {name=l178 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 2220 1360 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 1100 0 0 {name=MNR3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2640 1070 0 1 {name=l176 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2600 1100 0 0 {name=l177 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2640 1130 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2640 1100 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1070 0 1 {name=l180 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2600 1100 0 0 {name=l181 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2640 1130 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1100 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 1360 0 0 {name=MNR4 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2640 1330 0 1 {name=l180 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2600 1360 0 0 {name=l181 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 2640 1390 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2640 1360 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1330 0 1 {name=l184 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2600 1360 0 0 {name=l185 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 2640 1390 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1360 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1100 0 0 {name=MK1 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1070 0 1 {name=l184 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 3020 1100 0 0 {name=l185 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 3060 1130 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1100 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1070 0 1 {name=l188 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 3020 1100 0 0 {name=l189 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 3060 1130 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1100 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {start kick: d1 to vss in under 1 ns, so CC1 pulls its charge out of inn within a quarter period} 3000 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1360 0 0 {name=MK2 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1330 0 1 {name=l188 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 3020 1360 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1390 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1360 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1330 0 1 {name=l192 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 3020 1360 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1390 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1360 0 1 {name=l195 sig_type=std_logic lab=vss}
 T {off dummy, keeps d2 like d1} 3000 1410 0 0 0.2 0.2 {}
