@@ -64,8 +64,17 @@ check: signoff test
 test: netlist extract model
 	python3 -m pytest -q tests
 
+# every configuration signed off: the receiver's, whose calibration transients set the time,
+# runs beside the drawn cells' ones, which run one after another; its log is printed once done
+CELL_CONFIGS := $(filter-out signoff/kapnor.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist layout model
-	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+	@mkdir -p build/signoff-logs
+	@status=0; \
+	signoff run signoff/kapnor.toml > build/signoff-logs/kapnor.log 2>&1 & receiver=$$!; \
+	for c in $(CELL_CONFIGS); do signoff run $$c || status=1; done; \
+	wait $$receiver || status=1; \
+	cat build/signoff-logs/kapnor.log; exit $$status
 
 # blanked transmit burst at typical (design review R7); CI runs it at every corner
 burst: netlist layout
