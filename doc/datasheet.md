@@ -39,6 +39,12 @@ The top cell is kapnor_rx (netlist/kapnor_rx.spice).
 | trim0 to trim6 | digital in | tank trim code, binary, 0 V or VDD. Bit 6 (8.2 pF) re-centres the capacitor corners, bits 0 to 5 are the 0.25% steps |
 | tx_blank | digital in | high during the scanner's transmit pulse. Shorts the tank while the node keeps its DC level |
 | pd | digital in | high for standby, 0 V or VDD. The node, the LNA's gates and the trim bank's off level keep their DC, and the rest of the receiver is off (section Standby) |
+| cal | digital in | high to calibrate the trim code: turns on the LO squarer and the IF slicer (section Self-tuning trim) |
+| busy | digital in | from the calibration logic: keeps the LO squarer running after cal falls until the logic is idle |
+| osc_en | digital in | from the calibration logic: turns on the oscillator across the node |
+| clk_lo | digital out | the LO squared, 0 V or VDD, while cal or busy is high; low otherwise |
+| clk_if | digital out | the IF sliced, 0 V or VDD, while cal is high; low otherwise |
+| ready | digital out | high once the trim bank's power-up hold has let go of the node |
 | vdd, vss | supply | 1.4 to 1.8 V |
 
 The trim code is found once per part by maximising the response at 123 MHz. In simulation the code that does so lands near 52 at tt, 8 to 12 at ss with high capacitors and 105 at ff with low capacitors. The code is held from pins and needs no refresh when the rail sags (the alpha_sag row below).
