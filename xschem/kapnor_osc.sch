@@ -223,12 +223,12 @@ C {devices/lab_pin.sym} 2600 840 0 0 {name=l132 sig_type=std_logic lab=hm}
 C {devices/lab_pin.sym} 2640 810 0 1 {name=l133 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2640 840 0 1 {name=l134 sig_type=std_logic lab=inp}
 T {as MHA, n-well on inp} 2580 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MS3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 810 0 1 {name=l135 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 80 840 0 0 {name=l136 sig_type=std_logic lab=pin}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l137 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 120 840 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {gr tied to inp for about 0.3 us from enable, while kd and kn settle: MDR's channel would otherwise lift the floating gr; open while receiving, where its 15 k to gr's 0.4 pF would cost 60 uS} 60 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 840 0 0 {name=MS3 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 870 0 1 {name=l135 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l136 sig_type=std_logic lab=pin_b}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l137 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 120 840 0 1 {name=l138 sig_type=std_logic lab=inp}
+T {gr tied to inp for about 0.3 us from enable, while kd and kn settle: MDR's channel would otherwise lift the floating gr. Open while receiving, where a switch to gr's 0.4 pF would cost tens of uS. PMOS in inp's n-well: an n+ junction on gr, against the pseudo-resistor's femtoamps at -40 C, pulled gr to 0.36 V} 60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 840 0 0 {name=RL L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 810 0 1 {name=l139 sig_type=std_logic lab=el0}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l140 sig_type=std_logic lab=en}
@@ -278,86 +278,96 @@ C {devices/lab_pin.sym} 3060 1590 0 1 {name=l172 sig_type=std_logic lab=pin}
 C {devices/lab_pin.sym} 3020 1620 0 0 {name=l173 sig_type=std_logic lab=el}
 C {devices/lab_pin.sym} 3060 1650 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 1620 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1880 0 0 {name=MI8P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1910 0 1 {name=l176 sig_type=std_logic lab=pin_b}
+C {devices/lab_pin.sym} 80 1880 0 0 {name=l177 sig_type=std_logic lab=pin}
+C {devices/lab_pin.sym} 120 1850 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1880 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1880 0 0 {name=MI8N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1850 0 1 {name=l180 sig_type=std_logic lab=pin_b}
+C {devices/lab_pin.sym} 500 1880 0 0 {name=l181 sig_type=std_logic lab=pin}
+C {devices/lab_pin.sym} 540 1910 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1880 0 1 {name=l183 sig_type=std_logic lab=vss}
 T {enable and start kick} 60 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MI1P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l176 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l177 sig_type=std_logic lab=osc_en}
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l184 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l185 sig_type=std_logic lab=osc_en}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l187 sig_type=std_logic lab=vdd}
 T {input inverter, about 2 fF} 60 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1360 0 0 {name=MI1N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1330 0 1 {name=l180 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 80 1360 0 0 {name=l181 sig_type=std_logic lab=osc_en}
-C {devices/lab_pin.sym} 120 1390 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 1360 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l188 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 80 1360 0 0 {name=l189 sig_type=std_logic lab=osc_en}
+C {devices/lab_pin.sym} 120 1390 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1360 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=MI2P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1130 0 1 {name=l184 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l185 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 540 1070 0 1 {name=l186 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 1100 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1130 0 1 {name=l192 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l193 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1100 0 1 {name=l195 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MI2N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1330 0 1 {name=l188 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 500 1360 0 0 {name=l189 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 540 1390 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1360 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l196 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l197 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 540 1390 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1360 0 1 {name=l199 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 940 1100 0 0 {name=RD L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 940 1070 0 1 {name=l192 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 940 1130 0 0 {name=l193 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1070 0 1 {name=l200 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 940 1130 0 0 {name=l201 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l202 sig_type=std_logic lab=vss}
 T {with CD about 10 ns: the kick's length} 980 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1360 0 0 {name=CD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 1330 0 1 {name=l195 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 940 1390 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1330 0 1 {name=l203 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 940 1390 0 0 {name=l204 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1100 0 0 {name=MI3P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1130 0 1 {name=l197 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1340 1100 0 0 {name=l198 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 1380 1070 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 1100 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1130 0 1 {name=l205 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l206 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 1380 1070 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1100 0 1 {name=l208 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1360 0 0 {name=MI3N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1330 0 1 {name=l201 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1340 1360 0 0 {name=l202 sig_type=std_logic lab=ed0}
-C {devices/lab_pin.sym} 1380 1390 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 1360 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1330 0 1 {name=l209 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1340 1360 0 0 {name=l210 sig_type=std_logic lab=ed0}
+C {devices/lab_pin.sym} 1380 1390 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1360 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 1100 0 0 {name=MI4P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1130 0 1 {name=l205 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 1760 1100 0 0 {name=l206 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 1100 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1130 0 1 {name=l213 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 1760 1100 0 0 {name=l214 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1100 0 1 {name=l216 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1360 0 0 {name=MI4N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1330 0 1 {name=l209 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 1760 1360 0 0 {name=l210 sig_type=std_logic lab=ed_b}
-C {devices/lab_pin.sym} 1800 1390 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 1360 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1330 0 1 {name=l217 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 1760 1360 0 0 {name=l218 sig_type=std_logic lab=ed_b}
+C {devices/lab_pin.sym} 1800 1390 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1360 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1100 0 0 {name=MNR1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1130 0 1 {name=l213 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l214 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2220 1070 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2220 1100 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1130 0 1 {name=l221 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l222 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2220 1070 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1100 0 1 {name=l224 sig_type=std_logic lab=vdd}
 T {kick = en and not ed} 2160 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1360 0 0 {name=MNR2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1390 0 1 {name=l217 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2180 1360 0 0 {name=l218 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 2220 1330 0 1 {name=l219 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 2220 1360 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 1390 0 1 {name=l225 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2180 1360 0 0 {name=l226 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 2220 1330 0 1 {name=l227 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 2220 1360 0 1 {name=l228 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 1100 0 0 {name=MNR3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2640 1070 0 1 {name=l221 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2600 1100 0 0 {name=l222 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2640 1130 0 1 {name=l223 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2640 1100 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1070 0 1 {name=l229 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2600 1100 0 0 {name=l230 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2640 1130 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1100 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 1360 0 0 {name=MNR4 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2640 1330 0 1 {name=l225 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2600 1360 0 0 {name=l226 sig_type=std_logic lab=ed}
-C {devices/lab_pin.sym} 2640 1390 0 1 {name=l227 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2640 1360 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1330 0 1 {name=l233 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2600 1360 0 0 {name=l234 sig_type=std_logic lab=ed}
+C {devices/lab_pin.sym} 2640 1390 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 1360 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1100 0 0 {name=MK1 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1070 0 1 {name=l229 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 3020 1100 0 0 {name=l230 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 3060 1130 0 1 {name=l231 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1100 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1070 0 1 {name=l237 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 3020 1100 0 0 {name=l238 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 3060 1130 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1100 0 1 {name=l240 sig_type=std_logic lab=vss}
 T {start kick: d1 to vss in under 1 ns, so CC1 pulls its charge out of inn within a quarter period} 3000 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1360 0 0 {name=MK2 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1330 0 1 {name=l233 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 3020 1360 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1390 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1360 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1330 0 1 {name=l241 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 3020 1360 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1390 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1360 0 1 {name=l244 sig_type=std_logic lab=vss}
 T {off dummy, keeps d2 like d1} 3000 1410 0 0 0.2 0.2 {}

@@ -160,7 +160,7 @@ The blanking switch works in standby as awake: `make burst-standby` (2026-12-23,
 
 ## Oscillator for the trim calibration
 
-kapnor_osc puts a negative conductance across inp and inn while osc_en is high, so that the tank oscillates at its own resonance and the calibration can count it through the mixer. It is an lvt NMOS pair whose gates sit on the node and whose drains reach the opposite side through 3.9 pF MIM couplings, so it draws no DC from the node. The drains are fed by PMOS loads whose common mode a small loop holds at the node's own common mode, so the node's level does not move when the oscillator starts. The pair's tail works in triode (the node's DC, the LNA's gate level, leaves it only about 50 mV), and an amplitude loop sets its gate: two small rectifiers on the node, referred to a copy of the node's common mode without the swing, take current from the tail's reference as the swing grows. While osc_en is low, ib_osc is cut in the oscillator, every mirror is held off and a small switch across each coupling holds its drain at the node's DC, so no charge moves into the node at enable and the node sees nearly the same capacitance both ways. A one-shot of about 10 ns pulls one drain to vss at enable, which kicks the node differentially: a transient has no noise to start from, and the node is symmetric (design review R36). The bias gives ib_osc as a seventh 10 uA output, cut with pd.
+kapnor_osc puts a negative conductance across inp and inn while osc_en is high, so that the tank oscillates at its own resonance and the calibration can count it through the mixer. It is an lvt NMOS pair whose gates sit on the node and whose drains reach the opposite side through 3.9 pF MIM couplings, so it draws no DC from the node. The drains are fed by PMOS loads whose common mode a small loop holds at the node's own common mode, so the node's level does not move when the oscillator starts. The pair's tail works in triode (the node's DC, the LNA's gate level, leaves it only about 50 mV), and an amplitude loop sets its gate: two small rectifiers on the node, referred to a copy of the node's common mode without the swing, take current from the tail's reference as the swing grows. While osc_en is low, ib_osc is cut in the oscillator, every mirror is held off and a small switch across each coupling holds its drain at the node's DC, so no charge moves into the node at enable and the node sees nearly the same capacitance both ways. A one-shot of about 10 ns pulls one drain to vss at enable, which kicks the node differentially: a transient has no noise to start from, and the node is symmetric (design review R36). A second one of about 0.3 us ties the rectifiers' reference gate to inp while the oscillator's bias settles, so that its channel does not lift that floating gate. The bias gives ib_osc as a seventh 10 uA output, cut with pd.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -187,3 +187,7 @@ Met while sizing the oscillator on scratch decks of the whole receiver (schemati
 | The drains sat 73 mV under the node at ff_hot and the node moved by 18 mV | the loads were 18 units of the CMFB diode where the tail was 24 units of its own | loads and tail in the same ratio (24 units each, one unit in the CMFB's diode and tail) |
 | ngspice stopped on the kit's parameter check (Vsat, Dsub, Pclm not positive) for nfet_01v8 and pfet_01v8 of W 6 in 3 fingers of L 1 | those widths fall in model bins whose parameters are invalid | repeated units of W 2 (mult) in every mirror |
 | The osc bench's transient took 11 minutes at tt for 3.5 us | the whole receiver at a 25 ps step with the LO running | 2.6 us with the last 1 us measured |
+| The re-run of the standby bench read 75.8 uA asleep at tt (58.9 before) and 99.5 uA at ff_hot (86.1), against 100 | with the oscillator off its tail reference y1 is held at vss, and current ran from vdd through the reference MDR and, backwards, through the rectifiers into y1 | a switch in MDR's supply (MPS), open while off: 58.9 and 86.6 uA |
+| With that switch the swing ran to 618 to 673 mV at tt, ss_cold and ss_hot (osc bench), and the node's common mode moved by 20 mV at ss_cold | MDR's drain and source now move at enable, and its channel lifted its floating gate gr by about 0.4 V, which starved the rectifiers | gr pinned to inp by a switch (MS3) for about 0.3 us from enable |
+| Pinning gr to inp while off took alpha to 135 and Rx to 24 kohm at tt (alpha bench) | the switch's 15 kohm in series with gr's 0.4 pF is a loss on the node | MS3 closes only for the pulse after enable, never while the receiver listens |
+| With the pin switch an NMOS, the oscillator did not start at ss_cold (osc bench: settled swing 0.17 mV, common mode 37 mV off) | its n+ junction on gr leaked to vss more than the pseudo-resistor conducts at -40 C, and held gr at 0.36 V against the node's 0.67 V, so the rectifiers took the whole tail | MS3 a PMOS in inp's n-well, as the pseudo-resistor |
