@@ -88,13 +88,13 @@ xc5 c5d c5g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=400 nf=80 ad='int((nf+1)/2) * W
 vc5g c5g 0 dc 0.6
 vc5d c5d 0 dc 0.2
 
-* MIM: the trim bank's unit (14.86 um square) and Cfix's (28.77 um), each through 50 ohm
+* MIM: the trim bank's unit (14.86 um square) and Cfix's (28.69 um), each through 50 ohm
 vk1 k1s 0 dc 0 ac 1
 rk1 k1s k1 50
 xk1 k1 0 sky130_fd_pr__cap_mim_m3_1 W=14.86 L=14.86 MF=1 m=1
 vk2 k2s 0 dc 0 ac 1
 rk2 k2s k2 50
-xk2 k2 0 sky130_fd_pr__cap_mim_m3_1 W=28.77 L=28.77 MF=1 m=1
+xk2 k2 0 sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69 MF=1 m=1
 
 * poly: the lengths the design draws most, short and long, 0.1 V across each
 vp1 p1 0 dc 0.1
