@@ -15,7 +15,7 @@ vbias vbias 0 dc 0.6
 
 * the resonant node; the bank's node hold (off at DC) goes to the node's DC source
 xtank inp inn 0 kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vbias tready vdd 0 kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vbias 0 kapnor_trim
 xblank inp inn blank vdd 0 kapnor_blank
 vblank blank 0 dc 0
 vtrim0 trim0 0 dc 0
@@ -39,7 +39,7 @@ xgates inp inn sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 vcm cm 0 dc 0.6
 vdrvp bp cm dc 0 ac 0.5
 vdrvn bn cm dc 0 ac 0.5 180
-xbank bp bn bank0 bank1 bank2 bank3 bank4 bank5 bank6 ib_bank cm bready vdd 0 kapnor_trim
+xbank bp bn bank0 bank1 bank2 bank3 bank4 bank5 bank6 ib_bank cm 0 kapnor_trim
 * its own off level, from a second bias cell
 xbiasb bo bo bo bo bo ib_bank bo pd vdd 0 kapnor_bias
 vbank0 bank0 0 dc 0

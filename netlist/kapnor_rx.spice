@@ -6,7 +6,7 @@
 * level is made inside it from ib_trim, so it does not follow the rail (R12);
 * its wake pre-charge holds the node at the LNA gate level ib_lna (R8)
 xtank inp inn vss kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim ib_lna ready vdd vss kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim ib_lna vss kapnor_trim
 xblank inp inn tx_blank vdd vss kapnor_blank
 
 * oscillator for the trim calibration: a negative conductance across the node while osc_en

@@ -4,7 +4,7 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -10 60 290 {}
+B 4 -60 -10 60 250 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=inp dir=inout}
 L 4 -80 10 -60 10 {}
 T {inp} -55 4 0 0 0.15 0.15 {}
@@ -38,14 +38,8 @@ T {voff} -55 184 0 0 0.15 0.15 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=ib_lna dir=inout}
 L 4 -80 210 -60 210 {}
 T {ib_lna} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=ready dir=inout}
+B 5 -82.5 227.5 -77.5 232.5 {name=vss dir=inout}
 L 4 -80 230 -60 230 {}
-T {ready} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=vdd dir=inout}
-L 4 -80 250 -60 250 {}
-T {vdd} -55 244 0 0 0.15 0.15 {}
-B 5 -82.5 267.5 -77.5 272.5 {name=vss dir=inout}
-L 4 -80 270 -60 270 {}
-T {vss} -55 264 0 0 0.15 0.15 {}
-T {@symname} -55 295 0 0 0.2 0.2 {}
+T {vss} -55 224 0 0 0.15 0.15 {}
+T {@symname} -55 255 0 0 0.2 0.2 {}
 T {@name} -55 -30 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ xshtank shtp shtn 0 kapnor_tank
 * hold, off at DC) from its own bias cell
 vshrp shrp shcm dc 0 ac 0.5
 vshrn shrn shcm dc 0 ac 0.5 180
-xshtrim shrp shrn trim0 trim1 trim2 trim3 trim4 trim5 trim6 shib_trim shib_lna shready vdd 0 kapnor_trim
+xshtrim shrp shrn trim0 trim1 trim2 trim3 trim4 trim5 trim6 shib_trim shib_lna 0 kapnor_trim
 
 * blanking, off
 vshbp shbp shcm dc 0 ac 0.5

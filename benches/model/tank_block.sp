@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 vpd pd 0 0
 xbias ib_lna ib_cas ib_gain ib_mix ib_lpf ib_trim ib_osc pd vdd 0 kapnor_bias
 xtank inp inn 0 kapnor_tank
-xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vgate tready vdd 0 kapnor_trim
+xtrim inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_trim vgate 0 kapnor_trim
 xblank inp inn tx_blank vdd 0 kapnor_blank
 xosc inp inn osc_en ib_osc vdd 0 kapnor_osc
 vosc_en osc_en 0 0

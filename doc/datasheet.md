@@ -36,8 +36,7 @@ The top cell is kapnor_rx (netlist/kapnor_rx.spice).
 | inp, inn | analog in | coil terminals, the resonant node. Their DC level is the LNA's gate level (0.52 to 0.67 V) through an on-chip poly bias line; the coil ties them together at DC |
 | lop, lon | analog in | LO, a 118 MHz sine, AC-coupled on chip. Characterised at 0.4 V peak a side from 50 ohm |
 | ifp, ifn | analog out | buffered IF, differential, for the LED driver. Characterised into 1 pF a side |
-| trim0 to trim6 | digital in | tank trim code, binary, 0 V or VDD. Bit 6 (8.2 pF) re-centres the capacitor corners, bits 0 to 5 are the 0.25% steps. Each pin drives one small inverter of the bank's own gate driver: 1.5 to 1.7 fF (charge over swing, trim_step bench, every corner) |
-| ready | digital out | 0 V or VDD. Rises once the trim bank's power-up hold has let go of the node, so that a calibration can wait for it (design review R37) |
+| trim0 to trim6 | digital in | tank trim code, binary, 0 V or VDD. Bit 6 (8.2 pF) re-centres the capacitor corners, bits 0 to 5 are the 0.25% steps |
 | tx_blank | digital in | high during the scanner's transmit pulse. Shorts the tank while the node keeps its DC level |
 | pd | digital in | high for standby, 0 V or VDD. The node, the LNA's gates and the trim bank's off level keep their DC, and the rest of the receiver is off (section Standby) |
 | cal | digital in | high to calibrate the trim code: turns on the LO squarer and the IF slicer (section Self-tuning trim) |
