@@ -217,3 +217,26 @@ Met while sizing the oscillator on scratch decks of the whole receiver (schemati
 | With that switch the swing ran to 618 to 673 mV at tt, ss_cold and ss_hot (osc bench), and the node's common mode moved by 20 mV at ss_cold | MDR's drain and source now move at enable, and its channel lifted its floating gate gr by about 0.4 V, which starved the rectifiers | gr pinned to inp by a switch (MS3) for about 0.3 us from enable |
 | Pinning gr to inp while off took alpha to 135 and Rx to 24 kohm at tt (alpha bench) | the switch's 15 kohm in series with gr's 0.4 pF is a loss on the node | MS3 closes only for the pulse after enable, never while the receiver listens |
 | With the pin switch an NMOS, the oscillator did not start at ss_cold (osc bench: settled swing 0.17 mV, common mode 37 mV off) | its n+ junction on gr leaked to vss more than the pseudo-resistor conducts at -40 C, and held gr at 0.36 V against the node's 0.67 V, so the rectifiers took the whole tail | MS3 a PMOS in inp's n-well, as the pseudo-resistor |
+
+## Trim bank drivers, edge pre-charge and node hold
+
+Met while giving kapnor_trim its own gate drivers, a pre-charge on each bit's falling edge, a hold of the node's common mode and a ready level (design review R28, R37, R38). Figures from scratch transients of the whole receiver (bit 6 switched off at the code the search finds, no RF), from `signoff sim signoff/kapnor.toml trim_step --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted core, the bank from its schematic), or from scratch DC decks of one OTA alone, as stated.
+
+| symptom | cause | fix |
+|---|---|---|
+| The off level sat at 1.33 V at tt instead of 0.96 V, its stack carrying 113 uA | the edge flag of each bit was named eb0 to eb6, the names of the wake pre-charge's enable nodes, so every NOR output drove voff | new nodes named ed0 to ed6 |
+| The node's common mode fell by 0.35 V within 5 ns of bit 6's switch gate falling, and a bit-6 mid-point went to -0.6 V | the switch's channel (about 43,500 um of gate) leaves about 38 pC on each mid-point as it turns off, and 2C couples it to the node | the hold and its sense start at the input's edge, 30 to 50 ns before the switch gates move (an RC of 80 um of poly and 20 x 20 um of MIM between the second and third inverter of each driver) |
+| A pre-charge switch with body on its line let other off bits' mid-points fall by up to 0.55 V | the line goes below 0 V while bit 6's channel charge lands on it; the NMOS halves of the first transmission gates then conducted, and a p+ drain over an n-well at -0.5 V is forward biased | PMOS-only switches, lvt L 0.35, body at vdd (200 um for bit 6, scaled with the bit) |
+| A regular-Vt pre-charge switch with its body at vdd passed about 0.2 mA with 0.6 V across it | body effect with 0.9 V from source to body | lvt, L 0.35 |
+| With the lines held at voff between pre-charges, voff stood 18 mV high for about 1 us after each | the line (5.4 pF) ended the pulse above voff and dumped its charge into it | the lines float between pre-charges |
+| The bias for the OTAs' tails, taken straight from vmid, delayed voff's recovery and the tails' own start | 1,100 units of tail gate on vmid (about 20 pF), and a series switch at the tail's foot kicked it | a separate 0.5 uA and 2 uA bias branch (MB1 to MB4, 2.5 uA static), the enable switch above the tail |
+| The hold held the node 16 to 40 mV away from its level at tt and ff_hot | its sense node xs was let go while the OTA's enable still kicked it and voff, and the outputs came on unbalanced before the sense was let go | xs gets a twin xr with the same capacitance and switch, the OTA's outputs join the node only after xs is let go, at their drains, so that at the end they stop with no stored charge |
+| Both OTAs were dead at ss_cold: the node's common mode rose to 1.4 V and the mid-points stopped at 0.5 V | regular-Vt PMOS diodes need about 1.0 to 1.2 V at ss, -40 C, leaving the NMOS pair in triode (input 1.16 V on a 1.4 V rail) | lvt PMOS diodes and copies, the copies' sources switched, since an lvt PMOS at Vgs = 0 leaks 15 nA/um at ff_hot (a scratch DC deck) |
+| The node sat 80 mV high at ff_hot before any edge | the hold's PMOS output switches (L 0.15) leak about 1 nA/um at 85 C into the node, which has only its 0.44 Mohm gate lines | L 0.5 on every device on the node |
+| The hold's systematic offset was 14 mV at tt and more at 1.4 V in a DC deck of the OTA alone | its two output paths have one and two mirrors, and their copies sit at other Vds than their diodes | before xs is let go it sits on a node fed by one copy of each output, so that the loop takes the offset out; at ff_hot the copies sit at xs's level and the outputs at the node's, and the bit-0 step still ends 0.118 LSB off: open |
+| The pre-charge regulator ended 20 to 90 mV from its level at the slow corners with L 1 mirrors, and oscillated with bit 0's small load | mirror poles under 2 MHz with 30 copies of L 1 devices | L 0.5 and 12 copies (DC offset -4.8, -21, -4.4 and -0.1 mV at tt, ss_cold, ss_hot, ff_hot in a DC deck); at ss_cold it still stops about 265 mV short of its level, and the transient stalls where the hold lets go: open |
+| With the lines floating between pre-charges, the trim bench's R_on C read 1.2 ps for bit 0 at tt and 2.4 ps for bit 1 at ss_cold | the sense resistors joined the a and b lines, and each off bit's switch junctions reach its line, so the two sides of every bit met through 120 kohm | the lines held at vss between pre-charges (MRZA, MRZB) |
+| After that, the trim bench's small-bit R_on C still read 0.27 to 1.5 ps, changing with unrelated edits (bit 0's conductance step is about 90 nS against a bank of 0.8 uS) | not found: each scratch variant (pre-charge switches, node hold or its sense left off) moved the bank's conductance by 100 to 250 nS, more than the step being measured | none yet; the row, taken at ss_cold, reads 0.71 ps there in the last run: open |
+| A pull-down on each OTA's pair source, added so that no node floats when idle, took the standby current to 215 uA at tt | the diodes are held at vdd while idle, so the pair conducted from them into the pull-down | dropped; only the copies' switched supply is pulled down |
+| A first trim_step run showed every pin pulse from the previous operating point | ngspice took the pins' dc values for the transient's operating point, not their pwl at time 0, and the dc values were still the end code | the bench sets the pins' dc levels to the start code before each transient |
+| The whole receiver's benches ran 3 to 4 times slower with this bank (chain at tt 233 s against about 55 s; alpha 77 s against 23 s; the oscillator bench 20 to 24 minutes a corner; the cal bench did not reach done within 45 minutes at any corner), and trim_step at ss_cold stopped with "timestep too small" 5 ps into the bit-6 step (a scratch run with Gear integration ran and ended 0.34 LSB off 2 us after the edge) | the bank grew from 110 to 532 devices, with two OTAs and a regulator that act during every transient; ss_cold as in the rows above | not taken into the receiver: the receiver keeps the bank without its own drivers, edge pre-charge and ready level, so trim_step and the cal rows stand as not built in the pending list; this bank is kept on its own branch (trim), with trim_step at 0.34 us (tt), 0.39 us (ss_hot) and 0.27 us (ff_hot) from `signoff sim signoff/kapnor.toml trim_step --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, a trim input of 1.5 to 1.7 fF, and trim_tau 0.50 ps (ss_cold) |
