@@ -3,7 +3,7 @@ Design review
 
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
 whole receiver first ran at typical (R10 to R19), and a third time once every row was met at every corner with the core
-drawn (R20 to R27). A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
+drawn (R20 to R27). D1 came from a check of a bench deck's own formula. A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
 locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
@@ -246,3 +246,8 @@ the README's results table gives every row's worst figure in both runs. Other ru
      - the faults check in CI, in the run with the mixer, low-pass and bias drawn: the receiver's four faults caught
        (lpf_level_resistor by if_cm; on a patched copy the headroom bench at ss_hot reads an IF common-mode room of
        -0.40 V against +0.20 V), the core's and the bias's layout faults caught by lvs
+   * - D1
+     - the mixer CMFB deck's current-injection ratio had its sign flipped, reading about 150 deg
+     - medium
+     - ratio corrected; a known two-pole loop tests the deck's break and expressions
+     - mixer_cmfb pm_deg 87.5, 99.8, 95.3, 77.9 (2026-12-24); tests/test_mixer_cmfb_formula.py

@@ -2,7 +2,8 @@
 * body, shared by benches/mixer_cmfb.sp (receiver) and benches/mixer_cmfb_cell.sp (drawn mixer)
 
 * The quad sits at the LO's DC bias (both halves equally on), so it is static in AC.
-* The loop is broken with a 0 V source from cmo to cmg and a current source into cmo.
+* The loop is broken with a 0 V source from cmg (forward side, the loads' gates) to cmo
+* (return side, the CMFB amplifier's output) and a current source into cmo.
 
 vvdd vdd 0 {vdd}
 
@@ -33,18 +34,21 @@ set num_threads=1
 save cmo cmg i(vinj)
 op
 
-* voltage injection
+* voltage injection: Tv = -v(return) / v(forward)
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 40 1e4 1e10
 let tv = -v(cmo)/v(cmg)
 
-* current injection
+* current injection into cmo: i(vinj) runs from cmg through the source into cmo, so
+* -i(vinj) flows into the forward side (cmg) and 1 + i(vinj) into the return side (cmo);
+* Ti = return / forward
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 1e4 1e10
-let ti = (1 + i(vinj))/i(vinj)
+let ti = -(1 + i(vinj))/i(vinj)
 
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

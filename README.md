@@ -36,7 +36,7 @@ Every figure in the column "worst, four cells drawn" is from one run of `signoff
 | trim_tau | at most 1 ps | 0.54 ps | ss_cold | 0.54 ps (ss_cold) |
 | trim_bank | at least 200 kohm | 272.4 kohm | ff_hot | 272.5 kohm (ff_hot) |
 | lna_cmfb_pm | at least 60 deg | 101.9 deg | ss_cold | 101.9 deg (ss_cold) |
-| mixer_cmfb_pm | at least 60 deg | 149.7 deg | ff_hot | 152.7 deg (ff_hot) |
+| mixer_cmfb_pm | at least 60 deg | 77.9 deg (a) | ff_hot | not rerun (a) |
 | bias_startup | at most 10 us | 0 us after the ramp's end | every corner | 0 us after the ramp's end (every corner) |
 | headroom (project) | at least 50 mV | 96.0 mV | ss_hot | 96.3 mV (ss_hot) |
 | headroom_mismatch (project) | at least 50 mV | 125.2 mV | tt, sample 3 of 10 | 122.4 mV (tt, sample 3 of 10) |
@@ -57,9 +57,11 @@ The main job, the whole receiver at typical with its conversion gain printed, an
     make chain
     make check
 
+(a) mixer_cmfb_pm is from `signoff sim signoff/kapnor.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24, on the same netlists as the run above (tt 87.5, ss_cold 99.8, ss_hot 95.3, ff_hot 77.9 deg); the configuration with the core alone drawn was not rerun for it.
+
 The core_gain and conv_gain rows take their mismatch samples at typical alone, so the rows marked "corners" hold the same limits at every corner. core_input_lossy holds the real part of the core's input admittance above zero from 1 MHz to 10 GHz, so the LNA's neutralisation (below) never turns into a negative resistance at the node. The IF-referred noise figure is an estimate from .noise (ngspice has no periodic noise analysis) with both sidebands folded, and reads 1.17 dB at ss_hot in the same run. Every configuration's planted faults are caught (four in the receiver's, one layout fault each in the core's and the bias's). The standby rows are the project's, beyond the specification (section Standby below). Each drawn cell also signs off alone, with its own locked row (section Drawn cells).
 
-What moved when the mixer, low-pass and bias were drawn: the conversion gain fell by 0.5 to 0.7 dB at the corners (48.4 to 47.8 dB at tt, 46.5 to 45.8 dB at ss_hot). About 0.27 dB of it at tt is the RF pair's 24 fingers a side where the schematic had 25 (a scratch chain run at tt on the schematic mixer with 24 a side read 48.18 dB against 48.45); the rest comes with the extractions (about 67 fF of wiring on the mixer's gates, 32 to 37 fF on its outputs, and the low-pass's MIM contacts, below). The mismatch samples of conv_gain spread wider (46.8 to 48.9 dB against 47.7 to 49.8 dB), since the extracted RF pair and loads draw their mismatch finger by finger, where the schematic's copies made with m share one draw. The mixer's common-mode margin fell by 1.6 to 2.9 deg with the wiring on its outputs and cmg. Of the other rows, headroom_mismatch's worst sample rose by 2.8 mV and model_if_gain's worst fell from -0.30 to -0.17 dB; the rest moved by under 1% of their limits.
+What moved when the mixer, low-pass and bias were drawn: the conversion gain fell by 0.5 to 0.7 dB at the corners (48.4 to 47.8 dB at tt, 46.5 to 45.8 dB at ss_hot). About 0.27 dB of it at tt is the RF pair's 24 fingers a side where the schematic had 25 (a scratch chain run at tt on the schematic mixer with 24 a side read 48.18 dB against 48.45); the rest comes with the extractions (about 67 fF of wiring on the mixer's gates, 32 to 37 fF on its outputs, and the low-pass's MIM contacts, below). The mismatch samples of conv_gain spread wider (46.8 to 48.9 dB against 47.7 to 49.8 dB), since the extracted RF pair and loads draw their mismatch finger by finger, where the schematic's copies made with m share one draw. The mixer's common-mode margin reads 5.8 to 7.8 deg below its schematic's (87.5 against 94.5 deg at tt; `signoff sim signoff/kapnor.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` with and without `--schematic`, 2026-12-24). Of the other rows, headroom_mismatch's worst sample rose by 2.8 mV and model_if_gain's worst fell from -0.30 to -0.17 dB; the rest moved by under 1% of their limits.
 
 ### Node loss by block
 
@@ -100,7 +102,7 @@ Four cells are drawn, each by one short Magic script (layout/CELL.tcl) with the 
 | cell | drawn as | area | extracted wiring | its row, tt / ss_cold / ss_hot / ff_hot |
 |---|---|---|---|---|
 | kapnor_core | section Drawn core | 17,263 um2 | 655 fF | input_noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz (at most 3) |
-| kapnor_mixer | RF pair as 12 two-finger units a side (A B B A) and the LO quad as 1 2 3 4 4 3 2 1 (two fingers each), each with dummies at its ends; the loads interdigitated in one n-well; the CMFB amplifier beside them; the reference divider as 10 separate poly bars | 6,870 um2 | 479 fF | mixer_cmfb_pm 151.0 / 151.1 / 153.0 / 149.9 deg (at least 60) |
+| kapnor_mixer | RF pair as 12 two-finger units a side (A B B A) and the LO quad as 1 2 3 4 4 3 2 1 (two fingers each), each with dummies at its ends; the loads interdigitated in one n-well; the CMFB amplifier beside them; the reference divider as 10 separate poly bars | 6,870 um2 | 479 fF | mixer_cmfb_pm 86.1 / 98.6 / 94.1 / 76.4 deg (at least 60; `signoff sim signoff/kapnor_mixer.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24) |
 | kapnor_lpf | the two sides mirror images about the centre line: series poly, shunt and coupling MIMs, the 230 um gate-bias resistors as 10 bars of 23 um a side, each follower in its own deep n-well with its body tied to its source; the sinks and the level mirror in one two-row common-centroid array | 13,774 um2 | 733 fF | conv_gain 48.26 / 46.88 / 46.67 / 46.81 dB (at least 34) |
 | kapnor_bias | the beta multiplier's 1 : 4 pair in one row (dummy, MN2, MN2, MN1, MN2, MN2, dummy); its PMOS mirror and the six output mirrors in one two-row common centroid, each device half in each row, dummies at the ends; the start-up apart, to the right; each standby switch in its own n-well | 4,164 um2 | 377 fF | bias_startup 0 / 0 / 0 / 0 us (at most 10) |
 

@@ -54,7 +54,7 @@ Last run, `make crossings` of 2026-12-23, with the drawn core's extraction (layo
 | trim_bank | at least 200 kohm | 202.6 met | 285.2 met | 282 met | 444.8 met | 742.4 met |
 | function_tt (typical only) | at least 34 dB | 47.78 | 48.29 | 44.39 | 45.19 | 45.55 |
 | lna_cmfb_pm | at least 60 deg | 114.9 met | 114.3 met | 111.9 met | 105.7 met | 101.9 met |
-| mixer_cmfb_pm | at least 60 deg | 150.4 met | 148.9 met | 156.1 met | 156.2 met | 157 met |
+| mixer_cmfb_pm (a) | at least 60 deg | 82.27 met | 86.89 met | 89.03 met | 91.36 met | 96.41 met |
 | bias_startup | at most 10 us | 0 met | 0 met | 0 met | 0 met | 0 met |
 | headroom | at least 50 mV | 100.2 met | 108.8 met | 170.2 met | 182.5 met | 133.8 met |
 | if_cm | at least 0 V | 0.1368 met | 0.1675 met | 0.2802 met | 0.313 met | 0.3031 met |
@@ -64,6 +64,9 @@ Last run, `make crossings` of 2026-12-23, with the drawn core's extraction (layo
 | alpha_sag | at least 140 | 151.4 met | 152 met | 152.4 met | 149.4 met | 150.4 met |
 | blank_peak | at most 200 mV | 11.69 met | 111.3 met | 2.572 met | 1.079 met | 0.8639 met |
 | blank_recovery | at most 5 us | 0 met | 0 met | 0 met | 0.1626 met | 0.2439 met |
+
+(a) From `signoff sim benches/crossings.toml mixer_cmfb --corner x1_hot,x1_cold,x2,x3_hot,x3_cold --samples 0` of
+2026-12-24, with the core, mixer, low-pass and bias extracted.
 
 Other figures that the benches print, with no row: the trim code found by the alpha bench (102, 104, 53, 15, 18 in
 the order of the table), the IF-referred noise figure estimated from .noise (0.83, 0.47, 1.05, 1.21, 0.66 dB) and alpha

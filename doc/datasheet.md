@@ -83,7 +83,7 @@ Every figure in this table comes from one run of `signoff run signoff/kapnor.tom
 | trim switch R_on C, 1.4 V, cold, slow | at most 1 ps | 0.54 ps | ss_cold | schematic trim bank |
 | trim bank at the trimmed code | at least 200 kohm | 272.4 kohm | ff_hot | schematic trim bank |
 | LNA common-mode loop phase margin | at least 60 deg | 101.9 deg | ss_cold | extracted core |
-| mixer common-mode loop phase margin | at least 60 deg | 149.7 deg | ff_hot | extracted mixer |
+| mixer common-mode loop phase margin | at least 60 deg | 77.9 deg (a) | ff_hot | extracted mixer |
 | bias start-up after a 10 us ramp | at most 10 us | 0 us | every corner | extracted bias |
 | model chain gain less the transistors' | within 0.5 dB | 0.101 dB | ss_hot | model against the extracted cells |
 | model conversion gain, coil emf to IF, less the transistors' (project) | within 1 dB | -0.17 dB | ff_hot | model against the extracted cells |
@@ -114,10 +114,12 @@ The same run at each corner:
 | wake from standby (us) | 0.68 | 1.0 | 0.8 | 0.45 |
 | LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
 | headroom (mV) | 156.0 | 100.8 | 96.0 | 207.2 |
-| mixer common-mode phase margin (deg) | 151.1 | 151.0 | 152.8 | 149.7 |
+| mixer common-mode phase margin (deg) (a) | 87.5 | 99.8 | 95.3 | 77.9 |
 | model chain gain less the transistors' (dB) | 0.002 | 0.015 | 0.101 | 0.064 |
 | model IF gain less the transistors' (dB) | -0.143 | -0.099 | -0.051 | -0.168 |
 | model image response less the transistors' (dB) | -0.011 | -0.006 | -0.012 | -0.020 |
+
+(a) The mixer's common-mode margins in both tables are from `signoff sim signoff/kapnor.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24, on the same netlists, with bench bias sources of 10 uA (ib_mix, ib_lpf) and the low-pass extracted behind the mixer.
 
 The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it. Each other drawn cell signs off the same way (section Layout).
 
@@ -212,7 +214,7 @@ Four cells are drawn, each by one Magic script (layout/CELL.tcl) with the kit's 
 | cell | area (um2) | extracted wiring (fF) | its row, tt / ss_cold / ss_hot / ff_hot |
 |---|---|---|---|
 | kapnor_core (LNA and gain stage) | 17,263 | 655 | input noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz, at most 3 |
-| kapnor_mixer | 6,870 | 479 | CMFB phase margin 151.0 / 151.1 / 153.0 / 149.9 deg, at least 60 |
+| kapnor_mixer | 6,870 | 479 | CMFB phase margin 86.1 / 98.6 / 94.1 / 76.4 deg, at least 60 (`signoff sim signoff/kapnor_mixer.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24, the low-pass from its netlist) |
 | kapnor_lpf (low-pass and followers) | 13,774 | 733 | conversion gain 48.26 / 46.88 / 46.67 / 46.81 dB, at least 34 (whole receiver, this cell extracted, the others from their netlists) |
 | kapnor_bias | 4,164 | 377 | start-up 0 / 0 / 0 / 0 us after the ramp, at most 10 |
 

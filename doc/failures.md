@@ -169,7 +169,7 @@ Met while drawing kapnor_mixer (layout/kapnor_mixer.tcl). DRC from `KAPNOR_DRC=1
 | The first DRC found 161 metal-1 areas under 0.083 um2 | the generator contacts every gate of an L 0.3 device at both ends, and a pad left unconnected (the RF pair's gn gates above, gp gates below; the single devices' spare ends) is 0.29 x 0.23 um | each spare pad grown outward to 0.29 x 0.31 um in metal 1 |
 | The same DRC found metal-1 spacing errors at the quad's ends | at the L 0.15 pitch of 0.48 um the vias on the end diffusion and its neighbour, both outp, stand 0.12 um apart | the end diffusion bridged in metal 1 to its neighbour, which keeps the via, as the core's pair strip does |
 | LVS left gp and gn unmatched | the straps from the bias resistors stopped short of the pair's own gate straps, which start at the first gate of their side | the straps overlap by 3 um |
-| The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin by 1.6 to 2.9 deg | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 149.9 deg against 60) |
+| The conversion gain fell by 0.43, 0.48, 0.47 and 0.28 dB (tt, ss_cold, ss_hot, ff_hot; 48.45 to 48.02 dB at tt), the mixer's CMFB margin too (5.8 to 7.8 deg below the schematic mixer's, `signoff sim signoff/kapnor.toml mixer_cmfb` with and without `--schematic`, 2026-12-24) | at tt 0.27 dB comes from the pair's 24 fingers (48.18 dB on the schematic mixer with 24 a side), the other 0.16 dB comes with the extraction, which puts 67 fF of wiring on gp and gn beside the 0.9 pF couplings, and 32 to 37 fF on the outputs and 26 fF on cmg where the estimates were one 3 x 3 um MIM a side (not split further by net) | kept: every row is met (conv_gain_corners at least 46.0 dB against 34, mixer_cmfb_pm at least 77.9 deg against 60) |
 
 ## Self-tuning trim: receiver ports and the calibration logic
 
