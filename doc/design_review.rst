@@ -3,7 +3,7 @@ Design review
 
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
 whole receiver first ran at typical (R10 to R19), and a third time once every row was met at every corner with the core
-drawn (R20 to R27). D1 came from a check of a bench deck's own formula. A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
+drawn (R20 to R27). D1 and D2 came from later checks of a bench deck and of the documents. A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
 locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
@@ -251,3 +251,8 @@ the README's results table gives every row's worst figure in both runs. Other ru
      - medium
      - ratio corrected; a known two-pole loop tests the deck's break and expressions
      - mixer_cmfb pm_deg 87.5, 99.8, 95.3, 77.9 (2026-12-24); tests/test_mixer_cmfb_formula.py
+   * - D2
+     - documents overstated four conditions: the trim code held over temperature, blank recovery after any blank, LNA noise on the chip's own bias, clk_if clean at ff_hot
+     - medium
+     - each condition stated where the figure stands
+     - none: documents alone

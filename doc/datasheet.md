@@ -43,11 +43,11 @@ The top cell is kapnor_rx (netlist/kapnor_rx.spice).
 | busy | digital in | from the calibration logic: keeps the LO squarer running after cal falls until the logic is idle |
 | osc_en | digital in | from the calibration logic: turns on the oscillator across the node |
 | clk_lo | digital out | the LO squared, 0 V or VDD, while cal or busy is high; low otherwise |
-| clk_if | digital out | the IF sliced, 0 V or VDD, while cal is high; low otherwise |
+| clk_if | digital out | the IF sliced, 0 V or VDD, while cal is high; low otherwise; at ff_hot, with the oscillator running, clk_if carries a short runt at most IF transitions |
 | ready | digital out | high once the trim bank's power-up hold has let go of the node |
 | vdd, vss | supply | 1.4 to 1.8 V |
 
-The trim code is found once per part by maximising the response at 123 MHz. In simulation the code that does so lands near 52 at tt, 8 to 12 at ss with high capacitors and 105 at ff with low capacitors. The code is held from pins and needs no refresh when the rail sags (the alpha_sag row below).
+The trim code is found by maximising the response at 123 MHz. In simulation the code that does so lands near 52 at tt, 8 to 12 at ss with high capacitors and 105 at ff with low capacitors. The code that maximises the response moves with temperature as well as with the capacitor corner (12 at ss_cold, 8 at ss_hot), so it is found at the operating temperature and found again when that moves. A code found at 27 C and held to -40 C or 85 C fails the alpha row. It needs no refresh when the rail sags (the alpha_sag row below).
 
 ## Operating conditions
 
@@ -79,7 +79,7 @@ Every figure in this table comes from one run of `signoff run signoff/kapnor.tom
 | the whole circuit downconverts at typical | at least 34 dB | 47.8 dB | tt | whole receiver, four cells extracted |
 | supply current at typical | at most 5 mA | 2.44 mA | tt | whole receiver, four cells extracted |
 | node loss Rx | at least 40 kohm | 81.5 kohm | ss_hot | extracted core |
-| LNA input noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot | extracted core |
+| LNA input noise | at most 3 nV/rtHz | 2.55 nV/rtHz | ff_hot | extracted core (10 uA bench bias sources in place of kapnor_bias) |
 | trim switch R_on C, 1.4 V, cold, slow | at most 1 ps | 0.54 ps | ss_cold | schematic trim bank |
 | trim bank at the trimmed code | at least 200 kohm | 272.4 kohm | ff_hot | schematic trim bank |
 | LNA common-mode loop phase margin | at least 60 deg | 101.9 deg | ss_cold | extracted core |
@@ -94,10 +94,12 @@ Every figure in this table comes from one run of `signoff run signoff/kapnor.tom
 | core input stays lossy, 1 MHz to 10 GHz (project) | at least 0 uS | 0.91 uS | ss_hot | extracted core |
 | alpha with the code held through a sag (project) | at least 140 | 148.9 | ss_hot | extracted core |
 | node peak while blanked, 54 mV emf (project) | at most 200 mV | 112 mV | ss_cold | extracted core |
-| recovery after tx_blank falls (project) | at most 5 us | 0.16 us | tt | extracted core |
+| recovery after a 1.5 us blank, within 1 dB of the gain 5.5 us after release (project) | at most 5 us | 0.16 us | tt | extracted core |
 | supply current in standby (project) | at most 100 uA | 86.1 uA | ff_hot | whole receiver, four cells extracted |
 | node DC in standby less awake (project) | at most 10 mV | 0.008 mV | ss_hot | whole receiver, four cells extracted |
 | wake from standby to the conversion gain within 1 dB (project) | at most 5 us | 1.0 us | ss_cold | whole receiver, four cells extracted |
+
+After a longer blank the core gain comes back slowly, because the blanking switch's channel charge moves the node's common mode, which returns through the gate-bias lines over tens of microseconds. After a blank of a few microseconds or more the gain is still more than 1 dB below its undisturbed value 5 us after tx_blank falls, so the row fails there.
 
 The same run at each corner:
 
@@ -112,7 +114,7 @@ The same run at each corner:
 | supply current (mA) | 2.44 | 1.57 | 2.19 | 3.31 |
 | supply current in standby (uA) | 58.9 | 36.9 | 50.2 | 86.1 |
 | wake from standby (us) | 0.68 | 1.0 | 0.8 | 0.45 |
-| LNA input noise (nV/rtHz) | 2.04 | 1.59 | 2.48 | 2.55 |
+| LNA input noise (nV/rtHz) (10 uA bench bias sources in place of kapnor_bias) | 2.04 | 1.59 | 2.48 | 2.55 |
 | headroom (mV) | 156.0 | 100.8 | 96.0 | 207.2 |
 | mixer common-mode phase margin (deg) (a) | 87.5 | 99.8 | 95.3 | 77.9 |
 | model chain gain less the transistors' (dB) | 0.002 | 0.015 | 0.101 | 0.064 |
@@ -121,7 +123,7 @@ The same run at each corner:
 
 (a) The mixer's common-mode margins in both tables are from `signoff sim signoff/kapnor.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24, on the same netlists, with bench bias sources of 10 uA (ib_mix, ib_lpf) and the low-pass extracted behind the mixer.
 
-The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot), loaded by the mixer's own netlist with the low-pass and IF load behind it. Each other drawn cell signs off the same way (section Layout).
+The noise figure is from .noise, from the coil's emf to the gain-stage output. The IF-referred figure, with both sidebands folded by the mixer, is an estimate from .noise too (ngspice has no periodic noise analysis) and reads 0.73 dB at tt and 1.17 dB at worst (ss_hot) in the same run. The drawn core alone, signed off by `signoff run signoff/kapnor_core.toml` on 2026-12-23 (SIGNOFF PASS: no DRC violation, LVS matched with 48 devices and 12 ports, 655 fF of extracted wiring in 17,263 um2), has an input noise of 2.05 nV/rtHz at tt and 2.58 nV/rtHz at worst (ff_hot; 10 uA bench bias sources in place of kapnor_bias), loaded by the mixer's own netlist with the low-pass and IF load behind it. Each other drawn cell signs off the same way (section Layout).
 
 ## IF response
 
@@ -213,7 +215,7 @@ Four cells are drawn, each by one Magic script (layout/CELL.tcl) with the kit's 
 
 | cell | area (um2) | extracted wiring (fF) | its row, tt / ss_cold / ss_hot / ff_hot |
 |---|---|---|---|
-| kapnor_core (LNA and gain stage) | 17,263 | 655 | input noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz, at most 3 |
+| kapnor_core (LNA and gain stage) | 17,263 | 655 | input noise 2.05 / 1.60 / 2.50 / 2.58 nV/rtHz, at most 3 (10 uA bench bias sources in place of kapnor_bias) |
 | kapnor_mixer | 6,870 | 479 | CMFB phase margin 86.1 / 98.6 / 94.1 / 76.4 deg, at least 60 (`signoff sim signoff/kapnor_mixer.toml mixer_cmfb --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of 2026-12-24, the low-pass from its netlist) |
 | kapnor_lpf (low-pass and followers) | 13,774 | 733 | conversion gain 48.26 / 46.88 / 46.67 / 46.81 dB, at least 34 (whole receiver, this cell extracted, the others from their netlists) |
 | kapnor_bias | 4,164 | 377 | start-up 0 / 0 / 0 / 0 us after the ramp, at most 10 |
