@@ -240,3 +240,11 @@ Met while giving kapnor_trim its own gate drivers, a pre-charge on each bit's fa
 | A pull-down on each OTA's pair source, added so that no node floats when idle, took the standby current to 215 uA at tt | the diodes are held at vdd while idle, so the pair conducted from them into the pull-down | dropped; only the copies' switched supply is pulled down |
 | A first trim_step run showed every pin pulse from the previous operating point | ngspice took the pins' dc values for the transient's operating point, not their pwl at time 0, and the dc values were still the end code | the bench sets the pins' dc levels to the start code before each transient |
 | The whole receiver's benches ran 3 to 4 times slower with this bank (chain at tt 233 s against about 55 s; alpha 77 s against 23 s; the oscillator bench 20 to 24 minutes a corner; the cal bench did not reach done within 45 minutes at any corner), and trim_step at ss_cold stopped with "timestep too small" 5 ps into the bit-6 step (a scratch run with Gear integration ran and ended 0.34 LSB off 2 us after the edge) | the bank grew from 110 to 532 devices, with two OTAs and a regulator that act during every transient; ss_cold as in the rows above | not taken into the receiver: the receiver keeps the bank without its own drivers, edge pre-charge and ready level, so trim_step and the cal rows stand as not built in the pending list; this bank is kept on its own branch (trim), with trim_step at 0.34 us (tt), 0.39 us (ss_hot) and 0.27 us (ff_hot) from `signoff sim signoff/kapnor.toml trim_step --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, a trim input of 1.5 to 1.7 fF, and trim_tau 0.50 ps (ss_cold) |
+
+## Sign-off time-outs on 8 cores
+
+From `.ci/run` on a clean clone of 2026-12-24 (the receiver's configuration beside the drawn cells' ones, 8 cores), and a rerun of the model and osc benches at tt alone.
+
+| symptom | cause | fix |
+|---|---|---|
+| The receiver's sign-off ended in errors: model_agreement, model_if_gain and model_image gave no value at any corner, and osc had not finished at tt after 40 minutes | the model command's IF deck runs two 3 us transients of the whole receiver in one ngspice run, about 6 minutes each alone and 10 each beside the other benches, against a 20 minute time-out per deck; osc ran 39 to 40 minutes a corner at ss_cold, ss_hot and ff_hot against its 40 | the IF deck's time-out is 60 minutes and osc's 90; no deck, step or row changed |
