@@ -389,8 +389,8 @@ def main(argv=None):
         # the IF, held where no parameter was fitted: the whole receiver's transients
         # against the model chain's, the same emf, LO, step and windows
         if if_rows:
-            # two 3 us transients of the whole receiver in one run: about 6 minutes each
-            # alone, 10 each with the sign-off's other benches beside it on 8 cores
+            # two 3 us transients of the whole receiver in one run: 6.3 and 8.4 minutes at tt
+            # alone; the first took 10 with the sign-off's other benches beside it on 8 cores
             rx_if = parse_blocks(run_deck(deck("benches/model/rx_if.sp", includes), "rx_if", folder,
                                           timeout=3600), ["code"])
             if int(round(rx_if["code"].real)) != code:

@@ -247,4 +247,4 @@ From `.ci/run` on a clean clone of 2026-12-24 (the receiver's configuration besi
 
 | symptom | cause | fix |
 |---|---|---|
-| The receiver's sign-off ended in errors: model_agreement, model_if_gain and model_image gave no value at any corner, and osc had not finished at tt after 40 minutes | the model command's IF deck runs two 3 us transients of the whole receiver in one ngspice run, about 6 minutes each alone and 10 each beside the other benches, against a 20 minute time-out per deck; osc ran 39 to 40 minutes a corner at ss_cold, ss_hot and ff_hot against its 40 | the IF deck's time-out is 60 minutes and osc's 90; no deck, step or row changed |
+| The receiver's sign-off ended in errors: model_agreement, model_if_gain and model_image gave no value at any corner, and osc had not finished at tt after 40 minutes | the model command's IF deck runs two 3 us transients of the whole receiver in one ngspice run, 6.3 and 8.4 minutes at tt alone (14.8 in all), the first 10 minutes beside the other benches, against a 20 minute time-out per deck; osc ran 39 to 40 minutes a corner at ss_cold, ss_hot and ff_hot against its 40, and 26 minutes at tt alone | the IF deck's time-out is 60 minutes and osc's 90; no deck, step or row changed |
