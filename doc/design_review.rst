@@ -3,7 +3,7 @@ Design review
 
 The receiver's plan was reviewed before any circuit was designed (findings R1 to R9), and again when the
 whole receiver first ran at typical (R10 to R19), and a third time once every row was met at every corner with the core
-drawn (R20 to R27). D1 and D2 came from later checks of a bench deck and of the documents. A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
+drawn (R20 to R27). D1 and D2 came from later checks of a bench deck and of the documents, D3 from CI's time. A second reading of the plan, "Cases from a second review of the plan", added three cases (C1 to C3).
 Each row gives the failing case, its severity, what the design does about it, and the bench and figure
 that cover it. Figures are from ``signoff run signoff/kapnor.toml`` of 2026-12-23 at the four corners of the
 locked limits (tt; ss_cold; ss_hot; ff_hot), in which the LNA and gain stage (kapnor_core) are simulated from
@@ -256,3 +256,8 @@ the README's results table gives every row's worst figure in both runs. Other ru
      - medium
      - each condition stated where the figure stands
      - none: documents alone
+   * - D3
+     - the oscillator's planted fault ran the whole receiver's osc bench at four corners one after another on one core, about two hours, and CI overran
+     - high
+     - the fault is judged on osc_cell, the oscillator alone on a lumped node, about a minute a corner
+     - osc_cell_swing_mv 192.0, 98.0, 170.9, 208.1 mV; 868 to 1474 mV patched (2026-12-24)

@@ -175,19 +175,21 @@ kapnor_osc puts a negative conductance across inp and inn while osc_en is high, 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | code of the alpha search | 52 | 12 | 8 | 105 |
-| node's AC resonance with the coil, oscillator off (MHz) | 122.942 | 123.064 | 123.054 | 122.995 |
-| oscillation, zero crossings over the last 1 us of 2.6 us (MHz) | 122.920 | 123.034 | 123.013 | 122.985 |
-| pull (LSB, 0.125% of f; the osc_pull_lsb row takes its magnitude, at most 0.3) | -0.146 | -0.193 | -0.261 | -0.067 |
-| largest differential peak after enable (mV, at most 300) | 191.6 | 166.6 | 169.1 | 202.6 |
-| settled differential peak (mV) | 187.9 | 166.6 | 167.0 | 186.5 |
-| node's common mode running less off (mV, magnitude, at most 10) | 1.01 | 2.10 | 1.35 | 0.84 |
-| start-up, osc_en to 90% of the settled peak (us) | 0.61 | 0.67 | 0.97 | 0.67 |
-| kick, largest peak in the first 60 ns (mV) | 20.6 | 24.9 | 21.8 | 16.3 |
-| node without the coil at 123 MHz, off: C (pF), G (uS) | 51.567, 9.58 | 51.461, 9.65 | 51.472, 12.20 | 51.524, 9.68 |
-| the same on, at full tail current: C (pF), G (uS) | 51.555, -841 | 51.468, -734 | 51.482, -599 | 51.495, -812 |
+| node's AC resonance with the coil, oscillator off (MHz) | 122.937 | 123.062 | 123.054 | 122.993 |
+| oscillation, zero crossings over the last 1 us of 2.6 us (MHz) | 122.916 | 123.022 | 123.015 | 122.984 |
+| pull (LSB, 0.125% of f; the osc_pull_lsb row takes its magnitude, at most 0.3) | -0.137 | -0.260 | -0.252 | -0.060 |
+| largest differential peak after enable (mV, at most 300) | 192.9 | 106.6 | 168.3 | 208.6 |
+| settled differential peak (mV) | 189.2 | 106.5 | 166.2 | 185.7 |
+| node's common mode running less off (mV, magnitude, at most 10) | 0.087 | 0.831 | 0.356 | 0.075 |
+| start-up, osc_en to 90% of the settled peak (us) | 0.62 | 0.85 | 0.97 | 0.60 |
+| kick, largest peak in the first 60 ns (mV) | 20.5 | 24.8 | 21.7 | 16.3 |
+| node without the coil at 123 MHz, off: C (pF), G (uS) | 51.569, 9.58 | 51.463, 9.66 | 51.473, 12.20 | 51.526, 9.69 |
+| the same on, at full tail current: C (pF), G (uS) | 51.555, -840 | 51.469, -730 | 51.483, -596 | 51.496, -810 |
 | trapezoidal rule's own pull at the 25 ps step (LSB, included above) | -0.025 | -0.025 | -0.025 | -0.025 |
+| the oscillator alone on a lumped node (bench osc_cell): largest peak, settled peak (mV, the osc_cell_swing_mv row at most 300) | 192.0, 188.2 | 98.0, 98.0 | 170.9, 168.6 | 208.1, 185.3 |
+| the same: start-up (us) | 0.62 | 0.91 | 0.96 | 0.60 |
 
-The figures are from `signoff sim signoff/kapnor.toml osc --corner tt,ss_cold,ss_hot,ff_hot` of 2026-12-23, the oscillator from its schematic and the core, mixer, low-pass and bias extracted. With the oscillator on at full current the node's conductance is -599 uS at ss_hot, its weakest corner, against a loss of about 262 uS with the coil (the coil's 250 uS and the node's 12.2 uS), so the oscillator has 2.3 times the loss to start with. Off, it costs the node 0.16 uS at tt and 0.015 uS at ss_hot (alpha bench, g_osc_us), and 0.18 pF differential, which Cfix gives up so that the codes stay where they were.
+The receiver's figures are from the osc bench of 2026-12-24, at tt from `signoff sim signoff/kapnor.toml osc --corner tt` and at the other corners from `signoff run signoff/kapnor.toml` on a clean clone, the oscillator from its schematic and the core, mixer, low-pass and bias extracted. The last two rows are from `signoff sim signoff/kapnor.toml osc_cell --corner tt,ss_cold,ss_hot,ff_hot` of the same day: the oscillator from its schematic and the bias extracted, on a node of fixed elements (the coil, 36.3 pF across and 30 pF a side, 118 kohm across, and the LNA's replica and gate-bias lines for its level), which puts its resonance within 0.05 MHz of 123 MHz at every corner and its loss within 0.4 uS of the receiver node's at tt, ss_cold and ff_hot, 2.8 uS below it at ss_hot. The cell bench runs in about a minute a corner, where the osc bench takes about half an hour; the oscillator's planted fault (its tail reference typed with ten times its units) is judged there, and reads 868 to 1474 mV on it, 769 mV at ss_cold on the osc bench. With the oscillator on at full current the node's conductance is -596 uS at ss_hot, its weakest corner, against a loss of about 262 uS with the coil (the coil's 250 uS and the node's 12.2 uS), so the oscillator has 2.3 times the loss to start with. Off, it costs the node 0.16 uS at tt and 0.015 uS at ss_hot (alpha bench, g_osc_us), and 0.18 pF differential, which Cfix gives up so that the codes stay where they were.
 
 ## Curves
 
