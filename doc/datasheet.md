@@ -189,7 +189,7 @@ kapnor_osc puts a negative conductance across inp and inn while osc_en is high, 
 | the oscillator alone on a lumped node (bench osc_cell): largest peak, settled peak (mV, the osc_cell_swing_mv row at most 300) | 192.0, 188.2 | 98.0, 98.0 | 170.9, 168.6 | 208.1, 185.3 |
 | the same: start-up (us) | 0.62 | 0.91 | 0.96 | 0.60 |
 
-The receiver's figures are from the osc bench of 2026-12-24, at tt from `signoff sim signoff/kapnor.toml osc --corner tt` and at the other corners from `signoff run signoff/kapnor.toml` on a clean clone, the oscillator from its schematic and the core, mixer, low-pass and bias extracted. The last two rows are from `signoff sim signoff/kapnor.toml osc_cell --corner tt,ss_cold,ss_hot,ff_hot` of the same day: the oscillator from its schematic and the bias extracted, on a node of fixed elements (the coil, 36.3 pF across and 30 pF a side, 118 kohm across, and the LNA's replica and gate-bias lines for its level), which puts its resonance within 0.05 MHz of 123 MHz at every corner and its loss within 0.4 uS of the receiver node's at tt, ss_cold and ff_hot, 2.8 uS below it at ss_hot. The cell bench runs in about a minute a corner, where the osc bench takes about half an hour; the oscillator's planted fault (its tail reference typed with ten times its units) is judged there, and reads 868 to 1474 mV on it, 769 mV at ss_cold on the osc bench. With the oscillator on at full current the node's conductance is -596 uS at ss_hot, its weakest corner, against a loss of about 262 uS with the coil (the coil's 250 uS and the node's 12.2 uS), so the oscillator has 2.3 times the loss to start with. Off, it costs the node 0.16 uS at tt and 0.015 uS at ss_hot (alpha bench, g_osc_us), and 0.18 pF differential, which Cfix gives up so that the codes stay where they were.
+The receiver's figures are from the osc bench of 2026-12-24, at tt from `signoff sim signoff/kapnor.toml osc --corner tt` and at the other corners from `signoff run signoff/kapnor.toml` on a clean clone, the oscillator from its schematic and the core, mixer, low-pass and bias extracted. The last two rows are from `signoff sim signoff/kapnor.toml osc_cell --corner tt,ss_cold,ss_hot,ff_hot` of the same day, at a 50 ps step (the trapezoidal rule's pull of the frequency is 0.10 LSB there; the swing and start-up are what these rows read): the oscillator from its schematic and the bias extracted, on a node of fixed elements (the coil, 36.3 pF across and 30 pF a side, 118 kohm across, and the LNA's replica and gate-bias lines for its level), which puts its resonance within 0.05 MHz of 123 MHz at every corner and its loss within 0.4 uS of the receiver node's at tt, ss_cold and ff_hot, 2.8 uS below it at ss_hot. The cell bench runs in about a minute a corner, where the osc bench takes about half an hour; the oscillator's planted fault (its tail reference typed with ten times its units) is judged there, and reads 868 to 1474 mV on it, 769 mV at ss_cold on the osc bench. With the oscillator on at full current the node's conductance is -596 uS at ss_hot, its weakest corner, against a loss of about 262 uS with the coil (the coil's 250 uS and the node's 12.2 uS), so the oscillator has 2.3 times the loss to start with. Off, it costs the node 0.16 uS at tt and 0.015 uS at ss_hot (alpha bench, g_osc_us), and 0.18 pF differential, which Cfix gives up so that the codes stay where they were.
 
 ## Curves
 
