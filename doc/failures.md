@@ -249,3 +249,11 @@ From `.ci/run` on a clean clone of 2026-12-24 (the receiver's configuration besi
 |---|---|---|
 | The receiver's sign-off ended in errors: model_agreement, model_if_gain and model_image gave no value at any corner, and osc had not finished at tt after 40 minutes | the model command's IF deck runs two 3 us transients of the whole receiver in one ngspice run, 6.3 and 8.4 minutes at tt alone (14.8 in all), the first 10 minutes beside the other benches, against a 20 minute time-out per deck; osc ran 39 to 40 minutes a corner at ss_cold, ss_hot and ff_hot against its 40, and 26 minutes at tt alone | the IF deck's time-out is 60 minutes and osc's 90; no deck, step or row changed |
 | After that, CI on the submitted tree did not finish in 120 minutes: the receiver's benches ended 76 minutes in, and its faults were still running 44 minutes later | the sign-off gives each of the receiver's five faults one core, so the oscillator's fault ran the osc bench (26 minutes a corner alone, 35 beside the others) at its four corners one after another; the first clean-clone run's copy took 35 minutes for ss_cold alone | a cell bench, osc_cell: the oscillator with kapnor_bias on a lumped node, about a minute a corner, within 9 mV of the osc bench's swing at every corner; the fault is judged on its row osc_cell_swing_mv (868 to 1474 mV patched), and the osc bench and its rows stay as they were |
+
+## The oscillator's cell bench
+
+From `signoff sim signoff/kapnor.toml osc_cell` at the four corners while giving the oscillator a bench of its own on a lumped node.
+
+| symptom | cause | fix |
+|---|---|---|
+| With 44 pF across and 8 pF a side, the oscillation died at tt and ss_cold (0.15 mV after 2.6 us) and the node's common mode fell 114 mV within 2 ns of osc_en and then rose to 0.74 V | too little capacitance to vss: the drains' step at enable reaches the node through the 3.9 pF couplings, and 8 pF a side left a third of it on the node, where the receiver's node has about 61 pF to vss for both sides together (AC with a common-mode test current, bank at code 0) | 30 pF a side and 36.3 pF across; the swing then lies within 9 mV of the osc bench's at every corner |
